@@ -1,0 +1,48 @@
+# figtoa: build, simulate and sign off.
+#   make sim     the whole channel at typical: hits, ToA, ToT, trim code, power
+#   make check   everything from source: logic, tests, then `signoff run` on each configuration
+#   make logic-bench   the calibration logic's self-checking Icarus bench and reset test
+SHELL    := /bin/bash
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+export TMPDIR ?= /tmp
+
+RTL      := rtl/figtoa_cal.sv
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl logic-bench test sim check signoff clean
+
+all: rtl
+
+# d_cosim image of the logic (Icarus, loaded by ngspice's ivlng)
+build/rtl/cal: $(RTL) rtl/figtoa_cal_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+build/rtl/cal_tb: $(RTL) tb/figtoa_cal_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+rtl: build/rtl/cal build/rtl/cal_tb
+
+# prints rtl_failures and reset_unknown_outputs; fails if the bench did not finish
+logic-bench: build/rtl/cal_tb
+	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log; rc=$$?; \
+	  grep -E '^(ok|FAIL|noise|reset test)' build/rtl/cal_tb.log >&2; \
+	  grep -E '^(rtl_failures|reset_unknown_outputs) = ' build/rtl/cal_tb.log; \
+	  test $$rc -eq 0 && test $$(grep -cE '^(rtl_failures|reset_unknown_outputs) = ' build/rtl/cal_tb.log) -eq 2
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim: rtl
+	signoff sim signoff/figtoa.toml channel --corner tt
+
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+check: rtl test logic-bench signoff
+
+clean:
+	rm -rf build
