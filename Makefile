@@ -24,7 +24,12 @@ build/rtl/cal_tb: $(RTL) tb/figtoa_cal_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-rtl: build/rtl/cal build/rtl/cal_tb
+# bench stimulus: the threshold bench's code sweep under override
+build/rtl/sweep: benches/lib/sweep.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+rtl: build/rtl/cal build/rtl/cal_tb build/rtl/sweep
 
 # prints rtl_failures and reset_unknown_outputs; fails if the bench did not finish
 logic-bench: build/rtl/cal_tb

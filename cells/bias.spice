@@ -1,19 +1,60 @@
-* draft 2
+* figtoa_bias: constant-gm (beta-multiplier) bias reference with start-up
+*
+* Ports:  vdd vss   supply
+*         vbn       gate of an nfet_01v8 diode W=4 L=1 carrying Iref (5 uA per um of W at L=1)
+*         vbp       gate of a pfet_01v8 diode W=12 L=1 carrying Iref (~1.67 uA per um of W at L=1)
+*         vcn       NMOS cascode gate, about vbn + 0.3 V (an nfet_01v8 mirror under an
+*                   nfet_01v8 cascode of the same current density keeps about 0.2 V)
+*
+* Budget: Iref = 20 uA at tt, 27 C, 1.8 V; 0.1 mA in all; starts from supply ramps of
+*         100 ns and 100 us; the start-up draws nA once the loop runs.
+*
+* How the sizes were chosen:
+* - Core: M1 (diode, 4/1) against M2 = four 4/1 units (K = 4, four instances so each
+*   mismatches on its own) with R in M2's source. In strong inversion
+*   Iref = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L) R^2) = 1 / (2 un Cox (W/L) R^2); M1 sits
+*   near the edge of strong inversion, so R was trimmed in simulation: l = 39.7 um
+*   (w = 2.85 um, ~4.6 kOhm) gives 20.0 uA in M1 at tt, 27 C, 1.8 V. gm of M1 is then
+*   set by R alone, which is what the TIA and gain stage want.
+* - M1 is itself the output diode for vbn (4/1 at Iref), so vbn needs no extra branch.
+* - PMOS mirror M3/M4 is pfet_01v8_lvt, 16/2: pfet_01v8 needs ~1.2 V of Vsg at 20 uA
+*   (1.26 V at ss -20 C 1.71 V, even at 13 uA), which would push M2 into triode. L = 2 for lower
+*   output conductance, since M3 and M4 see Vsd of 1.0 V and 0.8 V.
+* - vbp: M5 (4/1 copy of M1, 20 uA) into M6, the pfet_01v8 12/1 diode of the interface.
+* - vcn: M7 (lvt 8/2, half of M4: 10 uA) into M8, an nfet_01v8 diode 1/3 whose Vgs is
+*   about 0.31 V above vbn at tt (0.24 V at ss -20 C, 0.28 V at ff -20 C, 0.34 V at
+*   ss 85 C).
+* - Start-up: S2 (gate vbn) pulls sx low once the core runs; S1, a weak lvt PMOS
+*   0.42/20 with its gate on vcn, pulls sx high only while vcn (and so the core) is
+*   off. While sx is high, S3 passes current from the PMOS diode node nm into vbn,
+*   turning on both halves of the loop; with sx at ground S3 sees Vgs = -vbn and is
+*   off. S1 draws 30 nA at tt once started (4 nA at ss -20 C, 80 nA at ff -20 C).
+*   Without S3 the cell stays in its zero state (3 pA), so the start-up is needed.
+* Simulated (scratch, tt 27 C 1.8 V): 20.0 uA in M1, 69 uA from vdd in all; vbn 0.781 V,
+*   vbp 0.579 V, vcn 1.090 V. A 4/1 copy of vbn under a 4/1 vcn cascode (about 0.25 V
+*   across the copy) carries 18.7 uA: mirrors at that Vds get ~7% less than Iref.
+*   Iref over corners (that copy): 13.1 uA ss -20 C 1.71 V, 17.2 uA ss 85 C 1.71 V,
+*   21.0 uA ff -20 C 1.89 V (constant gm: Iref follows T^1.5 and 1/R^2).
+*
 .subckt figtoa_bias vdd vss vbn vbp vcn
-.param rl=27.5 wc=1 lc=3
-XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2a nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2b nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2c nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM2d nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XR ns vss vss sky130_fd_pr__res_high_po w=2 l={rl}
-XM3 vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XM4 nm nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XM5 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XM6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XM7 vcn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XM8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} ad=0.29 as=0.29 pd=3.16 ps=3.16
-XS1 sx vcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=2 ps=2
-XS2 sx vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XS3 nm sx vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
-.ends
+* core NMOS: M1 diode and four equal units of M2 (K = 4)
+XM1  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 4/1 at Iref: the vbn diode of the interface
+XM2a nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ K = 4: unit 1 of 4, equal to M1
+XM2b nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ unit 2 of 4
+XM2c nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ unit 3 of 4
+XM2d nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ unit 4 of 4
+XR   ns vss vss sky130_fd_pr__res_high_po w=2.85 l=39.7 $ ~4.6 kOhm: Iref = 20 uA at tt; w = 2.85 (a drawn width) for matching
+* PMOS mirror, 1:1
+XM3  vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt for headroom at 1.71 V; L = 2 for output resistance
+XM4  nm nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ diode, equal to M3
+* vbp output: a copy of M1 into the pfet_01v8 12/1 diode
+XM5  vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ 4/1 copy of M1: Iref
+XM6  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 12/1 at Iref: the vbp diode of the interface
+* vcn output: half of Iref into a weak diode
+XM7  vcn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half of M4: 10 uA
+XM8  vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=3.16 ps=3.16     $ 1/3 at 10 uA: Vgs = vbn + 0.31 V at tt
+* start-up
+XS1  sx vcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.84 ps=1.84 $ weak pull-up, on only while vcn is low: 30 nA once started
+XS2  sx vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16        $ overpowers S1 once vbn rises
+XS3  nm sx vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16         $ injector nm -> vbn; Vgs = -vbn once started
+.ends figtoa_bias

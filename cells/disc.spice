@@ -56,15 +56,17 @@ Cw1 pa_p vss 5f   $ estimated wire, pa_p to comparator and hysteresis switch
 Cw2 pa_n vss 5f   $ estimated wire, pa_n to comparator and hysteresis switch
 
 * ---- 2. Comparator ---------------------------------------------------------------
-XM5 dp pa_p ts vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=7.16 ps=7.16   $ 0.9 um2: offset ~5 mV / preamp gain 6 ~ 0.8 mV at the input; ~6 fF on pa_p
-XM6 dn pa_n ts vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=7.16 ps=7.16   $ matched to XM5
-XM7 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16   $ 40 uA tail
-XP5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ diode load; Vsg ~0.85 V at 20 uA leaves XM5 ~0.3 V Vds
-XP6 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ matched to XP5
-XP7 co dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16   $ x2 of XP5: pulls co up with up to 80 uA
-XP8 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ x1 of XP6 into the NMOS mirror
-XN9 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16   $ NMOS mirror diode
-XN10 co nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ x2: pulls co down with up to 80 uA
+XM5 dp pa_p ts vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=13.16 ps=13.16   $ 1.8 um2: offset ~4 mV / preamp gain 5 ~ 0.8 mV at the input; ~10 fF on pa_p
+XM6 dn pa_n ts vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=13.16 ps=13.16   $ matched to XM5
+XM7 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ 60 uA tail
+XP5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ diode load
+XP6 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ matched to XP5
+XP5x dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ cross-coupled, alpha = 0.5 of the diode: doubles the diode current swing, far from latching
+XP6x dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ matched to XP5x
+XP7 co dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=17.16 ps=17.16   $ x2 of XP5: pulls co up
+XP8 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ x1 of XP6 into the NMOS mirror
+XN9 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ NMOS mirror diode
+XN10 co nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ x2: pulls co down
 
 * ---- 3. Output inverters ----------------------------------------------------------
 XN14 cb co vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16   $ small: keeps co's load ~3 fF

@@ -14,6 +14,10 @@ c0 = code - n3, and toggle_error_lsb = c0 - target.
     python3 -m measure.threshold --schedule sched.txt --tran tran.txt
 reads `hit` from the transient and the keys below from the schedule, and
 prints threshold_fc, toggle_target, toggle_code, toggle_error_lsb and counts.
+With --no-sweep the bench made no code sweep. With --untrimmed a second
+staircase (keys u_t_first, u_pulses, u_q0_fc, u_dq_fc, same spacing and
+window) was sent with a fixed code under override, and threshold_untrimmed_fc
+is its least firing charge.
 """
 import argparse
 import sys
@@ -23,6 +27,7 @@ import numpy as np
 from .waveform import MeasureError, read_schedule, read_table
 
 PULSE_KEYS = ["vdd", "t_first", "spacing", "window", "pulses", "q0_fc", "dq_fc"]
+UNTRIMMED_KEYS = ["u_t_first", "u_pulses", "u_q0_fc", "u_dq_fc"]
 SWEEP_KEYS = ["sweep_t0", "sweep_hold", "sweep_first", "sweep_count", "code", "n3"]
 
 
@@ -98,26 +103,31 @@ def main(argv=None):
     ap.add_argument("--schedule", required=True)
     ap.add_argument("--tran", required=True, help="wrdata with column `hit`")
     ap.add_argument("--no-sweep", action="store_true", help="the bench made no override sweep")
+    ap.add_argument("--untrimmed", action="store_true", help="a second staircase at a fixed code")
     args = ap.parse_args(argv)
     try:
-        keys = PULSE_KEYS + ([] if args.no_sweep else SWEEP_KEYS)
+        keys = PULSE_KEYS + ([] if args.no_sweep else SWEEP_KEYS) + (UNTRIMMED_KEYS if args.untrimmed else [])
         sch = read_schedule(args.schedule, keys)
         tr = read_table(args.tran, ["hit"])
         t = tr[next(iter(tr))]
         hit = tr["hit"]
         vdd = sch["vdd"]
-        n = int(sch["pulses"])
-        starts = sch["t_first"] + sch["spacing"] * np.arange(n)
-        if starts[-1] + sch["window"] > t[-1]:
-            raise MeasureError("the record ends before the last pulse's window")
-        charges = sch["q0_fc"] + sch["dq_fc"] * np.arange(n)
         edges = rising_edges(t, hit, vdd)
-        fires = fired_pulses(edges, starts, sch["window"])
-        thr, missed = least_firing_charge(charges, fires)
-        print(f"threshold_fc = {thr:.6g}")
-        print(f"pulses_fired = {sum(1 for f in fires if f)}")
-        print(f"pulses_missed_above_threshold = {missed}")
-        print(f"pulses_firing_twice = {sum(1 for f in fires if f > 1)}")
+        stairs = [("", sch["t_first"], sch["pulses"], sch["q0_fc"], sch["dq_fc"])]
+        if args.untrimmed:
+            stairs.append(("_untrimmed", sch["u_t_first"], sch["u_pulses"], sch["u_q0_fc"], sch["u_dq_fc"]))
+        for tag, t_first, pulses, q0, dq in stairs:
+            n = int(pulses)
+            starts = t_first + sch["spacing"] * np.arange(n)
+            if starts[-1] + sch["window"] > t[-1]:
+                raise MeasureError("the record ends before the last pulse's window")
+            charges = q0 + dq * np.arange(n)
+            fires = fired_pulses(edges, starts, sch["window"])
+            thr, missed = least_firing_charge(charges, fires)
+            print(f"threshold{tag}_fc = {thr:.6g}")
+            print(f"pulses{tag}_fired = {sum(1 for f in fires if f)}")
+            print(f"pulses{tag}_missed_above_threshold = {missed}")
+            print(f"pulses{tag}_firing_twice = {sum(1 for f in fires if f > 1)}")
         if not args.no_sweep:
             hold = sch["sweep_hold"]
             codes = [0] + [int(sch["sweep_first"]) + k for k in range(int(sch["sweep_count"]))]

@@ -104,3 +104,23 @@ def test_cli_rejects_bad_schedule(bad, capsys):
     rc = T.main(["--schedule", f"tests/cases/{bad}", "--tran", "tests/cases/ragged_tran.txt", "--no-sweep"])
     assert rc == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_cli_untrimmed_staircase(tmp_path, capsys):
+    # trimmed: 2.0 + 0.05 k from 1 us, fires from k = 4 (2.20 fC);
+    # untrimmed: 1.5 + 0.1 k from 3 us, fires from k = 9 (2.40 fC)
+    t = np.linspace(0, 5e-6, 500001)
+    highs = [(1e-6 + 200e-9 * k + 3e-9, 1e-6 + 200e-9 * k + 8e-9) for k in range(4, 8)]
+    highs += [(3e-6 + 200e-9 * k + 3e-9, 3e-6 + 200e-9 * k + 8e-9) for k in range(9, 10)]
+    sched = ("vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 8\nq0_fc 2.0\ndq_fc 0.05\n"
+             "u_t_first 3e-6\nu_pulses 10\nu_q0_fc 1.5\nu_dq_fc 0.1\n")
+    s = write(tmp_path / "s.txt", sched)
+    with open(tmp_path / "t.txt", "w") as fh:
+        fh.write("time hit\n")
+        for a, b in zip(t, hit_wave(t, highs)):
+            fh.write(f"{a:.9e} {b:.6e}\n")
+    rc = T.main(["--schedule", s, "--tran", str(tmp_path / "t.txt"), "--no-sweep", "--untrimmed"])
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert rc == 0
+    assert float(out["threshold_fc"]) == pytest.approx(2.20)
+    assert float(out["threshold_untrimmed_fc"]) == pytest.approx(2.40)

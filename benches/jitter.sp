@@ -1,0 +1,139 @@
+figtoa jitter: .noise estimate of sigma-v over the slope at the threshold crossing
+* The whole IP (bias + channel) with the code on d[5:0] from logic-level
+* sources through 1 kOhm. Both figures are read at the discriminator
+* preamplifier's differential output pa_p - pa_n (R1):
+*  1. c0, the toggle code, by a binary search of DC operating points: the
+*     lowest code at which the preamp's output is negative on the baseline.
+*  2. .noise at c0, where the preamp is balanced at idle as it is at the
+*     crossing: output noise density of pa_p - pa_n, 10 kHz to 20 GHz.
+*  3. .tran of one 8 fC pulse into 3.4 pF at code c0 + N3 (N3 = 15, the
+*     trim the logic adds): the slope where pa_p - pa_n crosses zero rising.
+* measure.jitter then gives sigma_v_mv, slope_mv_per_ps and jitter_ps.
+* This is a .noise estimate: ngspice's transient has no device noise.
+.include $ROOT/cells/channel.spice
+.include $ROOT/cells/figtoa.spice
+.include $ROOT/benches/lib/sensor.inc
+* vnom: the supply voltage as a vector of the control language
+.csparam vnom={vdd}
+
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Xdut vdd 0 in hit d5 d4 d3 d2 d1 d0 figtoa
+Xsen in 0 figtoa_sensor q=8 td=20n cdet=3.4p
+* hit's next stage: a kit buffer input and ~100 um of wire
+Xnext hit 0 0 vdd vdd hitb sky130_fd_sc_hd__buf_1
+Cw_hit hit 0 10f
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* logic-level code sources, the drive of a small standard cell
+Vd5 s5 0 DC 0
+Vd4 s4 0 DC 0
+Vd3 s3 0 DC 0
+Vd2 s2 0 DC 0
+Vd1 s1 0 DC 0
+Vd0 s0 0 DC 0
+Rd5 s5 d5 1k
+Rd4 s4 d4 1k
+Rd3 s3 d3 1k
+Rd2 s2 d2 1k
+Rd1 s1 d1 1k
+Rd0 s0 d0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* bookkeeping vectors live in the const plot; each op's plot is read, then dropped
+let n3 = 15
+* ---- 1. binary search of the toggle code on DC operating points
+let reg = 0
+let bitw = 32
+while bitw >= 1
+  let code = reg + bitw
+  let c = code
+  let v5 = floor(c/32)*vnom
+  let c = c - 32*floor(c/32)
+  let v4 = floor(c/16)*vnom
+  let c = c - 16*floor(c/16)
+  let v3 = floor(c/8)*vnom
+  let c = c - 8*floor(c/8)
+  let v2 = floor(c/4)*vnom
+  let c = c - 4*floor(c/4)
+  let v1 = floor(c/2)*vnom
+  let c = c - 2*floor(c/2)
+  let v0 = c*vnom
+  alter vd5 dc = $&v5
+  alter vd4 dc = $&v4
+  alter vd3 dc = $&v3
+  alter vd2 dc = $&v2
+  alter vd1 dc = $&v1
+  alter vd0 dc = $&v0
+  op
+  let pd = v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n)
+  set pds = "$&pd"
+  setplot const
+  destroy all
+  let pdc = $pds
+  if pdc > 0
+    let reg = code
+  end
+  let bitw = bitw / 2
+end
+let code_noise = reg + 1
+echo "code_noise = $&code_noise"
+if code_noise + n3 > 63
+  echo "jitter: toggle code $&code_noise leaves no room for N3"
+  quit 1
+end
+* ---- 2. .noise at the toggle code, preamp balanced as at the crossing
+let c = code_noise
+let v5 = floor(c/32)*vnom
+let c = c - 32*floor(c/32)
+let v4 = floor(c/16)*vnom
+let c = c - 16*floor(c/16)
+let v3 = floor(c/8)*vnom
+let c = c - 8*floor(c/8)
+let v2 = floor(c/4)*vnom
+let c = c - 4*floor(c/4)
+let v1 = floor(c/2)*vnom
+let c = c - 2*floor(c/2)
+let v0 = c*vnom
+alter vd5 dc = $&v5
+alter vd4 dc = $&v4
+alter vd3 dc = $&v3
+alter vd2 dc = $&v2
+alter vd1 dc = $&v1
+alter vd0 dc = $&v0
+op
+let pd_noise_mv = 1e3*(v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n))
+echo "preamp_offset_at_noise_mv = $&pd_noise_mv"
+noise v(xdut.xch.xdisc.pa_p, xdut.xch.xdisc.pa_n) i.xsen.isig dec 20 10k 20G
+wrdata noise.txt onoise_spectrum
+setplot const
+destroy all
+* ---- 3. .tran of 8 fC at c0 + N3: the slope where pa_p - pa_n crosses zero
+let code_tran = code_noise + n3
+echo "code_tran = $&code_tran"
+let c = code_tran
+let v5 = floor(c/32)*vnom
+let c = c - 32*floor(c/32)
+let v4 = floor(c/16)*vnom
+let c = c - 16*floor(c/16)
+let v3 = floor(c/8)*vnom
+let c = c - 8*floor(c/8)
+let v2 = floor(c/4)*vnom
+let c = c - 4*floor(c/4)
+let v1 = floor(c/2)*vnom
+let c = c - 2*floor(c/2)
+let v0 = c*vnom
+alter vd5 dc = $&v5
+alter vd4 dc = $&v4
+alter vd3 dc = $&v3
+alter vd2 dc = $&v2
+alter vd1 dc = $&v1
+alter vd0 dc = $&v0
+save v(xdut.xch.xdisc.pa_p) v(xdut.xch.xdisc.pa_n) v(hit)
+tran 1p 40n 0 2p
+let vdiff = v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n)
+wrdata tran.txt vdiff
+.endc
+.end

@@ -1,0 +1,30 @@
+* figtoa_rig: what every whole-channel bench shares.
+* The IP (bias + channel, cells/figtoa.spice) fed from a supply that ramps
+* from 0 to vdd in 1 us through 0.5 Ohm of package and bond wire (R3); the
+* calibration logic through d_cosim (logic.inc) on a 40 MHz clock with 100 ps
+* edges through 50 Ohm, and a reset released at 1.2 us through 1 kOhm; `hit`
+* loaded by its next stage, a kit buffer input (sky130_fd_sc_hd__buf_1) and
+* ~100 um of wire, whose output the logic reads.
+* The bench adds the sensor on `in` and drives the logic's `start`,
+* `override` and `ci5..ci0` nodes (tie them to `low` when unused).
+* With T_SETTLE = 128, T_ZERO = 2, T_HOLD = 4 and N_VOTE = 15 the search
+* takes 128 + 8 * 22 clocks after reset: done rises at about 8.85 us.
+.include $ROOT/cells/channel.spice
+.include $ROOT/cells/figtoa.spice
+.include $ROOT/benches/lib/sensor.inc
+.include $ROOT/benches/lib/logic.inc
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* vnom: the supply voltage as a vector of the control language
+.csparam vnom={vdd}
+
+Vsup vsup 0 PWL(0 0 1u {vdd})
+Rsup vsup vdd 0.5
+Xdut vdd 0 in hit d5 d4 d3 d2 d1 d0 figtoa
+Xnext hit 0 0 vdd vdd hitb sky130_fd_sc_hd__buf_1
+Cw_hit hit 0 10f
+Vclk clk_s 0 PULSE(0 {vdd} 0 100p 100p 12.4n 25n)
+Rclk clk_s clk 50
+Vrst rst_s 0 PWL(0 0 1.2u 0 1.2005u {vdd})
+Rrst rst_s rst_n 1k
+Vlow low 0 0
+Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic

@@ -1,0 +1,110 @@
+figtoa loop bench: TIA loop gain by Tian's method, Cdet = 6 pF and 3.4 pF
+* Signoff supplies the models, .temp, .param vdd and the cells figtoa_bias and
+* figtoa_tia (figtoa_tia_amp comes with figtoa_tia in cells/tia.spice).
+* One bias feeds two TIA amplifiers, each with its feedback loop closed through a
+* Tian probe between out and fb: Vi in series (+ at fb, the injection node) and Ii
+* from ground into fb. Run 1 injects voltage (Vi ac 1), run 2 current (Ii ac 1).
+* With V = v(fb) and I = i(Vi) of each run,
+*     D = 2 (I1 V2 - V1 I2) + V1 + I2,    T = D / (1 - D)
+* (Tian et al., IEEE Circuits and Devices Magazine, 2001), T being the loop gain,
+* positive at low frequency. The phase margin is 180 deg + phase(T) where |T| = 1.
+* Each out is loaded by the gain stage's input: a 3 pF cap_mim_m3_1 (38 x 38 um) in
+* series with 0.6 pF (the gain stage's gate and wire) to vss, ~100 kOhm of gate bias
+* resistor (res_high_po) across the 0.6 pF, and ~20 fF of wire; this stands in for
+* figtoa_gain until that cell exists.
+* open_loop_gain_db: |v(out)/v(in)| of the 6 pF amplifier in run 1 at 10 kHz, where
+* the loop is open at the probe (the amplifier's own gain with its real load).
+* v_rl_v: voltage across the load resistor R_L of the 6 pF amplifier.
+
+Vsup src 0 {vdd}
+Rsup src vdd 1
+Xb vdd 0 vbn vbp vcn figtoa_bias
+
+* ---- Cdet = 6 pF ----
+Xa6 vdd 0 in6 out6 fb6 vbn vbp vcn figtoa_tia_amp
+Vi6 fb6 out6 dc 0 ac 0
+Ii6 0 fb6 dc 0 ac 0
+Cdet6 in6 0 6p
+XCc6 out6 ng6 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Cg6 ng6 0 0.6p $ gain stage input: gate and wire, estimated
+XRg6 ng6 0 0 sky130_fd_pr__res_high_po w=0.69 l=215 $ ~100 kOhm: the gain stage's gate bias resistor (high-pass tau ~360 ns)
+Cw6 out6 0 20f $ estimated wire
+
+* ---- Cdet = 3.4 pF ----
+Xa3 vdd 0 in3 out3 fb3 vbn vbp vcn figtoa_tia_amp
+Vi3 fb3 out3 dc 0 ac 0
+Ii3 0 fb3 dc 0 ac 0
+Cdet3 in3 0 3.4p
+XCc3 out3 ng3 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Cg3 ng3 0 0.6p $ gain stage input: gate and wire, estimated
+XRg3 ng3 0 0 sky130_fd_pr__res_high_po w=0.69 l=215 $ ~100 kOhm: the gain stage's gate bias resistor (high-pass tau ~360 ns)
+Cw3 out3 0 20f $ estimated wire
+
+* unused TIA wrapper, so that signoff finds figtoa_tia instantiated (figtoa_tia_amp lives in its file)
+Xt vdd 0 int outt vbn vbp vcn figtoa_tia
+Cdett int 0 3.4p
+XCct outt ngt sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+Cgt ngt 0 0.6p $ gain stage input, estimated
+XRgt ngt 0 0 sky130_fd_pr__res_high_po w=0.69 l=215 $ ~100 kOhm: the gain stage's gate bias resistor (high-pass tau ~360 ns)
+Cwt outt 0 20f $ estimated wire
+
+.control
+set num_threads=1
+op
+let v_rl = v(vdd) - v(xa6.o1)
+let vout_dc = v(out6)
+echo "v_rl_v = $&v_rl"
+echo "out_dc_v = $&vout_dc"
+* run 1: voltage injection
+alter vi6 acmag=1
+alter vi3 acmag=1
+alter ii6 acmag=0
+alter ii3 acmag=0
+ac dec 40 1k 10g
+let v1a = v(fb6)
+let i1a = i(vi6)
+let v1b = v(fb3)
+let i1b = i(vi3)
+let aol = v(out6) / v(in6)
+* run 2: current injection
+alter vi6 acmag=0
+alter vi3 acmag=0
+alter ii6 acmag=1
+alter ii3 acmag=1
+ac dec 40 1k 10g
+let da = 2 * (ac1.i1a * v(fb6) - ac1.v1a * i(vi6)) + ac1.v1a + i(vi6)
+let db6 = 2 * (ac1.i1b * v(fb3) - ac1.v1b * i(vi3)) + ac1.v1b + i(vi3)
+let t6 = da / (1 - da)
+let t3 = db6 / (1 - db6)
+let t6db = db(t6)
+let t3db = db(t3)
+let t6ph = 180 / pi * cph(t6)
+let t3ph = 180 / pi * cph(t3)
+let aoldb = db(ac1.aol)
+let fc6 = -1e30
+let fc3 = -1e30
+let ph6 = -1e30
+let ph3 = -1e30
+let aol_db = -1e30
+meas ac fc6 when t6db=0 fall=1
+meas ac fc3 when t3db=0 fall=1
+meas ac ph6 find t6ph at=$&fc6
+meas ac ph3 find t3ph at=$&fc3
+meas ac aol_db find aoldb at=10k
+if fc6 < -1e29 or fc3 < -1e29 or ph6 < -1e29 or ph3 < -1e29 or aol_db < -1e29
+  echo "Error: a measure of the loop bench failed"
+  quit 1
+end
+let phase_margin_deg = 180 + ph6
+let phase_margin_3p4_deg = 180 + ph3
+let crossover_mhz = fc6 / 1e6
+let crossover_3p4_mhz = fc3 / 1e6
+let t0db = t6db[0]
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "phase_margin_3p4_deg = $&phase_margin_3p4_deg"
+echo "crossover_mhz = $&crossover_mhz"
+echo "crossover_3p4_mhz = $&crossover_3p4_mhz"
+echo "open_loop_gain_db = $&aol_db"
+echo "loop_gain_1khz_db = $&t0db"
+.endc
+.end
