@@ -24,12 +24,12 @@ build/rtl/cal_tb: $(RTL) tb/figtoa_cal_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-# bench stimulus: the threshold bench's code sweep under override
-build/rtl/sweep: benches/lib/sweep.sv
+# the logic with the threshold bench's code sweep (bench stimulus) in one image
+build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $^
+	$(IVERILOG) -g2012 -s figtoa_cal_sweep_cosim -o $@ $^
 
-rtl: build/rtl/cal build/rtl/cal_tb build/rtl/sweep
+rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
 
 # prints rtl_failures and reset_unknown_outputs; fails if the bench did not finish
 logic-bench: build/rtl/cal_tb

@@ -5,6 +5,7 @@ figtoa burst: search, then 5, 8, 12 and 20 fC 200 ns apart
 * of hit from 9.0 us to the end; each pulse must fire once: 4), the ToA and
 * ToT of each pulse, and tot_step_min_ns (ToT must rise with charge).
 .include $ROOT/benches/lib/rig.inc
+Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 Xsen in 0 figtoa_sensor q=5 td=9.2u cdet=3.4p
 Xq1 in 0 figtoa_charge q=8 td=9.4u
 Xq2 in 0 figtoa_charge q=12 td=9.6u

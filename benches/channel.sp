@@ -7,6 +7,7 @@ figtoa channel: supply ramp, settle, calibration search, one 8 fC pulse, quiet w
 * toa_ns and tot_ns of the pulse, code and err of the logic, tdone_us, and
 * power_mw (supply power averaged over the idle window 9.0 to 9.2 us).
 .include $ROOT/benches/lib/rig.inc
+Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 Xsen in 0 figtoa_sensor q=8 td=9.2u cdet=3.4p
 Rst start low 1k
 Rov ovr low 1k
@@ -33,8 +34,8 @@ meas tran vb1 FIND v(d1) AT=9.1u
 meas tran vb0 FIND v(d0) AT=9.1u
 meas tran verr FIND v(err) AT=9.1u
 let half = 0.5 * vnom
-let code = 32*(vb5 > half) + 16*(vb4 > half) + 8*(vb3 > half) + 4*(vb2 > half) + 2*(vb1 > half) + (vb0 > half)
-let err = verr > half
+let code = 32*(vb5 gt half) + 16*(vb4 gt half) + 8*(vb3 gt half) + 4*(vb2 gt half) + 2*(vb1 gt half) + (vb0 gt half)
+let err = verr gt half
 let power_mw = -1e3 * iavg * vnom
 let tdone_us = tdone * 1e6
 echo "code = $&code"

@@ -37,6 +37,9 @@ Rd3 s3 d3 1k
 Rd2 s2 d2 1k
 Rd1 s1 d1 1k
 Rd0 s0 d0 1k
+* on the baseline below the threshold the comparator's state is hit low; the
+* nodeset keeps each operating point off the metastable point of its feedback
+.nodeset v(hit)=0
 
 .control
 set num_threads=1
@@ -81,7 +84,7 @@ end
 let code_noise = reg + 1
 echo "code_noise = $&code_noise"
 if code_noise + n3 > 63
-  echo "jitter: toggle code $&code_noise leaves no room for N3"
+  echo "Error: jitter: toggle code $&code_noise leaves no room for N3"
   quit 1
 end
 * ---- 2. .noise at the toggle code, preamp balanced as at the crossing
@@ -105,8 +108,17 @@ alter vd1 dc = $&v1
 alter vd0 dc = $&v0
 op
 let pd_noise_mv = 1e3*(v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n))
+let hit_at_noise_v = v(hit)
 echo "preamp_offset_at_noise_mv = $&pd_noise_mv"
+echo "hit_at_noise_v = $&hit_at_noise_v"
+* .noise means nothing on the comparator's metastable point: hit must sit at a rail
+if hit_at_noise_v > 0.1*vnom
+  echo "Error: jitter: hit is not low at the noise operating point"
+  quit 1
+end
 noise v(xdut.xch.xdisc.pa_p, xdut.xch.xdisc.pa_n) i.xsen.isig dec 20 10k 20G
+* noise leaves the integrated plot current; the spectrum is the one before it
+setplot previous
 wrdata noise.txt onoise_spectrum
 setplot const
 destroy all

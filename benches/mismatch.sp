@@ -10,6 +10,7 @@ figtoa mismatch: one fixed-seed mismatch sample of the whole channel, trimmed an
 *     mismatch-free typical search gives; from 14.3 us lone charges of 2.0,
 *     2.1, ... 4.0 fC: threshold_untrimmed_fc (row threshold_sigma_untrimmed).
 .include $ROOT/benches/lib/rig.inc
+Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 .param q0=2.40 dq=0.05 t1=9.2u sp=200n uq0=2.0 udq=0.1 ut1=14.3u
 Xsen in 0 figtoa_sensor q={q0} td={t1} cdet=3.4p
 Xq01 in 0 figtoa_charge q={q0+1*dq} td={t1+1*sp}
@@ -85,8 +86,8 @@ meas tran vb1 FIND v(d1) AT=9.0u
 meas tran vb0 FIND v(d0) AT=9.0u
 meas tran verr FIND v(err) AT=9.0u
 let half = 0.5 * vnom
-let code = 32*(vb5 > half) + 16*(vb4 > half) + 8*(vb3 > half) + 4*(vb2 > half) + 2*(vb1 > half) + (vb0 > half)
-let err = verr > half
+let code = 32*(vb5 gt half) + 16*(vb4 gt half) + 8*(vb3 gt half) + 4*(vb2 gt half) + 2*(vb1 gt half) + (vb0 gt half)
+let err = verr gt half
 let tdone_us = tdone * 1e6
 echo "code = $&code"
 echo "err = $&err"

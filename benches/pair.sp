@@ -7,6 +7,7 @@ figtoa pair: search, a lone 8 fC pulse, then two 8 fC pulses 25 ns apart
 * the second pulse arrives (25 ns after the first), and tia_tail_mv, the TIA
 * output's distance from its baseline at the same time.
 .include $ROOT/benches/lib/rig.inc
+Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 Xsen in 0 figtoa_sensor q=8 td=9.2u cdet=3.4p
 Xq1 in 0 figtoa_charge q=8 td=9.6u
 Xq2 in 0 figtoa_charge q=8 td=9.625u

@@ -37,13 +37,10 @@ Xq21 in 0 figtoa_charge q={q0+21*dq} td={t1+21*sp}
 Xq22 in 0 figtoa_charge q={q0+22*dq} td={t1+22*sp}
 Xq23 in 0 figtoa_charge q={q0+23*dq} td={t1+23*sp}
 Xq24 in 0 figtoa_charge q={q0+24*dq} td={t1+24*sp}
-* the code sweep: bench stimulus in Verilog (benches/lib/sweep.sv), go at 8.99 us
+* the logic with the code sweep (bench stimulus, benches/lib/sweep.sv); go at 8.99 us
+Xlogic clk rst_n start hitb go done err d5 d4 d3 d2 d1 d0 ovr figtoa_logic_sweep
 Vgo go_s 0 PWL(0 0 8.99u 0 8.9905u {vdd})
 Rgo go_s go 1k
-Asw [clk go] [dovr dc5 dc4 dc3 dc2 dc1 dc0] sweep_stim
-Asb [dovr dc5 dc4 dc3 dc2 dc1 dc0] [ovr ci5 ci4 ci3 ci2 ci1 ci0] sweep_out
-.model sweep_stim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sweep"]
-.model sweep_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 Rst start low 1k
 
 .control
@@ -63,8 +60,8 @@ meas tran verr FIND v(err) AT=8.95u
 meas tran gbase AVG v(xdut.xch.gout) FROM=14.7u TO=14.8u
 meas tran gpeak MAX v(xdut.xch.gout) FROM=14.8u TO=14.83u
 let half = 0.5 * vnom
-let code = 32*(vb5 > half) + 16*(vb4 > half) + 8*(vb3 > half) + 4*(vb2 > half) + 2*(vb1 > half) + (vb0 > half)
-let err = verr > half
+let code = 32*(vb5 gt half) + 16*(vb4 gt half) + 8*(vb3 gt half) + 4*(vb2 gt half) + 2*(vb1 gt half) + (vb0 gt half)
+let err = verr gt half
 let tdone_us = tdone * 1e6
 let gain_mv_per_fc = 1e3 * (gpeak - gbase) / 3.60
 echo "code = $&code"

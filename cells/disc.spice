@@ -1,81 +1,108 @@
-* figtoa_disc: leading-edge discriminator of the figtoa timing channel
+* figtoa_disc: leading-edge discriminator of the figtoa timing channel (SKY130, 1.8 V)
 *
 * Ports
-*   vdd vss   1.8 V supply and ground (all NMOS bodies and res_high_po bodies at vss)
+*   vdd vss   supply and ground; every NMOS body and every res_high_po body is at vss
 *   inp       signal from the gain stage (about 2 kOhm source), baseline 1.1-1.3 V,
-*             rises with charge, up to about VDD on 20 fC pulses
-*   inn       threshold from the replica stage plus DAC (`ref`), 1.1-1.4 V
-*   hit       high while inp is above inn; its rising edge is the ToA, its width the ToT.
+*             rises with charge; up to about VDD on large (20 fC) pulses
+*   inn       threshold: the replica's `ref` plus the DAC current, 1.1-1.4 V
+*   hit       high while inp is above inn; rising edge = ToA, width = ToT.
 *             Drives one sky130_fd_sc_hd__inv_1 input plus about 20 fF of wire.
-*   vbn vbp   bias gates from figtoa_bias: an nfet_01v8 L=1 carries 5 uA per um of W at
-*             vbn, a pfet_01v8 L=1 about 1.67 uA per um at vbp (Iref = 20 uA).
+*   vbn vbp   bias gates from figtoa_bias (Iref = 20 uA): an nfet_01v8 with L=1 and its
+*             source at vss carries 5 uA per um of W at vbn; a pfet_01v8 with L=1 and its
+*             source at vdd carries about 1.67 uA per um of W at vbp.
 *
-* Structure
-*   1. Preamp: NMOS low-Vt pair (two separate instances), res_high_po loads, tail
-*      mirrored from vbn. Its differential output pa_p - pa_n is the channel's probe
-*      point for jitter (noise and slope at the same balanced operating point, R1):
-*      pa_p rises and pa_n falls when inp rises.
-*   2. Comparator: a second NMOS pair with PMOS diode loads, mirrored to a push-pull
-*      output co (rail to rail, no static current through the output in either state).
-*   3. Two inverters: co -> cb -> hit.
-*   4. Hysteresis by positive feedback, no latch and no clock: a small current Ih from
-*      vbp is steered by hit/cb into the load of the losing preamp side, so the trip
-*      point moves by Ih*R_L/(gm1*R_L) = Ih/gm1 on either side of balance;
-*      hysteresis = 2*Ih/gm1 at the input, about 0.4 of one DAC step.
+* Signal path (no clock, no latch)
+*   preamp   NMOS low-Vt pair, res_high_po loads, tail mirrored from vbn.
+*            Outputs pa_p / pa_n: pa_p rises and pa_n falls when inp rises. The jitter
+*            bench reads noise and slope on v(pa_p) - v(pa_n) (design review R1).
+*   stage 2  NMOS pair with res_high_po loads: gain ~5 at low impedance, so the slow
+*            mirror stage behind it is driven hard even for a few mV at the input.
+*            Outputs s2_p / s2_n (s2_p rises with inp).
+*   OTA      NMOS pair with PMOS diode loads, mirrored to a push-pull output co
+*            (rail to rail, so the inverters draw no static current). A small bleed keeps
+*            each diode on, which limits their swing and speeds recovery from overload.
+*   inverters co -> cb -> hit. The first trips low (~0.75 V against ~0.9 V for a balanced
+*            inverter), so co has less to travel on the timing (rising) edge.
+*   hysteresis  positive feedback from the output to the preamp: a current Ih from vbp
+*            is steered by hit / cb into the load of the losing preamp side. The trip
+*            point moves by about Ih/gm1 either side of balance. No latch: every state is
+*            set by the input alone, and a large input (inp near VDD) only saturates
+*            resistively loaded stages, which recover within a few RC.
 *
-* Budget (typical): 0.45 mA; hysteresis 1.9-3.2 mV at the input (0.3-0.5 of a 6.3 mV
-*   step); preamp bandwidth >= 1 GHz; input capacitance <= ~100 fF per side, so that
-*   inp behind 2 kOhm keeps >= 500 MHz; hit rise/fall < 200 ps into its load.
+* Budget (typical, plan row `disc`): 0.45 mA; hysteresis 0.3-0.5 of one 6.3 mV DAC step
+*   (1.9-3.2 mV between the rising and falling trip points of inp); preamp bandwidth
+*   >= 1 GHz; input capacitance <= ~100 fF per side (inp behind 2 kOhm keeps >= 500 MHz);
+*   hit rise/fall < 200 ps into its load.
 *
 * How the sizes were chosen
-*   Preamp current 2 x 125 uA sets gm1 ~ 2 mS (gm/Id ~ 16, moderate inversion); the
-*   load R_L ~ 3.3 kOhm gives a gain of about 6 and 0.42 V drop, so the pa nets sit at
-*   ~1.38 V, above the highest input common mode (1.4 V) less a threshold: the pair
-*   stays saturated over 1.1-1.4 V. R_L*C(pa) with ~35 fF on each pa net puts the pole
-*   above 1.2 GHz. Low-Vt pair devices keep ~0.45 V on the tail mirror at 1.1 V input
-*   common mode (a standard-Vt pair with its body effect left ~0.3 V). Pair W*L = 7 um2
-*   keeps its offset near 2 mV sigma (trimmed by the DAC anyway) at ~35 fF of Cgs.
-*   Comparator: 40 uA tail, output mirrors x2, so co slews at ~40 uA into ~10 fF.
-*   Total static current: 250 (preamp) + 40 (comparator tail) + 40 (N-mirror branch
-*   when hit is low) + 2.5 (Ih) ~ 0.33 mA, the rest of the 0.45 mA budget is margin
-*   for the fast corner.
+*   Preamp 2 x 100 uA: gm1 ~1.4 mS with R_L ~3.3 kOhm gives a gain of ~4.5 and a 0.33 V
+*   drop, so pa_p / pa_n sit near 1.48 V and the pair stays saturated over the 1.1-1.4 V
+*   input common mode. ~40 fF on each pa net (pair drain, stage-2 gate, switch, wire)
+*   puts the pole near 1.9 GHz. Low-Vt pair devices leave ~0.4 V on the tail mirror at
+*   1.1 V input common mode; a standard-Vt pair with its body effect left ~0.3 V.
+*   Pair W*L = 7 um2: 2.9 mV sigma of the pair's Vth difference (lvt A_VT ~5.5 mV um) at
+*   ~40 fF input capacitance; the whole cell reads ~4 mV sigma of offset, which the DAC
+*   trims (its range is +/-24 steps of 6.3 mV).
+*   Stage 2, 2 x 30 uA into 12.7 kOhm: gain ~5, output common mode ~1.40 V for the OTA.
+*   OTA 40 uA with x2 output mirrors: co slews at up to 80 uA.
+*   Static current at typical: 200 + 60 + 40 + 2 x 10 (bleeds) + ~50 (NMOS mirror branch
+*   in the idle state) + 1.2 (Ih) ~ 0.39 mA; all of it scales with Iref from figtoa_bias.
+*
+* Use
+*   Inside the hysteresis window (about -0.6 to +2.0 mV of inp - inn at typical) the
+*   comparator is bistable, and a .op there may land on the metastable point of the
+*   feedback loop, where .ac and .noise mean nothing. A bench that linearises puts
+*   inp - inn outside the window or pins the state (.nodeset), and checks that hit sits
+*   at a rail. The preamp's gain is flat (within 1%) over +/-10 mV, so noise read a few
+*   mV off balance is the balanced figure (R1); at -105 mV it is down to ~0.67 of it.
+*   inn takes a kick when inp steps (the pair's common source couples through Cgs of
+*   XM2): ~0.5 mV of extra dynamic threshold with the 3 pF on ref, more with less.
 
 .subckt figtoa_disc vdd vss inp inn hit vbn vbp
 
-* ---- 1. Preamplifier -------------------------------------------------------------
-* pair halves, separate instances (each its own mismatch draw); common-centroid when drawn
-XM1 pa_n inp tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ W*L=7 um2: offset ~2 mV, Cgs ~35 fF; gm ~2 mS at 125 uA
+* ---- preamplifier ------------------------------------------------------------------
+* pair halves: separate instances, each its own mismatch draw (common-centroid when drawn)
+XM1 pa_n inp tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ 7 um2: 2.9 mV pair offset sigma, ~40 fF at the input; gm ~1.4 mS at 100 uA
 XM2 pa_p inn tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ matched to XM1
-* loads: res_high_po w=1.41 (2 heads ~440 Ohm + 325 Ohm/sq body) -> ~3.3 kOhm each
-XR1 vdd pa_n vss sky130_fd_pr__res_high_po w=1.41 l=12   $ 3.3 kOhm: gain gm1*R ~6, 0.42 V drop, pole >1 GHz with ~35 fF
-XR2 vdd pa_p vss sky130_fd_pr__res_high_po w=1.41 l=12   $ matched to XR1; 17 um2 keeps load mismatch under ~0.5 mV at the input
-* tail: vbn mirror, 5 uA/um at L=1
-XM3 tp vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=101.16 ps=101.16   $ 250 uA (12.5 x the bias diode W=4); Vdsat ~0.18 V
-* estimated wire on the preamp outputs (schematic only; dropped when drawn)
-Cw1 pa_p vss 5f   $ estimated wire, pa_p to comparator and hysteresis switch
-Cw2 pa_n vss 5f   $ estimated wire, pa_n to comparator and hysteresis switch
+XR1 vdd pa_n vss sky130_fd_pr__res_high_po w=1.41 l=12   $ ~3.3 kOhm (2 heads ~0.44 k + 8.7 sq): gain ~4.5, pole ~1.9 GHz; 17 um2: <1 mV offset
+XR2 vdd pa_p vss sky130_fd_pr__res_high_po w=1.41 l=12   $ matched to XR1
+XM3 tp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81.16 ps=81.16   $ 200 uA tail = 10 x the bias diode (W=4, 20 uA)
+Cw1 pa_p vss 5f   $ estimated wire: pa_p to stage 2 and the hysteresis switch (schematic only)
+Cw2 pa_n vss 5f   $ estimated wire: pa_n to stage 2 and the hysteresis switch (schematic only)
 
-* ---- 2. Comparator ---------------------------------------------------------------
-XM5 dp pa_p ts vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=13.16 ps=13.16   $ 1.8 um2: offset ~4 mV / preamp gain 5 ~ 0.8 mV at the input; ~10 fF on pa_p
-XM6 dn pa_n ts vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=13.16 ps=13.16   $ matched to XM5
-XM7 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ 60 uA tail
-XP5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ diode load
-XP6 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ matched to XP5
-XP5x dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ cross-coupled, alpha = 0.5 of the diode: doubles the diode current swing, far from latching
-XP6x dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ matched to XP5x
-XP7 co dp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=17.16 ps=17.16   $ x2 of XP5: pulls co up
-XP8 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ x1 of XP6 into the NMOS mirror
-XN9 nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ NMOS mirror diode
-XN10 co nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ x2: pulls co down
+* ---- stage 2 -----------------------------------------------------------------------
+XM21 s2_n pa_p t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 1 um2: its offset / 4.5 ~1 mV at the input; ~4 fF on pa_p
+XM22 s2_p pa_n t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ matched to XM21
+XR21 vdd s2_n vss sky130_fd_pr__res_high_po w=0.69 l=25   $ ~12.7 kOhm: gain ~5 at 30 uA, 0.38 V drop
+XR22 vdd s2_p vss sky130_fd_pr__res_high_po w=0.69 l=25   $ matched to XR21
+XM23 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ 60 uA tail
+Cw3 s2_p vss 3f   $ estimated wire (schematic only)
+Cw4 s2_n vss 3f   $ estimated wire (schematic only)
 
-* ---- 3. Output inverters ----------------------------------------------------------
-XN14 cb co vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16   $ small: keeps co's load ~3 fF
-XP14 cb co vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56   $ ~2.4x NMOS for a mid-rail trip point
-XN15 hit cb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.76 ps=3.76   $ 24 fF load (inv_1 + 20 fF wire + switch) in < 100 ps
-XP15 hit cb vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.56 ps=7.56   $ same for the rising edge
+* ---- OTA with push-pull output ----------------------------------------------------------
+XM5 dp s2_p ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ short: least load on s2; offset / (4.5 x 5) is negligible
+XM6 dn s2_n ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ matched to XM5
+XM7 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=17.16 ps=17.16   $ 40 uA tail
+XP5 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ diode load, small: fast node
+XP6 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ matched to XP5
+XP5x dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ cross-coupled, 0.21 of XP5: +25% OTA gain, far from latching; in idle it feeds XB1, halving co's idle current
+XP6x dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ matched to XP5x
+XB1 dp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ 10 uA bleed: XP5 never turns off, its swing stays ~0.3 V
+XB2 dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ matched to XB1
+XP7 co dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ x2 of XP5: pulls co up
+XP8 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ x1 of XP6 into the NMOS mirror
+XN9 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16   $ NMOS mirror diode
+XN10 co nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ x2 of XN9: pulls co down
+Cw5 co vss 2f   $ estimated wire (schematic only)
 
-* ---- 4. Hysteresis ------------------------------------------------------------------
-XP11 hs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=4.16 ps=4.16   $ Ih = 1.5 x 1.67 ~2.5 uA: 2*Ih/gm1 ~2.5 mV hysteresis
+* ---- output inverters ----------------------------------------------------------------
+XN14 cb co vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16   $ strong N, weak P: trip ~0.75 V, co travels less on the rising edge
+XP14 cb co vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ minimum; the falling edge (end of ToT) may be slower
+XN15 hit cb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.76 ps=3.76   $ ~25 fF load (inv_1 + 20 fF wire + switch): fall ~100 ps
+XP15 hit cb vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.56 ps=7.56   $ rise ~100 ps into the same load
+
+* ---- hysteresis --------------------------------------------------------------------------
+XP11 hs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=2.56 ps=2.56   $ Ih ~1.2 uA: ~2.5 mV hysteresis at the input (0.4 step), centred in 1.9-3.2 mV
 XP12 pa_n hit hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ hit low: Ih into pa_n holds the low state; minimum size, least kick on pa_n
 XP13 pa_p cb hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ hit high: Ih into pa_p holds the high state
 

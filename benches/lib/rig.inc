@@ -5,8 +5,8 @@
 * edges through 50 Ohm, and a reset released at 1.2 us through 1 kOhm; `hit`
 * loaded by its next stage, a kit buffer input (sky130_fd_sc_hd__buf_1) and
 * ~100 um of wire, whose output the logic reads.
-* The bench adds the sensor on `in` and drives the logic's `start`,
-* `override` and `ci5..ci0` nodes (tie them to `low` when unused).
+* The bench adds the sensor on `in` and the logic (figtoa_logic, or
+* figtoa_logic_sweep for a code sweep) on clk, rst_n, hitb and d5..d0.
 * With T_SETTLE = 128, T_ZERO = 2, T_HOLD = 4 and N_VOTE = 15 the search
 * takes 128 + 8 * 22 clocks after reset: done rises at about 8.85 us.
 .include $ROOT/cells/channel.spice
@@ -27,4 +27,3 @@ Rclk clk_s clk 50
 Vrst rst_s 0 PWL(0 0 1.2u 0 1.2005u {vdd})
 Rrst rst_s rst_n 1k
 Vlow low 0 0
-Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic

@@ -1,46 +1,81 @@
-// figtoa_sweep_cosim: bench stimulus for the threshold bench's code sweep (R5).
-// On the first clock at which `go` is high it raises override and puts code 0
-// on code_in for HOLD clocks, then codes FIRST, FIRST + 1, ..., FIRST + COUNT - 1
-// for HOLD clocks each, then drops override. One vector in, one out (d_cosim):
-//   in_vec  = {clk, go}
-//   out_vec = {override, code_in[5:0]}
+// Bench stimulus for the threshold bench's code sweep (R5), and the d_cosim
+// top that runs it with the calibration logic in one Icarus image (ngspice
+// loads one Icarus design per process, so the two share one d_cosim instance).
+//
+// figtoa_sweep: on the first clock at which `go` is high it raises override
+// and puts code 0 on code_in for HOLD clocks, then codes FIRST, FIRST + 1, ...,
+// FIRST + COUNT - 1 for HOLD clocks each, then drops override for good.
 `timescale 1ns/1ps
-module figtoa_sweep_cosim #(
+module figtoa_sweep #(
     parameter int FIRST = 18,
     parameter int COUNT = 13,
     parameter int HOLD  = 2
 ) (
-    input  logic [1:0] in_vec,
-    output logic [6:0] out_vec
+    input  logic       clk,
+    input  logic       go,
+    output logic       override,
+    output logic [5:0] code_in
 );
-    logic clk, go;
-    assign clk = in_vec[1];
-    assign go  = in_vec[0];
+    logic ended = 1'b0;
+    int   step = 0;      // codes of the sweep already put out
+    int   held = 0;
 
-    logic       ovr = 1'b0;
-    logic       ended = 1'b0;
-    logic [5:0] code = 6'd0;
-    int         step = 0;      // codes of the sweep already put out
-    int         held = 0;
+    initial begin
+        override = 1'b0;
+        code_in  = 6'd0;
+    end
 
     always_ff @(posedge clk) begin
         if (go && !ended) begin
-            if (!ovr) begin
-                ovr  <= 1'b1;          // first clock: code 0 under override
-                held <= 0;
-                code <= 6'd0;
+            if (!override) begin
+                override <= 1'b1;      // first clock: code 0 under override
+                held     <= 0;
+                code_in  <= 6'd0;
             end else if (held == HOLD - 1) begin
                 held <= 0;
                 if (step == COUNT) begin
-                    ovr   <= 1'b0;
-                    ended <= 1'b1;
-                    code  <= 6'd0;
+                    override <= 1'b0;
+                    ended    <= 1'b1;
+                    code_in  <= 6'd0;
                 end else begin
-                    code <= 6'(FIRST + step);
-                    step <= step + 1;
+                    code_in <= 6'(FIRST + step);
+                    step    <= step + 1;
                 end
             end else held <= held + 1;
         end
     end
-    assign out_vec = {ovr, code};
+endmodule
+
+// figtoa_cal_sweep_cosim: the logic with its override and code_in driven by
+// figtoa_sweep. One vector in, one out, most significant bit first:
+//   in_vec  = {clk, rst_n, start, hit, go}
+//   out_vec = {done, err, code[5:0], override}
+module figtoa_cal_sweep_cosim (
+    input  logic [4:0] in_vec,
+    output logic [8:0] out_vec
+);
+    logic       override;
+    logic [5:0] code_in, code;
+    logic       done, err;
+
+    figtoa_sweep u_sweep (
+        .clk      (in_vec[4]),
+        .go       (in_vec[0]),
+        .override (override),
+        .code_in  (code_in)
+    );
+
+    figtoa_cal u_cal (
+        .clk      (in_vec[4]),
+        .rst_n    (in_vec[3]),
+        .start    (in_vec[2]),
+        .hit      (in_vec[1]),
+        .override (override),
+        .code_in  (code_in),
+        .code     (code),
+        .done     (done),
+        .err      (err)
+    );
+
+    assign out_vec = {done, err, code, override};
 endmodule
