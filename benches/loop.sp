@@ -8,10 +8,9 @@ figtoa loop bench: TIA loop gain by Tian's method, Cdet = 6 pF and 3.4 pF
 *     D = 2 (I1 V2 - V1 I2) + V1 + I2,    T = D / (1 - D)
 * (Tian et al., IEEE Circuits and Devices Magazine, 2001), T being the loop gain,
 * positive at low frequency. The phase margin is 180 deg + phase(T) where |T| = 1.
-* Each out is loaded by the gain stage's input: a 3 pF cap_mim_m3_1 (38 x 38 um) in
-* series with 0.6 pF (the gain stage's gate and wire) to vss, ~100 kOhm of gate bias
-* resistor (res_high_po) across the 0.6 pF, and ~20 fF of wire; this stands in for
-* figtoa_gain until that cell exists.
+* Each out is loaded by its next stage, the gain stage figtoa_gain (its 3 pF coupling
+* MIM into the input device's gate), and ~20 fF of wire; the gain stage's output
+* carries the discriminator's input and its wire as an estimated 120 fF.
 * open_loop_gain_db: |v(out)/v(in)| of the 6 pF amplifier in run 1 at 10 kHz, where
 * the loop is open at the probe (the amplifier's own gain with its real load).
 * v_rl_v: voltage across the load resistor R_L of the 6 pF amplifier.
@@ -25,9 +24,8 @@ Xa6 vdd 0 in6 out6 fb6 vbn vbp vcn figtoa_tia_amp
 Vi6 fb6 out6 dc 0 ac 0
 Ii6 0 fb6 dc 0 ac 0
 Cdet6 in6 0 6p
-XCc6 out6 ng6 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-Cg6 ng6 0 0.6p $ gain stage input: gate and wire, estimated
-XRg6 ng6 0 0 sky130_fd_pr__res_high_po w=0.69 l=215 $ ~100 kOhm: the gain stage's gate bias resistor (high-pass tau ~360 ns)
+Xg6 vdd 0 out6 gout6 ref6 vbn vcn figtoa_gain $ the next stage: the gain stage itself
+Cwg6 gout6 0 120f $ the gain stage's load: disc input ~100 fF and ~20 fF of wire, estimated
 Cw6 out6 0 20f $ estimated wire
 
 * ---- Cdet = 3.4 pF ----
@@ -35,17 +33,15 @@ Xa3 vdd 0 in3 out3 fb3 vbn vbp vcn figtoa_tia_amp
 Vi3 fb3 out3 dc 0 ac 0
 Ii3 0 fb3 dc 0 ac 0
 Cdet3 in3 0 3.4p
-XCc3 out3 ng3 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-Cg3 ng3 0 0.6p $ gain stage input: gate and wire, estimated
-XRg3 ng3 0 0 sky130_fd_pr__res_high_po w=0.69 l=215 $ ~100 kOhm: the gain stage's gate bias resistor (high-pass tau ~360 ns)
+Xg3 vdd 0 out3 gout3 ref3 vbn vcn figtoa_gain $ the next stage: the gain stage itself
+Cwg3 gout3 0 120f $ the gain stage's load: disc input ~100 fF and ~20 fF of wire, estimated
 Cw3 out3 0 20f $ estimated wire
 
 * unused TIA wrapper, so that signoff finds figtoa_tia instantiated (figtoa_tia_amp lives in its file)
 Xt vdd 0 int outt vbn vbp vcn figtoa_tia
 Cdett int 0 3.4p
-XCct outt ngt sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-Cgt ngt 0 0.6p $ gain stage input, estimated
-XRgt ngt 0 0 sky130_fd_pr__res_high_po w=0.69 l=215 $ ~100 kOhm: the gain stage's gate bias resistor (high-pass tau ~360 ns)
+Xgt vdd 0 outt goutt reft vbn vcn figtoa_gain $ the next stage: the gain stage itself
+Cwgt goutt 0 120f $ the gain stage's load: disc input ~100 fF and ~20 fF of wire, estimated
 Cwt outt 0 20f $ estimated wire
 
 .control

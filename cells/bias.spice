@@ -30,7 +30,7 @@
 *   turning on both halves of the loop; with sx at ground S3 sees Vgs = -vbn and is
 *   off. S1 draws 30 nA at tt once started (4 nA at ss -20 C, 80 nA at ff -20 C).
 *   Without S3 the cell stays in its zero state (3 pA), so the start-up is needed.
-* Simulated (scratch, tt 27 C 1.8 V): 20.0 uA in M1, 69 uA from vdd in all; vbn 0.781 V,
+* Simulated in a block deck that the project does not keep (tt 27 C 1.8 V): 20.0 uA in M1, 69 uA from vdd in all; vbn 0.781 V,
 *   vbp 0.579 V, vcn 1.090 V. A 4/1 copy of vbn under a 4/1 vcn cascode (about 0.25 V
 *   across the copy) carries 18.7 uA: mirrors at that Vds get ~7% less than Iref.
 *   Iref over corners (that copy): 13.1 uA ss -20 C 1.71 V, 17.2 uA ss 85 C 1.71 V,
