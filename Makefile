@@ -31,12 +31,12 @@ build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 
 rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
 
-# prints rtl_failures and reset_unknown_outputs; fails if the bench did not finish
+# prints rtl_failures, reset_unknown_outputs and search_noise_misses; fails if the bench did not finish
 logic-bench: build/rtl/cal_tb
 	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log; rc=$$?; \
 	  grep -E '^(ok|FAIL|noise|reset test)' build/rtl/cal_tb.log >&2; \
-	  grep -E '^(rtl_failures|reset_unknown_outputs) = ' build/rtl/cal_tb.log; \
-	  test $$rc -eq 0 && test $$(grep -cE '^(rtl_failures|reset_unknown_outputs) = ' build/rtl/cal_tb.log) -eq 2
+	  grep -E '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log; \
+	  test $$rc -eq 0 && test $$(grep -cE '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log) -eq 3
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -15,7 +15,9 @@
 // Reset test: every output is known (no x or z) while reset is held and at the
 // first clocks after it, with hit unknown at power-up.
 //
-// Prints "rtl_failures = N" and "reset_unknown_outputs = N".
+// Prints "rtl_failures = N", "reset_unknown_outputs = N" and
+// "search_noise_misses = N" (false err or a code more than one step off, of
+// NOISY_RUNS noisy searches).
 `timescale 1ns/1ps
 module figtoa_cal_tb;
     localparam int    N3 = 15;
@@ -135,6 +137,7 @@ module figtoa_cal_tb;
             end
             $display("noise 3 mV rms: %0d of %0d runs with a false err, %0d with a code more than one step off",
                      bad_err, NOISY_RUNS, bad_code);
+            $display("search_noise_misses = %0d", bad_err + bad_code);
             if ((bad_err + bad_code) * 100 > NOISY_RUNS) begin
                 failures++;
                 $display("FAIL noisy searches above 1%%");
