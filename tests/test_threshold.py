@@ -68,6 +68,16 @@ def write(path, text):
     return str(path)
 
 
+def bench_files(tmp_path, sched, t, highs):
+    """A schedule and a hit waveform as a bench writes them; returns the CLI's file arguments."""
+    s = write(tmp_path / "s.txt", sched)
+    with open(tmp_path / "t.txt", "w") as fh:
+        fh.write("time hit\n")
+        for a, b in zip(t, hit_wave(t, highs)):
+            fh.write(f"{a:.9e} {b:.6e}\n")
+    return ["--schedule", s, "--tran", str(tmp_path / "t.txt")]
+
+
 def test_cli_known_threshold_and_toggle(tmp_path, capsys):
     # sweep: code 0 then 20..27, 40 ns each from 1 us; hit low from code 24
     # pulses: 2.00 + 0.05 k fC every 200 ns from 2 us; pulses 6, 7, 8 fire (2.30 fC first)
@@ -76,12 +86,7 @@ def test_cli_known_threshold_and_toggle(tmp_path, capsys):
     highs += [(2e-6 + 200e-9 * k + 3e-9, 2e-6 + 200e-9 * k + 8e-9) for k in (6, 7, 8)]
     sched = ("vdd 1.8\nt_first 2e-6\nspacing 200e-9\nwindow 50e-9\npulses 9\nq0_fc 2.0\ndq_fc 0.05\n"
              "sweep_t0 1e-6\nsweep_hold 40e-9\nsweep_first 20\nsweep_count 8\ncode 40\nn3 15\n")
-    s = write(tmp_path / "s.txt", sched)
-    with open(tmp_path / "t.txt", "w") as fh:
-        fh.write("time hit\n")
-        for a, b in zip(t, hit_wave(t, highs)):
-            fh.write(f"{a:.9e} {b:.6e}\n")
-    rc = T.main(["--schedule", s, "--tran", str(tmp_path / "t.txt")])
+    rc = T.main(bench_files(tmp_path, sched, t, highs))
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
     assert rc == 0
     assert float(out["threshold_fc"]) == pytest.approx(2.30)
@@ -114,12 +119,7 @@ def test_cli_untrimmed_staircase(tmp_path, capsys):
     highs += [(3e-6 + 200e-9 * k + 3e-9, 3e-6 + 200e-9 * k + 8e-9) for k in range(9, 10)]
     sched = ("vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 8\nq0_fc 2.0\ndq_fc 0.05\n"
              "u_t_first 3e-6\nu_pulses 10\nu_q0_fc 1.5\nu_dq_fc 0.1\n")
-    s = write(tmp_path / "s.txt", sched)
-    with open(tmp_path / "t.txt", "w") as fh:
-        fh.write("time hit\n")
-        for a, b in zip(t, hit_wave(t, highs)):
-            fh.write(f"{a:.9e} {b:.6e}\n")
-    rc = T.main(["--schedule", s, "--tran", str(tmp_path / "t.txt"), "--no-sweep", "--untrimmed"])
+    rc = T.main(bench_files(tmp_path, sched, t, highs) + ["--no-sweep", "--untrimmed"])
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
     assert rc == 0
     assert float(out["threshold_fc"]) == pytest.approx(2.20)
