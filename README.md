@@ -19,11 +19,11 @@ compensation. Main figure: ToA jitter <= 40 ps for 8 fC into 3.4 pF.
 
 | block | file | what it is |
 |---|---|---|
-| bias | cells/bias.spice `figtoa_bias` | beta multiplier (K = 4, res_high_po), start-up that acts only while the loop is off; Iref 20 uA |
+| bias | cells/bias.spice `figtoa_bias` | beta multiplier (K = 4, res_high_po), start-up that acts only while the loop is off; designed for Iref = 20 uA |
 | TIA | cells/tia.spice `figtoa_tia` | shunt-feedback TIA: low-Vt NMOS input, NMOS cascode with split current, low-Vt source follower, Rf 10.7 kOhm |
-| gain | cells/gain.spice `figtoa_gain` | AC-coupled (3 pF MIM) degenerated cascode common source, gain ~5, bias from an Iref-tracking node; identical replica drives `ref` |
-| DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal; step ~6.3 mV (~0.17 fC) |
-| disc | cells/disc.spice `figtoa_disc` | resistively loaded NMOS preamp, second stage, push-pull comparator with ~2.6 mV hysteresis, inverters to `hit` |
+| gain | cells/gain.spice `figtoa_gain` | AC-coupled (3 pF MIM) degenerated cascode common source designed for a gain of 4 to 6, bias from an Iref-tracking node; identical replica drives `ref` |
+| DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal; designed for a step of 6.3 mV at the discriminator input (0.18 fC) |
+| disc | cells/disc.spice `figtoa_disc` | resistively loaded NMOS preamp, second stage, push-pull comparator with hysteresis designed for 0.3 to 0.5 of a step, inverters to `hit` |
 | channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads; bias + one channel |
 | logic | rtl/figtoa_cal.sv | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 2, 0) and c0 + 1, result c0 + N3 (N3 = 15), err, override |
 
