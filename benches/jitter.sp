@@ -4,9 +4,14 @@ figtoa jitter: .noise estimate of sigma-v over the slope at the threshold crossi
 * preamplifier's differential output pa_p - pa_n (R1):
 *  1. c0, the toggle code, by a binary search of DC operating points: the
 *     lowest code at which the preamp's output is negative on the baseline.
-*  2. .noise at c0, where the preamp is balanced at idle as it is at the
-*     crossing: output noise density of pa_p - pa_n, 10 kHz to 20 GHz.
-*  3. .tran of one 8 fC pulse into 3.4 pF at code c0 + N3 (N3 = 15, the
+*  2. code_noise: c0 or c0 - 1, whichever leaves the preamp nearer balance
+*     (D5), as the preamp is at the crossing, with hit at a rail (the
+*     comparator off its metastable point; which rail does not move the
+*     preamp's noise gain: the hysteresis current is 1.2 uA of the 200 uA tail).
+*  3. .noise at code_noise: output noise density of pa_p - pa_n, 10 kHz to
+*     20 GHz. The deck also prints the preamp's offset there, the
+*     discriminator tail's Vds (D7) and the gain output's baseline.
+*  4. .tran of one 8 fC pulse into 3.4 pF at code c0 + N3 (N3 = 15, the
 *     trim the logic adds): the slope where pa_p - pa_n crosses zero rising.
 * measure.jitter then gives sigma_v_mv, slope_mv_per_ps and jitter_ps.
 * This is a .noise estimate: ngspice's transient has no device noise.
@@ -81,13 +86,78 @@ while bitw >= 1
   end
   let bitw = bitw / 2
 end
-let code_noise = reg + 1
-echo "code_noise = $&code_noise"
-if code_noise + n3 > 63
-  echo "Error: jitter: toggle code $&code_noise leaves no room for N3"
+let c0 = reg + 1
+echo "toggle_code_dc = $&c0"
+if c0 + n3 > 63
+  echo "Error: jitter: toggle code $&c0 leaves no room for N3"
   quit 1
 end
-* ---- 2. .noise at the toggle code, preamp balanced as at the crossing
+* ---- 2. the code nearest the preamp's balance (D5): c0 (output below zero) or
+* c0 - 1 (above zero), whichever leaves the smaller |pa_p - pa_n|, with hit
+* at a rail
+let code_noise = c0
+if c0 >= 1
+  let cm = c0 - 1
+  let c = cm
+  let v5 = floor(c/32)*vnom
+  let c = c - 32*floor(c/32)
+  let v4 = floor(c/16)*vnom
+  let c = c - 16*floor(c/16)
+  let v3 = floor(c/8)*vnom
+  let c = c - 8*floor(c/8)
+  let v2 = floor(c/4)*vnom
+  let c = c - 4*floor(c/4)
+  let v1 = floor(c/2)*vnom
+  let c = c - 2*floor(c/2)
+  let v0 = c*vnom
+  alter vd5 dc = $&v5
+  alter vd4 dc = $&v4
+  alter vd3 dc = $&v3
+  alter vd2 dc = $&v2
+  alter vd1 dc = $&v1
+  alter vd0 dc = $&v0
+  op
+  let pdm = 1e3*(v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n))
+  let hm = v(hit)
+  set pdms = "$&pdm"
+  set hms = "$&hm"
+  setplot const
+  destroy all
+  let pdm_c = $pdms
+  let hm_c = $hms
+  echo "preamp_offset_below_mv = $&pdm_c"
+end
+let c = c0
+let v5 = floor(c/32)*vnom
+let c = c - 32*floor(c/32)
+let v4 = floor(c/16)*vnom
+let c = c - 16*floor(c/16)
+let v3 = floor(c/8)*vnom
+let c = c - 8*floor(c/8)
+let v2 = floor(c/4)*vnom
+let c = c - 4*floor(c/4)
+let v1 = floor(c/2)*vnom
+let c = c - 2*floor(c/2)
+let v0 = c*vnom
+alter vd5 dc = $&v5
+alter vd4 dc = $&v4
+alter vd3 dc = $&v3
+alter vd2 dc = $&v2
+alter vd1 dc = $&v1
+alter vd0 dc = $&v0
+op
+let pd0_c = 1e3*(v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n))
+set pd0s = "$&pd0_c"
+setplot const
+destroy all
+let pd0_c = $pd0s
+if c0 >= 1
+  if abs(pdm_c) < abs(pd0_c) and (hm_c < 0.1*vnom or hm_c > 0.9*vnom)
+    let code_noise = c0 - 1
+  end
+end
+echo "code_noise = $&code_noise"
+* ---- 3. .noise at that code, preamp as near balance as the DAC allows
 let c = code_noise
 let v5 = floor(c/32)*vnom
 let c = c - 32*floor(c/32)
@@ -109,11 +179,15 @@ alter vd0 dc = $&v0
 op
 let pd_noise_mv = 1e3*(v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n))
 let hit_at_noise_v = v(hit)
+let tail_vds_v = v(xdut.xch.xdisc.tp)
+let gout_base_v = v(xdut.xch.gout)
 echo "preamp_offset_at_noise_mv = $&pd_noise_mv"
 echo "hit_at_noise_v = $&hit_at_noise_v"
+echo "tail_vds_v = $&tail_vds_v"
+echo "gout_base_v = $&gout_base_v"
 * .noise means nothing on the comparator's metastable point: hit must sit at a rail
-if hit_at_noise_v > 0.1*vnom
-  echo "Error: jitter: hit is not low at the noise operating point"
+if hit_at_noise_v > 0.1*vnom and hit_at_noise_v < 0.9*vnom
+  echo "Error: jitter: hit sits at neither rail at the noise operating point"
   quit 1
 end
 noise v(xdut.xch.xdisc.pa_p, xdut.xch.xdisc.pa_n) i.xsen.isig dec 20 10k 20G
@@ -122,8 +196,8 @@ setplot previous
 wrdata noise.txt onoise_spectrum
 setplot const
 destroy all
-* ---- 3. .tran of 8 fC at c0 + N3: the slope where pa_p - pa_n crosses zero
-let code_tran = code_noise + n3
+* ---- 4. .tran of 8 fC at c0 + N3: the slope where pa_p - pa_n crosses zero
+let code_tran = c0 + n3
 echo "code_tran = $&code_tran"
 let c = code_tran
 let v5 = floor(c/32)*vnom

@@ -17,7 +17,7 @@ figtoa loop bench: TIA loop gain by Tian's method, Cdet = 6 pF and 3.4 pF
 
 Vsup src 0 {vdd}
 Rsup src vdd 1
-Xb vdd 0 vbn vbp vcn figtoa_bias
+Xb vdd 0 vbn vbp vcn vbr figtoa_bias
 
 * ---- Cdet = 6 pF ----
 Xa6 vdd 0 in6 out6 fb6 vbn vbp vcn figtoa_tia_amp

@@ -36,7 +36,7 @@
 *   Iref over corners (that copy): 13.1 uA ss -20 C 1.71 V, 17.2 uA ss 85 C 1.71 V,
 *   21.0 uA ff -20 C 1.89 V (constant gm: Iref follows T^1.5 and 1/R^2).
 *
-.subckt figtoa_bias vdd vss vbn vbp vcn
+.subckt figtoa_bias vdd vss vbn vbp vcn vbr
 * core NMOS: M1 diode and four equal units of M2 (K = 4)
 XM1  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 4/1 at Iref: the vbn diode of the interface
 XM2a nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ K = 4: unit 1 of 4, equal to M1
@@ -57,4 +57,29 @@ XM8  vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=3.16 ps=
 XS1  sx vcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.84 ps=1.84 $ weak pull-up, on only while vcn is low: 30 nA once started
 XS2  sx vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16        $ overpowers S1 once vbn rises
 XS3  nm sx vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16         $ injector nm -> vbn; Vgs = -vbn once started
+* ---- vbr: a current of VDD/5 over a res_high_po resistor (load-tracking reference) ----
+* divider: vset = VDD/5, filtered
+XRA  vdd vsr vss sky130_fd_pr__res_high_po w=0.35 l=71  $ ~72 kOhm: top of the VDD/5 divider (~20 uA)
+XRB  vsr vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5 $ ~18 kOhm: bottom, ratio ~0.2
+XCS  vsr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30       $ 1.8 pF: ~14 kOhm x 1.8 pF = 26 ns, keeps supply noise off vset
+* OTA: PMOS pair (its input, ~0.36 V, is too low for an NMOS pair), NMOS mirror
+XOT  ot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ tail: 1/2 of the vbp diode, ~10 uA
+XOA  oa vsr ot vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, vset side; 8 um2 each: ~2 mV offset, 0.6 % of vset
+XOB  og vrx ot vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, resistor side: og rises when vrx < vset
+XOM1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ mirror diode
+XOM2 og oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ mirror out
+XCO  og vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF: dominant pole of the V-to-I loop (GBW ~15 MHz, follower pole ~0.5 GHz)
+* V-to-I: Mx follows og, vrx = vset, I = vset / Rx
+XMX  nx og vrx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt follower: Vgs ~0.45 V leaves og within the OTA's range at 1.71 V
+XRX  vrx vss vss sky130_fd_pr__res_high_po w=1 l=56    $ Rx ~18 kOhm (same material as R_D): I = 20 uA at tt
+XMD  nx nx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ diode, as M4 of the core
+XMR  vbr nx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:1 copy into the vbr diode
+XMB0 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ vbr diode: 8 units equal to the DAC's NMOS unit (2.88/8), each its own draw: I/8 per DAC unit by geometry
+XMB1 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB2 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB3 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB4 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB5 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB6 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB7 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
 .ends figtoa_bias

@@ -66,7 +66,10 @@ XM1 pa_n inp tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.
 XM2 pa_p inn tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ matched to XM1
 XR1 vdd pa_n vss sky130_fd_pr__res_high_po w=1.41 l=12   $ ~3.3 kOhm (2 heads ~0.44 k + 8.7 sq): gain ~4.5, pole ~1.9 GHz; 17 um2: <1 mV offset
 XR2 vdd pa_p vss sky130_fd_pr__res_high_po w=1.41 l=12   $ matched to XR1
-XM3 tp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=81.16 ps=81.16   $ 200 uA tail = 10 x the bias diode (W=4, 20 uA)
+XM3 tp tg vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58   $ 200 uA tail, W/L 400: Vdsat ~0.09 V hot with low-ohmic resistors, where the inputs sit at ~0.81 V and leave it ~0.14 V (D7)
+XMT1 tg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ copy of the bias's vbp diode (12/1): Iref = 20 uA into the tail's own diode
+XMT2 tg tg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ local diode, 1/10 of XM3 at the same L: the tail carries 10 x Iref at the tail's own current density
+XCT tg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF: holds the tail's gate against the pair's common-source kick
 Cw1 pa_p vss 5f   $ estimated wire: pa_p to stage 2 and the hysteresis switch (schematic only)
 Cw2 pa_n vss 5f   $ estimated wire: pa_n to stage 2 and the hysteresis switch (schematic only)
 

@@ -14,6 +14,9 @@ prints the figures of that bench:
              from one pulse to the next; the pulses come in rising charge)
     pair:    hits, toa_lone_ns (pulse 0), toa_second_ns (pulse 2, 25 ns after pulse 1),
              toa_shift_ps = toa_2 - toa_0
+    noise:   hits, pulses_missed (no edge in a pulse's window), pulses_fired_twice
+             (two or more edges in one window) and hits_outside (edges in the
+             counting window that belong to no pulse)
 """
 import argparse
 import sys
@@ -46,16 +49,25 @@ def pulse_timing(rises, falls, start, window):
     return r - start, after[0] - r
 
 
+def edges_per_pulse(rises, starts, window):
+    """Rising edges of hit in [start, start + window) of each pulse; the windows must not overlap."""
+    starts = np.asarray(starts, float)
+    if starts.size > 1 and np.any(np.diff(starts) < window):
+        raise MeasureError("pulse windows overlap: an edge would count for two pulses")
+    rises = np.asarray(rises, float)
+    return [int(np.count_nonzero((rises >= s) & (rises < s + window))) for s in starts]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--schedule", required=True)
     ap.add_argument("--tran", required=True, help="wrdata with column `hit`")
-    ap.add_argument("--figures", required=True, choices=["channel", "burst", "pair"])
+    ap.add_argument("--figures", required=True, choices=["channel", "burst", "pair", "noise"])
     args = ap.parse_args(argv)
     try:
         sch = read_schedule(args.schedule, ["vdd", "count_from", "count_to", "window", "pulses"])
         n = int(sch["pulses"])
-        need = {"channel": 1, "burst": 2, "pair": 3}[args.figures]
+        need = {"channel": 1, "burst": 2, "pair": 3, "noise": 1}[args.figures]
         if n < need:
             raise MeasureError(f"figures {args.figures} need at least {need} pulses, the schedule has {n}")
         starts = [read_schedule(args.schedule, [f"t{k}"])[f"t{k}"] for k in range(n)]
@@ -66,7 +78,16 @@ def main(argv=None):
         vdd = sch["vdd"]
         rises = rising_edges(t, tr["hit"], vdd)
         falls = falling_edges(t, tr["hit"], vdd)
-        hits = int(np.count_nonzero((rises >= sch["count_from"]) & (rises < sch["count_to"])))
+        counted = rises[(rises >= sch["count_from"]) & (rises < sch["count_to"])]
+        hits = int(counted.size)
+        if args.figures == "noise":
+            per_pulse = edges_per_pulse(counted, starts, sch["window"])
+            inside = sum(per_pulse)
+            print(f"hits = {hits}")
+            print(f"pulses_missed = {sum(1 for n in per_pulse if n == 0)}")
+            print(f"pulses_fired_twice = {sum(1 for n in per_pulse if n > 1)}")
+            print(f"hits_outside = {hits - inside}")
+            return 0
         timing = [pulse_timing(rises, falls, s, sch["window"]) for s in starts]
         if args.figures == "channel":
             print(f"hits = {hits}")

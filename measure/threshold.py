@@ -4,6 +4,8 @@ Effective threshold: the least charge of the bench pulse that fires the
 channel. The bench sends lone pulses of rising charge q_k = q0 + k*dq, one
 every `spacing` from `t_first`; pulse k fired if `hit` rises within `window`
 of its start. The threshold is the charge of the first pulse that fired.
+A staircase of uneven steps gives each charge as q_0, q_1, ... q_{n-1} in
+place of q0_fc and dq_fc.
 
 Search target: the lowest code at which the channel stops firing on its
 baseline when the code steps up from 0. Under override the bench holds code 0,
@@ -26,7 +28,8 @@ import numpy as np
 
 from .waveform import MeasureError, read_schedule, read_table
 
-PULSE_KEYS = ["vdd", "t_first", "spacing", "window", "pulses", "q0_fc", "dq_fc"]
+PULSE_KEYS = ["vdd", "t_first", "spacing", "window", "pulses"]
+EVEN_KEYS = ["q0_fc", "dq_fc"]
 UNTRIMMED_KEYS = ["u_t_first", "u_pulses", "u_q0_fc", "u_dq_fc"]
 SWEEP_KEYS = ["sweep_t0", "sweep_hold", "sweep_first", "sweep_count", "code", "n3"]
 
@@ -83,6 +86,23 @@ def least_firing_charge(charges, fires):
     return float(charges[first]), missed_above
 
 
+def staircase_charges(sch, n, listed):
+    """The staircase's charges: q_0 .. q_{n-1} if listed, else q0_fc + k * dq_fc."""
+    if n < 2:
+        raise MeasureError(f"a staircase needs at least two pulses, the schedule has {n}")
+    if listed:
+        missing = [f"q_{k}" for k in range(n) if f"q_{k}" not in sch]
+        if missing:
+            raise MeasureError(f"the schedule lists q_0 but not {', '.join(missing[:5])}")
+        if f"q_{n}" in sch:
+            raise MeasureError(f"the schedule lists q_{n}, more charges than its {n} pulses")
+        return np.array([sch[f"q_{k}"] for k in range(n)])
+    missing = [k for k in EVEN_KEYS if k not in sch]
+    if missing:
+        raise MeasureError(f"the schedule has neither q_0, q_1, ... nor {', '.join(missing)}")
+    return sch["q0_fc"] + sch["dq_fc"] * np.arange(n)
+
+
 def toggle_target(codes, levels, vdd):
     """Lowest code of an ascending sweep at which hit is low; the sweep must start on a firing code."""
     if len(codes) != len(levels) or len(codes) < 2:
@@ -108,20 +128,23 @@ def main(argv=None):
     try:
         keys = PULSE_KEYS + ([] if args.no_sweep else SWEEP_KEYS) + (UNTRIMMED_KEYS if args.untrimmed else [])
         sch = read_schedule(args.schedule, keys)
+        n_main = int(sch["pulses"])
+        listed = "q_0" in sch
+        charges_main = staircase_charges(sch, n_main, listed)
         tr = read_table(args.tran, ["hit"])
         t = tr[next(iter(tr))]
         hit = tr["hit"]
         vdd = sch["vdd"]
         edges = rising_edges(t, hit, vdd)
-        stairs = [("", sch["t_first"], sch["pulses"], sch["q0_fc"], sch["dq_fc"])]
+        stairs = [("", sch["t_first"], charges_main)]
         if args.untrimmed:
-            stairs.append(("_untrimmed", sch["u_t_first"], sch["u_pulses"], sch["u_q0_fc"], sch["u_dq_fc"]))
-        for tag, t_first, pulses, q0, dq in stairs:
-            n = int(pulses)
+            n_u = int(sch["u_pulses"])
+            stairs.append(("_untrimmed", sch["u_t_first"], sch["u_q0_fc"] + sch["u_dq_fc"] * np.arange(n_u)))
+        for tag, t_first, charges in stairs:
+            n = len(charges)
             starts = t_first + sch["spacing"] * np.arange(n)
             if starts[-1] + sch["window"] > t[-1]:
                 raise MeasureError("the record ends before the last pulse's window")
-            charges = q0 + dq * np.arange(n)
             fires = fired_pulses(edges, starts, sch["window"])
             thr, missed = least_firing_charge(charges, fires)
             print(f"threshold{tag}_fc = {thr:.6g}")

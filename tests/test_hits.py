@@ -100,3 +100,23 @@ def test_bad_tran(bad, tmp_path, capsys):
     assert H.main(["--schedule", str(tmp_path / "s.txt"), "--tran", f"tests/cases/{bad}",
                    "--figures", "channel"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_noise_counts_per_pulse(tmp_path, capsys):
+    # pulse 0 fires once, pulse 1 twice (a re-fire 3 ns after the first hit ends),
+    # pulse 2 not at all; one edge on the baseline at 600 ns belongs to no pulse
+    sched = ("vdd 1.8\ncount_from 50e-9\ncount_to 900e-9\nwindow 30e-9\npulses 3\n"
+             "t0 100e-9\nt1 300e-9\nt2 500e-9\n")
+    highs = [(102e-9, 104e-9), (302e-9, 304e-9), (307e-9, 307.5e-9), (600e-9, 601e-9)]
+    assert H.main(files(tmp_path, sched, highs) + ["--figures", "noise"]) == 0
+    out = parse(capsys.readouterr().out)
+    assert out["hits"] == 4
+    assert out["pulses_missed"] == 1
+    assert out["pulses_fired_twice"] == 1
+    assert out["hits_outside"] == 1
+
+
+def test_noise_rejects_overlapping_windows(tmp_path, capsys):
+    sched = "vdd 1.8\ncount_from 50e-9\ncount_to 900e-9\nwindow 30e-9\npulses 2\nt0 100e-9\nt1 120e-9\n"
+    assert H.main(files(tmp_path, sched, [(102e-9, 104e-9)]) + ["--figures", "noise"]) == 1
+    assert "overlap" in capsys.readouterr().err

@@ -124,3 +124,29 @@ def test_cli_untrimmed_staircase(tmp_path, capsys):
     assert rc == 0
     assert float(out["threshold_fc"]) == pytest.approx(2.20)
     assert float(out["threshold_untrimmed_fc"]) == pytest.approx(2.40)
+
+
+def test_cli_listed_uneven_staircase(tmp_path, capsys):
+    # charges 1.8, 2.0, 2.2, 2.25, 2.3, 2.35 fC from 1 us; fires from the fifth (2.30 fC)
+    t = np.linspace(0, 3e-6, 300001)
+    highs = [(1e-6 + 200e-9 * k + 3e-9, 1e-6 + 200e-9 * k + 8e-9) for k in (4, 5)]
+    qs = [1.8, 2.0, 2.2, 2.25, 2.3, 2.35]
+    sched = "vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 6\n" + "".join(f"q_{k} {q}\n" for k, q in enumerate(qs))
+    rc = T.main(bench_files(tmp_path, sched, t, highs) + ["--no-sweep"])
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert rc == 0
+    assert float(out["threshold_fc"]) == pytest.approx(2.30)
+    assert int(out["pulses_fired"]) == 2
+
+
+@pytest.mark.parametrize("sched", [
+    "vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 3\nq_0 1.8\nq_2 2.0\n",           # q_1 missing
+    "vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 2\nq_0 1.8\nq_1 1.9\nq_2 2.0\n",  # one charge too many
+    "vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 2\nq_0 2.0\nq_1 1.9\n",           # falling
+    "vdd 1.8\nt_first 1e-6\nspacing 200e-9\nwindow 50e-9\npulses 2\n",                               # no charges at all
+])
+def test_cli_rejects_bad_listed_staircase(sched, tmp_path, capsys):
+    t = np.linspace(0, 3e-6, 3001)
+    rc = T.main(bench_files(tmp_path, sched, t, [(1.2e-6 + 3e-9, 1.2e-6 + 8e-9)]) + ["--no-sweep"])
+    assert rc == 1
+    assert "error" in capsys.readouterr().err

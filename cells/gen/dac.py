@@ -22,12 +22,12 @@ for b in range(5, -1, -1):
     p(f"XI2N{b} sd{b} sr{b} vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84 {c2}")
     p(f"XI2P{b} sd{b} sr{b} vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.52 ps=4.52 {c2}")
 p()
-p("* ---- local reference: 8 NMOS units on vbn into a diode of 8 PMOS units ----")
+p("* ---- local reference: 8 NMOS units on vbr into a diode of 8 PMOS units ----")
 NU = "sky130_fd_pr__nfet_01v8 w={wn} l=8 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.58)} ps={2*(wn+0.58)}"
 PU = "sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=17.16 ps=17.16"
 for i in range(8):
-    c = "$ NMOS unit wn/8 on vbn: 2.5 uA; L=8 for ~0.6 % sigma" if i == 0 else "$ = XNR0"
-    p(f"XNR{i} vgp vbn vss vss {NU} {c}")
+    c = "$ NMOS unit on vbr: 2.5 uA; L=8 for ~0.6 % sigma" if i == 0 else "$ = XNR0"
+    p(f"XNR{i} vgp vbr vss vss {NU} {c}")
 for i in range(8):
     c = "$ PMOS unit 8/4 as diode: 8 in parallel average its mismatch to ~0.35 %" if i == 0 else "$ = XPR0"
     p(f"XPR{i} vgp vgp vdd vdd {PU} {c}")
@@ -36,10 +36,10 @@ p("* ---- pedestal: 24 NMOS units pull 24*Ilsb out of ref (cancels code 24), und
 p("XMCB vcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=4.16 ps=4.16 $ copy of the vbp diode at 1/8: ~3 uA for the cascode bias")
 p("XMCD vcp vcp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=2 ps=2 $ weak diode: vcp ~1.1 V, puts the pedestal drains at ~0.35 V")
 p("XCCP vcp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF: holds vcp against the cascode's Cgd when ref steps")
-p("XMCP ref vcp dp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode, 60 uA: ref's steps stay off the units' drains and off vbn")
+p("XMCP ref vcp dp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode, 60 uA: ref's steps stay off the units' drains and off vbr")
 for i in range(24):
     c = "$ = XNR0: pedestal/unit = 24 by construction" if i == 0 else "$ = XNR0"
-    p(f"XNP{i:<2d} dp  vbn vss vss {NU} {c}")
+    p(f"XNP{i:<2d} dp  vbr vss vss {NU} {c}")
 p()
 p("* ---- 63 switched unit cells: PMOS source XP, steering pair XS (to ref) / XD (dump to vss) ----")
 for b in range(5, -1, -1):
