@@ -5,6 +5,10 @@
 *         vbp       gate of a pfet_01v8 diode W=12 L=1 carrying Iref (~1.67 uA per um of W at L=1)
 *         vcn       NMOS cascode gate, about vbn + 0.3 V (an nfet_01v8 mirror under an
 *                   nfet_01v8 cascode of the same current density keeps about 0.2 V)
+*         vbr       gate of a diode of 8 nfet_01v8 2.88/8 units (the DAC's NMOS unit)
+*                   carrying Ir = (VDD/5) / Rx, Rx a res_high_po: ~20 uA at tt. A
+*                   current through a res_high_po load from vbr gives a voltage that
+*                   follows VDD and not the resistor corner or the temperature.
 *
 * Budget: Iref = 20 uA at tt, 27 C, 1.8 V; 0.1 mA in all; starts from supply ramps of
 *         100 ns and 100 us; the start-up draws nA once the loop runs.
@@ -30,7 +34,18 @@
 *   turning on both halves of the loop; with sx at ground S3 sees Vgs = -vbn and is
 *   off. S1 draws 30 nA at tt once started (4 nA at ss -20 C, 80 nA at ff -20 C).
 *   Without S3 the cell stays in its zero state (3 pA), so the start-up is needed.
-* Simulated in a block deck that the project does not keep (tt 27 C 1.8 V): 20.0 uA in M1, 69 uA from vdd in all; vbn 0.781 V,
+* - vbr (design review D2: the DAC's step Ilsb*R_D followed Iref*R_D of the constant-gm
+*   core, 13 to 28 uA over the crossed corners, while the signal's mV/fC did not): a
+*   divider takes VDD/5 (res_high_po, 72 k over 18 k, 1.8 pF on the tap); an OTA (PMOS
+*   pair, since its input sits at ~0.36 V) forces it across Rx through the lvt follower
+*   XMX, so Ir = VDD/5/Rx; an lvt PMOS diode as in the core mirrors Ir into the vbr
+*   diode, whose 8 units equal the DAC's NMOS unit: a 4/1 diode against the DAC's
+*   2.88/8 units gave the step a temperature slope (5.8 mV hot, 7.0 mV cold). The
+*   OTA's 1 pF sets the loop's dominant pole; it starts from the core's vbp, so it
+*   needs no start-up of its own. Ir and R_D are the same material, so the step is
+*   VDD/5 * R_D/(8 Rx): 5.8 to 6.5 mV over all crossed corners (threshold bench's
+*   scratch DC deck), against 5.5 to 7.4 mV with Iref.
+* Simulated in a block deck that the project does not keep (tt 27 C 1.8 V; the core only): 20.0 uA in M1, 69 uA from vdd in all; vbn 0.781 V,
 *   vbp 0.579 V, vcn 1.090 V. A 4/1 copy of vbn under a 4/1 vcn cascode (about 0.25 V
 *   across the copy) carries 18.7 uA: mirrors at that Vds get ~7% less than Iref.
 *   Iref over corners (that copy): 13.1 uA ss -20 C 1.71 V, 17.2 uA ss 85 C 1.71 V,

@@ -3,7 +3,8 @@
 # their own instance (each its own mismatch draw); listing them by hand is
 # error-prone, so this script writes them. The header with the reasons for the
 # sizes is cells/gen/dac_header.txt.
-#   python3 cells/gen/dac.py [wn]     (wn: NMOS unit width in um, the step's knob; default 2.88)
+#   python3 cells/gen/dac.py [wn]     (wn: NMOS unit width in um, default 2.88; it must equal the
+#                                     width of the vbr diode's units in cells/bias.spice)
 # Run from anywhere; it writes cells/dac.spice beside this folder.
 import os
 import sys
