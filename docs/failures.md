@@ -16,6 +16,28 @@ is named; those decks are not kept in the project.
 - **ngspice's `meas avg` over a window past the end of the run gave 0, not an
   error.** Fix: the startup deck checks the run's end time and exact zeros.
 
+- **The threshold followed the constant-gm current over the crossed corners
+  (design review D2).** Fixed code c0 + 15 gave 4.1 fC at ss, 85 C, 1.71 V with
+  low-ohmic resistors (above the 3.6 fC top of the staircase in
+  `signoff sim build/xc/xc.toml threshold`, a scratch configuration with the 16
+  crossed corners). Cause: the step Ilsb*R_D followed Iref*R_D, and Iref of the
+  constant-gm core runs from 13.4 to 28.0 uA over the crossings (startup bench),
+  while the signal's mV/fC falls about 10% with low-ohmic resistors. Fix: the
+  DAC's units hang from vbr, a VDD/5-over-Rx current (Rx of the same material as
+  R_D), so the step is VDD/5 * R_D/(8 Rx) and no longer follows the resistor
+  corner; threshold 3.25 fC at that crossing (scratch run, before the other
+  fixes of this round).
+- **A vbr diode of another geometry than the DAC's units gave the step a
+  temperature slope.** With a 4/1 vbr diode and the DAC's 2.88/8 units the step
+  ran from 5.75 mV (85 C) to 6.97 mV (-20 C) over the crossings. Fix: the vbr
+  diode is 8 units of 2.88/8; the step then runs 5.8 to 6.5 mV, following VDD.
+- **The gain stage on vbr as well lost its gain when hot.** Tried so that its
+  baseline drop I*R_D would stop following 1/R (D7): its gm*R_D then follows
+  sqrt(R) and the mobility, and the signal fell to 27.4 mV/fC at ss, 85 C,
+  1.71 V, low-ohmic (35.6 at tt), moving the threshold by +18%. Fix: the gain
+  stage stays on the constant-gm vbn, which holds its gm*R_D; D7 is mended in the
+  discriminator.
+
 ## TIA
 
 - **A tuning parameter named `nf` set the follower's finger count.** The
@@ -77,6 +99,15 @@ is named; those decks are not kept in the project.
   more than the slow trip point (0.10 to 0.14 fC against the plan's 0.1 fC).
   Systematic, spreading ~0.04 fC over the corners; not fixed, the trimmed
   threshold holds its rows (README).
+
+- **The preamp's tail left saturation at hot, low-ohmic corners (design review
+  D7).** The gain output's baseline falls to 0.81 V at fs, 85 C, 1.71 V,
+  low-ohmic; the 40/1 tail mirrored from vbn kept 0.14 V across it against a
+  Vdsat of ~0.25 V. Cause: the tail's W/L of 40 (fixed by its 1:10 ratio to the
+  4/1 bias diode) and the constant-gm current, 1.5 times its typical value
+  there. Fix: the tail is 200/0.5 (W/L 400) with its own 20/0.5 diode fed by a
+  copy of the vbp diode: Vdsat 0.095 V against 0.141 V of Vds at that crossing
+  (scratch DC deck, --schematic).
 
 ## Logic
 
