@@ -34,7 +34,7 @@ rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
 # prints rtl_failures, reset_unknown_outputs and search_noise_misses; fails if the bench did not finish
 logic-bench: build/rtl/cal_tb
 	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log; rc=$$?; \
-	  grep -E '^(ok|FAIL|noise|reset test)' build/rtl/cal_tb.log >&2; \
+	  grep -E '^(ok|FAIL|miss|noise|reset test)' build/rtl/cal_tb.log >&2; \
 	  grep -E '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log; \
 	  test $$rc -eq 0 && test $$(grep -cE '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log) -eq 3
 

@@ -29,14 +29,22 @@
 //      a majority of hits keeps the bit. The register so ends on the highest
 //      code that still fires, and c0 = register + 1.
 //   3. Confirmation, each also approached from code 0 and decided by majority:
-//      code max(c0 - 2, 0) must fire and code c0 + 1 must not. They sit one step
-//      clear of the toggle point, so baseline noise that makes the decisions
-//      near c0 random cannot raise a false err.
+//      code max(c0 - 3, 0) must fire and code c0 + 2 must not. They sit two
+//      steps clear of c0, so that they stay at least one step from the true
+//      toggle point when noise has put c0 itself one code off; nearer codes
+//      (c0 - 2 and c0 + 1) raised a false err in 2 to 3% of searches at the
+//      circuit's baseline noise (design review D1). c0 + 2 saturates at 63,
+//      which only an N3 below 2 can reach.
 //   4. DONE: code = c0 + N3, done = 1.
 //
-// Majority over N_VOTE samples: with baseline noise of a few mV rms against a
-// 6.3 mV step a single sample is wrong about one time in ten half a step from
-// the toggle point; a majority of 15 is wrong far less than once in 10^4.
+// Majority over N_VOTE samples: the baseline noise at the discriminator's
+// input is 8.5 mV rms at typical and up to 9.5 mV at the corners (.noise of
+// gout - ref at the toggle code), about 1.5 steps of 6.3 mV, with its power at
+// 150 to 560 MHz, so samples 25 ns apart are nearly independent. One sample
+// one step from the toggle point is wrong about one time in four; a majority
+// of 15 about one in 50, two steps away one in 5 x 10^4. The search so ends
+// within one code of the toggle point in more than 99% of runs, and the
+// confirmations, two steps out, rarely disagree (logic bench: search_noise).
 `timescale 1ns/1ps
 module figtoa_cal #(
     parameter int N3       = 15,   // codes for 3 fC at typical (15 steps of 0.18 fC + offsets, see the datasheet)
@@ -78,8 +86,8 @@ module figtoa_cal #(
     // code of each step
     always_comb begin
         case (bit_i)
-            3'd6:    trial = (c0 >= 7'd2) ? 6'(c0 - 7'd2) : 6'd0;   // confirm low: must fire
-            3'd7:    trial = 6'(c0 + 7'd1);                          // confirm high: must not fire
+            3'd6:    trial = (c0 >= 7'd3) ? 6'(c0 - 7'd3) : 6'd0;   // confirm low: must fire
+            3'd7:    trial = (c0 <= 7'd61) ? 6'(c0 + 7'd2) : 6'd63; // confirm high: must not fire (saturates for N3 < 2)
             default: trial = reg_q | (6'd1 << bit_i);                // search trial
         endcase
     end
@@ -152,11 +160,11 @@ module figtoa_cal #(
                         count <= CW'(T_ZERO - 1);
                         cal_code <= 6'd0;
                         case (bit_i)
-                            3'd6: begin   // max(c0 - 2, 0) must fire
+                            3'd6: begin   // max(c0 - 3, 0) must fire
                                 if (!majority) failed <= 1'b1;
                                 bit_i <= 3'd7;
                             end
-                            3'd7: begin   // c0 + 1 must not fire
+                            3'd7: begin   // c0 + 2 must not fire
                                 state <= DONE;
                                 done  <= 1'b1;
                                 if (majority || failed) begin
