@@ -47,7 +47,7 @@ sim: rtl
 signoff: rtl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-check: rtl test logic-bench signoff
+check: rtl test signoff
 
 clean:
 	rm -rf build

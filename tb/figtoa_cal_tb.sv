@@ -43,7 +43,8 @@
 // Plusargs for longer records (the defaults are the project's row):
 //   +sigma_mv=R  noise of the statistical case (default 9.6, the worst corner
 //                rounded up)
-//   +runs=N      its number of searches (default 200)
+//   +runs=N      its number of searches (default 1000: at a miss rate near 0.4%,
+//                200 would pass or fail the 1% bound on the draw of the seed)
 //   +seed=N      its seed (default 7)
 //
 // Prints "rtl_failures = N", "reset_unknown_outputs = N" and
@@ -279,7 +280,7 @@ module figtoa_cal_tb;
             logic e;
             logic [5:0] c;
             if (!$value$plusargs("sigma_mv=%f", sigma)) sigma = SIGMA_WORST;
-            if (!$value$plusargs("runs=%d", runs)) runs = 200;
+            if (!$value$plusargs("runs=%d", runs)) runs = 1000;
             if (!$value$plusargs("seed=%d", s2)) s2 = 7;
             lcg_band = 32'(s2) * 32'd2 + 32'd1; lcg_low = 32'(s2) * 32'd2 + 32'd100001;
             bad_err = 0; bad_code = 0;
