@@ -4,77 +4,144 @@
 *   in   input (sensor charge enters the node); out: follower output (falls for a charge)
 *   fb   far end of Rf (Rf runs from fb to in); figtoa_tia ties fb to out, a loop bench
 *        breaks the loop between out and fb
-*   vbn, vcn  bias of figtoa_bias (vbn: 4/1 nfet_01v8 diode at Iref = 20 uA; vcn: cascode gate)
-*   vbp  not used: the split-current source has its own lvt diode, fed from vbn (the port
-*        stays so that every block has the same bias ports)
+*   vbn  bias of figtoa_bias (4/1 nfet_01v8 diode at Iref = 20 uA): every current here is a
+*        copy of it
+*   vbp, vcn  not used (the cascode is biased from a local replica, the PMOS sources have
+*        their own diodes); the ports stay so that every block has the same bias ports
 * figtoa_tia ports: vdd vss in out vbn vbp vcn  (= figtoa_tia_amp with fb tied to out)
 *
-* Budget (typical): 1.2 mA in the input device + 0.4 mA in the follower; Rf near 10 kOhm;
-*   open-loop gain 33 to 36 dB; 8 fC into 3.4 pF -> 50 to 60 mV at out; phase margin
-*   >= 60 deg at 3.4 pF and 6 pF; R_L keeps >= 0.4 V at ss, -20 C, 1.71 V.
+* Budget (typical): 1.9 mA from vdd; 8 fC into 3.4 pF -> 50 to 60 mV at out; phase margin
+*   >= 60 deg at 3.4 pF and 6 pF at every corner; a 10 mV supply step with 1 ns edges moves
+*   out by <= 0.5 mV (design review D4); jitter <= 25 ps at tt (D6). The plan's open-loop gain
+*   of 33 to 36 dB served the amplitude and the margins; with a third of the input capacitance
+*   32 dB (mid-band) gives both, see below.
 *
-* Core: a cascoded common source. The input device Min (nfet_01v8_lvt) sets gm and the
-* noise; its 1.2 mA is split: about 1.0 mA comes from the PMOS source Mp at the cascode's
-* source (node a) and only about 0.2 mA flows through the cascode Mc into R_L, so R_L can
-* be 3 kOhm with 0.6 V across it. Open-loop gain = gm(Min) * R_L * follower gain
-* = 22 mS * 3.0 kOhm * 0.8 = 34 dB. The DC loop sets in = out = Vgs(Min) (about 0.58 V)
-* and Min carries I(Mp) + (vdd - Vgs(Min) - Vgs(Mf)) / R_L.
+* Core: a cascoded common source with split current, as before, rebuilt for noise (D6) and
+* supply rejection (D4).
+* Noise. Ctot at the input, not the input device's gm, was the problem: the old 600/0.35 input
+* device had Cgg 1.0 pF plus a Miller Cgd of about 1.7 pF (its drain node had a gain of 8 into
+* a 0.2 mA cascode), so Cdet was only 58 % of the 5.9 pF that the series noise works against.
+* The noise at the discriminator goes as en * Ctot; with en^2 = 4kT gamma / gm the figure of
+* merit is sqrt(gamma/gm) * Ctot. A sweep of single devices (nfet_01v8 and _lvt, L 0.15 to 0.35,
+* W 60 to 600 um, 1.2 to 2 mA, tt) put nfet_01v8_lvt at L = 0.15 first: 0.65 fF per um of W
+* against 1.65 at L = 0.35, gm/Id 17 to 20 at W 300 to 600 um.
+* - Min 400/0.15 lvt at 1.5 mA: gm 29 mS, Cgg 0.25 pF, Cgd 0.1 pF. Its drain node now has a
+*   gain of about 4 (0.4 mA in the cascode), so the amplifier's input capacitance (at `in`,
+*   fb held, 10 to 100 MHz) is 0.9 pF against 2.75 pF before.
+* Supply. Nothing that touches o1 or a hangs from vdd any more:
+* - R_L runs from o1 to q, a node with only a 10 pF MIM to vss: no DC current, so no headroom
+*   and no supply path; below 1/(2 pi R_L Cq) = 6.6 MHz the load rises (the loop bench's
+*   10 kHz gain reads 48 dB; 32 dB at 30 MHz is the gain that sets the loop).
+* - The cascode's 0.4 mA comes from Mo, the split 1.1 mA from Mp: PMOS sources with their
+*   gates held to their own rail, so the current stays put when the rail moves; what is left is
+*   their output conductance and capacitance, so both sit on vddf, a rail filtered by 125 Ohm and
+*   70 pF (8.8 ns), long L where the headroom allows (Mp), and degenerated.
+* - The follower's drain has its own filter (1 kOhm, 10 pF).
+* - The level shifter's source Ml is the one device on vdd that reaches the signal (through Cls):
+*   it carries 5 uA and is 4 um wide, a few fF to its n-well.
+* Headroom. o1 used to sit at in + Vgs(Mf) = 1.2 V, which left no room above it for a source.
+*   The follower's gate gf now sits one lvt diode (Mls, 0.54 V) above o1, carried by Ml and
+*   bypassed by Cls, so o1 = 0.68 V and Mo has 0.9 V above it. The cascode gate ncc follows a
+*   replica of gf (r: a copy of Min's Vgs under a copy of Mf's Vgs at the same current
+*   densities), so o1 - a = Vgs(Mc) - Vgs(Mls) tracks over the corners (>= 0.32 V, Vds - Vdsat
+*   of Mc >= 0.22 V over the 20 corners tried).
+* The DC loop sets in = out = Vgs(Min) (0.63 V); Min carries I(Mp) + I(Mo) exactly (q carries
+* no current). Every source follows Iref (constant-gm), 0.7x at ss -20 C, 1.4x at 85 C with
+* low-ohmic resistors; margins were checked at those extremes.
+* Isolated p-wells (deep n-well, drawn later): Mf (body on out), Mls (body on o1), Mr2 (body on
+* r1). Tie their deep n-well to vddf, not vdd, or its junction brings vdd back onto o1; the
+* schematic does not model that junction.
+*
 * How the sizes were chosen (scratch sweeps in ngspice, tt 27 C 1.8 V unless stated):
-* - Min 600/0.35 (120 x 5 um): moderate inversion, gm/Id = 18.6 (22 mS at 1.2 mA),
-*   Cgg 1.0 pF. Widths of 300 to 800 um gave the same noise over slope within 3%;
-*   600 um puts in/out at 0.58 V (more room for R_L) and the 8 fC pulse inside budget.
-*   Low-Vt so that Vgs(Min) + Vgs(Mf) leaves >= 0.4 V on R_L at ss, -20 C, 1.71 V.
-* - R_L 3.0 kOhm: 11 to 14 um traded gain (33.7 to 35.3 dB), amplitude (51 to 61 mV)
-*   and noise over slope; 12 um gives 34.3 dB and 55 mV with 0.2 mA in the cascode,
-*   whose gm (1.9 mS) keeps the pole at node a well above the loop crossover.
-* - Mp, lvt 3/1 x 52 with 350 Ohm of source degeneration (0.35 V): gm(Mp) 4.7 mS is cut
-*   by (1 + gm Rs) = 2.6, so the source adds little noise; the lvt device leaves room
-*   for the drop. Its gate comes from a 3/1 lvt diode with 19 kOhm (52 x 350 Ohm) fed by
-*   a 20 uA copy of vbn, filtered by 108 kOhm and 1 pF (1.5 MHz, to vdd). With 3.2 pF
-*   the TIA took 2.3 us after a 1 us supply ramp to settle within 1 mV; with 1 pF, 1.2 us.
-* - Mc 20/0.5 nfet_01v8 under vcn: node a sits at 0.19 to 0.29 V over the corners,
-*   2.5 to 3 Vdsat of Min.
-* - vbn and vcn are filtered locally (108 kOhm, 1 pF: 1.5 MHz), so that the bias noise
-*   (the vcn branch alone was 0.5 mV rms at out) and the kick of node a into the
-*   cascode gate stay out of the signal, and the TIA's swing stays off the shared
-*   bias lines.
-* - Mf lvt 80/0.35 with its body tied to its source (an isolated p-well in deep n-well
-*   when drawn): no body effect, Vgs 0.62 V at 0.4 mA; this and the low-Vt input keep
-*   0.44 V across R_L at ss -20 C 1.71 V (0.60 V at tt). gm(Mf) 5.9 mS puts its pole
-*   with the ~0.5 pF of the gain stage's input far above the loop.
-* - Ms: 20 copies of the 4/1 vbn diode: 0.4 mA for the follower.
-* - Rf 10.7 kOhm (1.41 x 46 um): near 10 kOhm as planned; it sets the low-frequency
-*   transimpedance, the input pole with Cdet, and so the tail and the loop gain's
-*   crossover (83 MHz at 6 pF, 118 MHz at 3.4 pF).
-* Simulated (scratch, the loop bench and an 8 fC transient, tt 27 C 1.8 V, loaded by a
-*   3 pF MIM into 0.6 pF): 34.3 dB, 8 fC -> 54.5 mV at out, peak 1.62 ns after the pulse
-*   starts, phase margin 78 deg (6 pF) and 73 deg (3.4 pF), 0.60 V on R_L, out 0.58 V,
-*   1.61 mA from vdd for the TIA.
+* - Mc nfet_01v8 80/0.3 at 0.4 mA: gm 6.1 mS keeps the gain at a near 4 (Miller) and its
+*   pole far above the loop; regular Vt so that o1 - a = Vgs(Mc) - Vgs(Mls) is about 0.35 V.
+*   L = 0.15 first: its output resistance (0.8 kOhm at ff -20 C, where its Vds is lowest) let
+*   the mid-band gain follow the corner, and the 8 fC amplitude went 5.4 to 7.2 mV/fC over
+*   tt, ss_hot, ss_cold and ff_cold (threshold 2.7 to 3.55 fC); with L = 0.3, 6.2 to 6.9.
+* - R_L 2.4 kOhm sets 8 fC -> 53 mV (6.6 mV/fC, as before, so the threshold's centring holds);
+*   9.5 and 10.5 um of length gave 6.7 and 7.1 mV/fC and 69 and 67 deg at 3.4 pF.
+* - Mo 20 x (4/0.5 lvt) at 0.4 mA, 0.15 V of degeneration: L = 0.5 halves the output
+*   conductance of L = 0.35 (88 to 52 uA/V from its rail at 10 MHz); wider or longer would not
+*   fit above o1 at fs 85 C 1.71 V with low-ohmic resistors (Vds - Vdsat 0.10 V there).
+* - Mp 56 x (4/1 lvt) at 1.1 mA, 0.15 V of degeneration: L = 1 cuts its rail admittance to a
+*   third of L = 0.35 (40 against 190 uA/V at 10 MHz); its diode Mb3 still leaves its sink Mb1
+*   0.04 V of margin at sf 85 C 1.71 V, low-ohmic (the tightest corner).
+* - Rf1/Cf1 (125 Ohm, 70 pF, 0.19 V at tt) and Rdf/Cdf (1 kOhm, 10 pF): with 60, 70 and 83 pF
+*   the supply step gave 0.37, 0.33 and 0.30 mV at out; the rail drop is what the hot,
+*   low-ohmic corners allow (Mo and Mb1 above).
+* - Mls lvt 5/0.5 at 5 uA: 0.54 V; 4x as wide gave 0.48 V (less room for Mc at ff -20 C).
+* - Ml 4/0.5 lvt at 5 uA from vdd: with 32 um (L = 1) it brought 0.17 mV of supply step through
+*   its drain junction; at 4 um it is 0.02 mV. Its diode Mbl3 is 4 units (Iref/4 in Ml).
+* - Mf lvt 160/0.25 at 0.32 mA (16 x the vbn diode in Ms): Vgs 0.58 V, gm 6.2 mS; its output
+*   conductance, 2 % of gm (L = 0.15 gave 6 %), is what its drain rail reaches out through.
+* - Rf 10.7 kOhm (1.41 x 46 um), unchanged: it sets the transimpedance, the tail and the input
+*   pole; it is now 5 % of the noise.
+* - vbn is filtered locally (100 kOhm, 1 pF); the PMOS gates likewise to their own rail, the
+*   cascode gate to vss. 1 pF each (3.3 pF on Mo's and Mp's gates took 4 % off the supply
+*   step and settles 3x slower after power-up).
+* Simulated (scratch decks, tt 27 C 1.8 V, loaded by figtoa_gain as in the loop bench):
+*   1.90 mA from vdd; Min 1.51 mA, gm 29 mS; in = out 0.63 V, a 0.33 V, o1 0.68 V, gf 1.22 V,
+*   vddf 1.60 V; 32.0 dB at 30 MHz (48 dB at 10 kHz); 8 fC -> 53.2 mV at out, 0.03 mV 25 ns
+*   later; supply step +/-10 mV, 1 ns edges, through 0.5 Ohm: 0.34 mV peak at out; jitter
+*   bench 21.3 ps (Min 76 % of the noise power).
+*   tt, ss_hot, ss_cold, ff_cold: phase margin 73.9 to 75.8 deg (6 pF), 67.2 to 70.9 deg
+*   (3.4 pF); 6.23 to 6.88 mV/fC; jitter 17.6 to 25.2 ps. The 16 crossed corners (ss/ff/sf/fs,
+*   85 C 1.71 V or -20 C 1.89 V, resistors and capacitors low or high): jitter <= 25.2 ps,
+*   phase margin >= 73.1 / 66.5 deg, 5.65 to 7.22 mV/fC.
+*   MIM: about 47,000 um2 (97 pF), 34,000 of it the rail filter Cf1; MIM can sit over the
+*   devices.
 *
 .subckt figtoa_tia_amp vdd vss in out fb vbn vbp vcn
-* input device and cascode
-XMin a in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=120 ad=1.45 as=1.45 pd=11.16 ps=11.16   $ 600/0.35: 22 mS at 1.2 mA, moderate inversion; lvt for R_L headroom
-XMc  o1 ncl a vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=41.16 ps=41.16              $ holds a at 0.24 V; 1.9 mS at 0.2 mA keeps node a's pole high
-XRL  vdd o1 vss sky130_fd_pr__res_high_po w=1.41 l=12                                            $ R_L 3.0 kOhm: 34 dB with gm(Min); 0.6 V across at tt
-* split-current source: about 1.0 mA into node a
-XMp  a pg ps vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 m=52 ad=0.87 as=0.87 pd=7.16 ps=7.16          $ 52 x the diode Mb3: 1.0 mA; lvt leaves room for Rs
-XRs  vdd ps vss sky130_fd_pr__res_high_po w=5.73 l=5                                              $ 350 Ohm, 0.35 V: gm Rs = 1.6, cuts Mp's noise current
-XMb1 nb1 nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16              $ copy of the 4/1 vbn diode: 20 uA
-XMb2 pd ncl nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16               $ cascode: Mb1 sees the Vds of a vcn-cascoded copy
-XMb3 pd pd psd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=7.16 ps=7.16             $ diode, unit of Mp
-XRsd vdd psd vss sky130_fd_pr__res_high_po w=0.69 l=40                                            $ 19 kOhm = 52 x 350 Ohm: degeneration of the diode matches Mp's
-XRb  pd pg vss sky130_fd_pr__res_high_po w=0.35 l=110                                             $ 108 kOhm: with Cb a 1.5 MHz filter on Mp's gate
-XCb  pg vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  $ 1 pF to vdd (Mp's source side): Vsg held at signal frequencies; small, so pg settles 1.2 us after a 1 us supply ramp
-* local bias filters
-XRn  vbn nbl vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 108 kOhm: with Cn 1.5 MHz on the local vbn
-XCn  nbl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF
-XRc  vcn ncl vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 108 kOhm: with Cc 1.5 MHz on the local cascode gate
-XCc  ncl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF: holds Mc's gate against node a's kick
-* source follower and its sink
-XMf  vdd o1 out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=16 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 80/0.35 lvt, body on source (isolated p-well): Vgs 0.62 V, 5.9 mS
-XMs  out nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=9.16 ps=9.16          $ 20 x the 4/1 vbn diode: 0.4 mA
-* feedback resistor
-XRf  fb in vss sky130_fd_pr__res_high_po w=1.41 l=46                                              $ Rf 10.7 kOhm, fb -> in
+* ---- input device, cascode, load
+XMin a in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=80 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 400/0.15 lvt: 29 mS at 1.5 mA, Cgg 0.25 pF (noise goes as en*Ctot)
+XMc  o1 ncc a vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=11.16 ps=11.16      $ 80/0.3: 6.1 mS at 0.4 mA, gain ~4 at a (Miller); L = 0.3 keeps the gain flat over corners
+XRL  o1 q vss sky130_fd_pr__res_high_po w=1.41 l=9.2                                             $ R_L 2.4 kOhm: 8 fC -> 53 mV; to q, so it carries no DC current
+XCq  q vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                  $ 10 pF: q is R_L's AC ground, quiet, 6.6 MHz with R_L
+* ---- cascode gate: replica of gf (copy of Min's Vgs under a copy of Mf's Vgs), filtered
+XMr  r gl osr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=9.16 ps=9.16      $ 2 units of Ml: 10 uA into the replica
+XRsr vdd osr vss sky130_fd_pr__res_high_po w=0.69 l=10                                           $ 5.3 kOhm: the units' degeneration (53 mV)
+XMr2 r r r1 r1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=2 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Mf at half its current density, body on source
+XMr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Min at half its current density
+XRcc r ncc vss sky130_fd_pr__res_high_po w=0.35 l=110                                            $ 100 kOhm: with Ccc 1.6 MHz
+XCcc ncc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF to vss: holds the cascode gate against a's kick
+* ---- filtered rail for the PMOS sources
+XRf1 vdd vddf vss sky130_fd_pr__res_high_po w=20 l=6.5                                           $ 125 Ohm: 0.19 V at tt, 0.3 V at 85 C low-ohmic
+XCf1 vddf vss sky130_fd_pr__cap_mim_m3_1 w=184 l=184                                             $ 70 pF: 8.8 ns; 0.33 mV of supply step at out (60 pF: 0.37 mV)
+* ---- Mo: the cascode's current into o1
+XMo  o1 og os vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ 20 x Mbo3: 0.4 mA; L = 0.5 for output resistance, Vds - Vdsat >= 0.10 V at every corner
+XRso vddf os vss sky130_fd_pr__res_high_po w=2.85 l=2                                            $ 380 Ohm = Rsdo/20: 0.15 V of degeneration
+XMbo1 pdo nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16            $ copy of the 4/1 vbn diode: 20 uA; Vds near vbn's, no cascode needed
+XMbo3 pdo pdo psdo vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ diode, unit of Mo
+XRsdo vddf psdo vss sky130_fd_pr__res_high_po w=0.69 l=15                                        $ 7.6 kOhm: the unit's degeneration (0.15 V)
+XRbo pdo og vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 100 kOhm: with Cbo 1.6 MHz on Mo's gate
+XCbo og vddf sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF to vddf: Vsg held at signal frequencies
+* ---- Mp: the split current into a
+XMp  a pg ps vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=56 ad=1.16 as=1.16 pd=9.16 ps=9.16       $ 56 x Mb3: 1.1 mA; L = 1: a third of L = 0.35's rail admittance
+XRs  vddf ps vss sky130_fd_pr__res_high_po w=10 l=2.9                                            $ 136 Ohm = Rsd/56: 0.15 V of degeneration
+XMb1 pd nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16              $ copy of the vbn diode: 20 uA; 0.04 V of margin at sf 85 C 1.71 V, low-ohmic
+XMb3 pd pd psd vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16          $ diode, unit of Mp
+XRsd vddf psd vss sky130_fd_pr__res_high_po w=0.69 l=15                                          $ 7.6 kOhm: the unit's degeneration
+XRb  pd pg vss sky130_fd_pr__res_high_po w=0.35 l=110                                            $ 100 kOhm: with Cb 1.6 MHz on Mp's gate
+XCb  pg vddf sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF to vddf
+* ---- level shift: gf = o1 + Vgs(Mls), so o1 sits 0.54 V below the follower's gate
+XMl  gf gl osl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16         $ 5 uA (Mbl3/4); 4 um: little junction from vdd onto gf
+XRsl vdd osl vss sky130_fd_pr__res_high_po w=0.35 l=10                                           $ 10.4 kOhm: 52 mV, as Rsdl's
+XMbl1 pdl nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16            $ copy of the vbn diode: 20 uA
+XMbl3 pdl pdl psdl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ diode, 4 units of Ml
+XRsdl vdd psdl vss sky130_fd_pr__res_high_po w=1.41 l=10                                         $ 2.6 kOhm = Rsl/4
+XRbl pdl gl vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 100 kOhm: with Cbl 1.6 MHz
+XCbl gl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF to vdd (Ml's source side)
+XMls gf gf o1 o1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=11.16 ps=11.16         $ lvt diode, body on source: 0.54 V at 5 uA, falls with temperature as a rises
+XCls gf o1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                  $ 2 pF: carries the signal past the diode's 10 kOhm above 8 MHz
+* ---- follower and its sink
+XRdf vdd vdf vss sky130_fd_pr__res_high_po w=2.85 l=7.6                                          $ 1 kOhm: 0.32 V at tt
+XCdf vdf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                $ 10 pF: 10 ns filter at the follower's drain
+XMf  vdf gf out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=32 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 160/0.25 lvt, body on source: Vgs 0.58 V, gm 6.2 mS, gds 2 % of gm
+XMs  out nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=9.16 ps=9.16        $ 16 x the vbn diode: 0.32 mA
+XRn  vbn nbl vss sky130_fd_pr__res_high_po w=0.35 l=110                                          $ 100 kOhm: with Cn 1.6 MHz on the local vbn
+XCn  nbl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF
+* ---- feedback resistor
+XRf  fb in vss sky130_fd_pr__res_high_po w=1.41 l=46                                             $ Rf 10.7 kOhm, fb -> in
 .ends figtoa_tia_amp
 
 .subckt figtoa_tia vdd vss in out vbn vbp vcn
