@@ -79,10 +79,10 @@ XRB  vsr vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5 $ ~18 kOhm: bottom, rat
 XCS  vsr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30       $ 1.8 pF: ~14 kOhm x 1.8 pF = 26 ns, keeps supply noise off vset
 * OTA: PMOS pair (its input, ~0.36 V, is too low for an NMOS pair), NMOS mirror
 XOT  ot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ tail: 1/2 of the vbp diode, ~10 uA
-XOA  oa vsr ot vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, vset side; 8 um2 each: ~2 mV offset, 0.6 % of vset
-XOB  og vrx ot vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, resistor side: og rises when vrx < vset
-XOM1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ mirror diode
-XOM2 og oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ mirror out
+XOA  oa vsr ot vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, vset side; 32 um2 each (8 um2 gave 7 mV sigma of offset over 10 samples, 2% of Ir)
+XOB  og vrx ot vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, resistor side: og rises when vrx < vset
+XOM1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ mirror diode, 16 um2: its offset over the pair's gm is ~1 mV
+XOM2 og oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ mirror out
 XCO  og vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF: dominant pole of the V-to-I loop (GBW ~15 MHz, follower pole ~0.5 GHz)
 * V-to-I: Mx follows og, vrx = vset, I = vset / Rx
 XMX  nx og vrx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt follower: Vgs ~0.45 V leaves og within the OTA's range at 1.71 V

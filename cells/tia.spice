@@ -93,14 +93,14 @@
 *
 .subckt figtoa_tia_amp vdd vss in out fb vbn vbp vcn
 * ---- input device, cascode, load
-XMin a in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=80 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 400/0.15 lvt: 29 mS at 1.5 mA, Cgg 0.25 pF (noise goes as en*Ctot)
-XMc  o1 ncc a vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=16 ad=1.45 as=1.45 pd=11.16 ps=11.16      $ 80/0.3: 6.1 mS at 0.4 mA, gain ~4 at a (Miller); L = 0.3 keeps the gain flat over corners
+XMin a in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=80 mult=80 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 400/0.15 lvt: 29 mS at 1.5 mA, Cgg 0.25 pF (noise goes as en*Ctot)
+XMc  o1 ncc a vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=16 mult=16 ad=1.45 as=1.45 pd=11.16 ps=11.16      $ 80/0.3: 6.1 mS at 0.4 mA, gain ~4 at a (Miller); L = 0.3 keeps the gain flat over corners
 XRL  o1 q vss sky130_fd_pr__res_high_po w=1.41 l=9.2                                             $ R_L 2.4 kOhm: 8 fC -> 53 mV; to q, so it carries no DC current
 XCq  q vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                  $ 10 pF: q is R_L's AC ground, quiet, 6.6 MHz with R_L
 * ---- cascode gate: replica of gf (copy of Min's Vgs under a copy of Mf's Vgs), filtered
-XMr  r gl osr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=9.16 ps=9.16      $ 2 units of Ml: 10 uA into the replica
+XMr  r gl osr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=9.16 ps=9.16      $ 2 units of Ml: 10 uA into the replica
 XRsr vdd osr vss sky130_fd_pr__res_high_po w=0.69 l=10                                           $ 5.3 kOhm: the units' degeneration (53 mV)
-XMr2 r r r1 r1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=2 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Mf at half its current density, body on source
+XMr2 r r r1 r1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=2 mult=2 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Mf at half its current density, body on source
 XMr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Min at half its current density
 XRcc r ncc vss sky130_fd_pr__res_high_po w=0.35 l=110                                            $ 100 kOhm: with Ccc 1.6 MHz
 XCcc ncc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF to vss: holds the cascode gate against a's kick
@@ -108,7 +108,7 @@ XCcc ncc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                               
 XRf1 vdd vddf vss sky130_fd_pr__res_high_po w=20 l=6.5                                           $ 125 Ohm: 0.19 V at tt, 0.3 V at 85 C low-ohmic
 XCf1 vddf vss sky130_fd_pr__cap_mim_m3_1 w=184 l=184                                             $ 70 pF: 8.8 ns; 0.33 mV of supply step at out (60 pF: 0.37 mV)
 * ---- Mo: the cascode's current into o1
-XMo  o1 og os vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ 20 x Mbo3: 0.4 mA; L = 0.5 for output resistance, Vds - Vdsat >= 0.10 V at every corner
+XMo  o1 og os vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=20 mult=20 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ 20 x Mbo3: 0.4 mA; L = 0.5 for output resistance, Vds - Vdsat >= 0.10 V at every corner
 XRso vddf os vss sky130_fd_pr__res_high_po w=2.85 l=2                                            $ 380 Ohm = Rsdo/20: 0.15 V of degeneration
 XMbo1 pdo nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16            $ copy of the 4/1 vbn diode: 20 uA; Vds near vbn's, no cascode needed
 XMbo3 pdo pdo psdo vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ diode, unit of Mo
@@ -116,7 +116,7 @@ XRsdo vddf psdo vss sky130_fd_pr__res_high_po w=0.69 l=15                       
 XRbo pdo og vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 100 kOhm: with Cbo 1.6 MHz on Mo's gate
 XCbo og vddf sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF to vddf: Vsg held at signal frequencies
 * ---- Mp: the split current into a
-XMp  a pg ps vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=56 ad=1.16 as=1.16 pd=9.16 ps=9.16       $ 56 x Mb3: 1.1 mA; L = 1: a third of L = 0.35's rail admittance
+XMp  a pg ps vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=56 mult=56 ad=1.16 as=1.16 pd=9.16 ps=9.16       $ 56 x Mb3: 1.1 mA; L = 1: a third of L = 0.35's rail admittance
 XRs  vddf ps vss sky130_fd_pr__res_high_po w=10 l=2.9                                            $ 136 Ohm = Rsd/56: 0.15 V of degeneration
 XMb1 pd nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16              $ copy of the vbn diode: 20 uA; 0.04 V of margin at sf 85 C 1.71 V, low-ohmic
 XMb3 pd pd psd vddf sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16          $ diode, unit of Mp
@@ -127,7 +127,7 @@ XCb  pg vddf sky130_fd_pr__cap_mim_m3_1 w=22 l=22                               
 XMl  gf gl osl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=9.16 ps=9.16         $ 5 uA (Mbl3/4); 4 um: little junction from vdd onto gf
 XRsl vdd osl vss sky130_fd_pr__res_high_po w=0.35 l=10                                           $ 10.4 kOhm: 52 mV, as Rsdl's
 XMbl1 pdl nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16            $ copy of the vbn diode: 20 uA
-XMbl3 pdl pdl psdl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ diode, 4 units of Ml
+XMbl3 pdl pdl psdl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ diode, 4 units of Ml
 XRsdl vdd psdl vss sky130_fd_pr__res_high_po w=1.41 l=10                                         $ 2.6 kOhm = Rsl/4
 XRbl pdl gl vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 100 kOhm: with Cbl 1.6 MHz
 XCbl gl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF to vdd (Ml's source side)
@@ -136,8 +136,8 @@ XCls gf o1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                 
 * ---- follower and its sink
 XRdf vdd vdf vss sky130_fd_pr__res_high_po w=2.85 l=7.6                                          $ 1 kOhm: 0.32 V at tt
 XCdf vdf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                $ 10 pF: 10 ns filter at the follower's drain
-XMf  vdf gf out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=32 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 160/0.25 lvt, body on source: Vgs 0.58 V, gm 6.2 mS, gds 2 % of gm
-XMs  out nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=9.16 ps=9.16        $ 16 x the vbn diode: 0.32 mA
+XMf  vdf gf out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=32 mult=32 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 160/0.25 lvt, body on source: Vgs 0.58 V, gm 6.2 mS, gds 2 % of gm
+XMs  out nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=9.16 ps=9.16        $ 16 x the vbn diode: 0.32 mA
 XRn  vbn nbl vss sky130_fd_pr__res_high_po w=0.35 l=110                                          $ 100 kOhm: with Cn 1.6 MHz on the local vbn
 XCn  nbl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF
 * ---- feedback resistor
