@@ -10,28 +10,34 @@
 *                   current through a res_high_po load from vbr gives a voltage that
 *                   follows VDD and not the resistor corner or the temperature.
 *
-* Budget: Iref = 20 uA at tt, 27 C, 1.8 V; 0.1 mA in all; starts from supply ramps of
+* Budget: Iref = 20 uA at tt, 27 C, 1.8 V; 0.1 mA in the plan, ~0.24 mA with the vbn output
+*         diode and the vbr line; starts from supply ramps of
 *         100 ns and 100 us; the start-up draws nA once the loop runs.
 *
 * How the sizes were chosen:
-* - Core: M1 (diode, 4/1) against M2 = four 4/1 units (K = 4, four instances so each
+* - Core: M1 (diode, 8/2) against M2 = four 8/2 units (K = 4, four instances so each
 *   mismatches on its own) with R in M2's source. In strong inversion
 *   Iref = 2 (1 - 1/sqrt(K))^2 / (un Cox (W/L) R^2) = 1 / (2 un Cox (W/L) R^2); M1 sits
-*   near the edge of strong inversion, so R was trimmed in simulation: l = 39.7 um
-*   (w = 2.85 um, ~4.6 kOhm) gives 20.0 uA in M1 at tt, 27 C, 1.8 V. gm of M1 is then
-*   set by R alone, which is what the TIA and gain stage want.
-* - M1 is itself the output diode for vbn (4/1 at Iref), so vbn needs no extra branch.
-* - PMOS mirror M3/M4 is pfet_01v8_lvt, 16/2: pfet_01v8 needs ~1.2 V of Vsg at 20 uA
-*   (1.26 V at ss -20 C 1.71 V, even at 13 uA), which would push M2 into triode. L = 2 for lower
-*   output conductance, since M3 and M4 see Vsd of 1.0 V and 0.8 V.
-* - vbp: M5 (4/1 copy of M1, 20 uA) into M6, the pfet_01v8 12/1 diode of the interface.
-* - vcn: M7 (lvt 8/2, half of M4: 10 uA) into M8, an nfet_01v8 diode 1/3 whose Vgs is
+*   near the edge of strong inversion, so R was trimmed in simulation: l = 37.4 um
+*   (w = 2.85 um, ~4.4 kOhm) gives the same Iref as the first cut (a 4/1 copy of vbn under
+*   a vcn cascode carries 18.5 uA at tt). gm is then set by R alone, which is what the TIA
+*   and gain stage want.
+* - Mismatch: with M1 as the 4/1 output diode itself (first cut), a 2 mV shift of its Vth
+*   moved the chain's mV/fC by 4.3% (it moves both Iref and vbn against every consumer), the
+*   largest single term in the threshold's spread over mismatch samples. Now the core is 8/2
+*   and 32/4 devices and vbn comes from its own diode of four 4/1 units, each fed by a copy
+*   of M4 (80 uA more).
+* - PMOS mirror M3/M4 is pfet_01v8_lvt, 32/4: pfet_01v8 needs ~1.2 V of Vsg at 20 uA
+*   (1.26 V at ss -20 C 1.71 V, even at 13 uA), which would push M2 into triode. L = 4 for
+*   output conductance and matching, since M3 and M4 see Vsd of 1.0 V and 0.8 V.
+* - vbp: M5 (4/1 copy of the vbn unit, 20 uA) into M6, the pfet_01v8 12/1 diode of the interface.
+* - vcn: M7 (lvt 16/4, half of M4: 10 uA) into M8, an nfet_01v8 diode 1/3 whose Vgs is
 *   about 0.31 V above vbn at tt (0.24 V at ss -20 C, 0.28 V at ff -20 C, 0.34 V at
 *   ss 85 C).
-* - Start-up: S2 (gate vbn) pulls sx low once the core runs; S1, a weak lvt PMOS
-*   0.42/20 with its gate on vcn, pulls sx high only while vcn (and so the core) is
-*   off. While sx is high, S3 passes current from the PMOS diode node nm into vbn,
-*   turning on both halves of the loop; with sx at ground S3 sees Vgs = -vbn and is
+* - Start-up: S2 (gate vbc, the core's diode) pulls sx low once the core runs; S1, a weak
+*   lvt PMOS 0.42/20 with its gate on vcn, pulls sx high only while vcn (and so the core)
+*   is off. While sx is high, S3 passes current from the PMOS diode node nm into vbc,
+*   turning on both halves of the loop; with sx at ground S3 sees Vgs = -vbc and is
 *   off. S1 draws 30 nA at tt once started (4 nA at ss -20 C, 80 nA at ff -20 C).
 *   Without S3 the cell stays in its zero state (3 pA), so the start-up is needed.
 * - vbr (design review D2: the DAC's step Ilsb*R_D followed Iref*R_D of the constant-gm
@@ -45,33 +51,45 @@
 *   needs no start-up of its own. Ir and R_D are the same material, so the step is
 *   VDD/5 * R_D/(8 Rx): 5.8 to 6.5 mV over all crossed corners (threshold bench's
 *   scratch DC deck), against 5.5 to 7.4 mV with Iref.
-* Simulated in a block deck that the project does not keep (tt 27 C 1.8 V; the core only): 20.0 uA in M1, 69 uA from vdd in all; vbn 0.781 V,
-*   vbp 0.579 V, vcn 1.090 V. A 4/1 copy of vbn under a 4/1 vcn cascode (about 0.25 V
-*   across the copy) carries 18.7 uA: mirrors at that Vds get ~7% less than Iref.
+* Simulated in a scratch DC deck that the project does not keep (a 4/1 copy of vbn under a
+*   4/1 vcn cascode, about 0.25 V across the copy): 18.5 uA at tt (vbn 0.780 V), 12.9 uA
+*   ss_cold, 17.5 uA ss_hot, 20.7 uA ff_cold, 28.3 uA at ss 85 C 1.71 V low-ohmic; mirrors
+*   at that Vds get ~7% less than the diode's 20 uA.
 *   Iref over corners (that copy): 13.1 uA ss -20 C 1.71 V, 17.2 uA ss 85 C 1.71 V,
 *   21.0 uA ff -20 C 1.89 V (constant gm: Iref follows T^1.5 and 1/R^2).
 *
 .subckt figtoa_bias vdd vss vbn vbp vcn vbr
-* core NMOS: M1 diode and four equal units of M2 (K = 4)
-XM1  vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 4/1 at Iref: the vbn diode of the interface
-XM2a nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ K = 4: unit 1 of 4, equal to M1
-XM2b nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ unit 2 of 4
-XM2c nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ unit 3 of 4
-XM2d nm vbn ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ unit 4 of 4
-XR   ns vss vss sky130_fd_pr__res_high_po w=2.85 l=39.7 $ ~4.6 kOhm: Iref = 20 uA at tt; w = 2.85 (a drawn width) for matching
-* PMOS mirror, 1:1
-XM3  vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt for headroom at 1.71 V; L = 2 for output resistance
-XM4  nm nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ diode, equal to M3
-* vbp output: a copy of M1 into the pfet_01v8 12/1 diode
-XM5  vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ 4/1 copy of M1: Iref
+* core NMOS: M1 diode and four equal units of M2 (K = 4); L = 2 so that their mismatch,
+* which moves Iref, is half that of 4/1 devices
+XM1  vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8/2, W/L 4: the core's diode (not an output: consumers copy vbn)
+XM2a nm vbc ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ K = 4: unit 1 of 4, equal to M1
+XM2b nm vbc ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ unit 2 of 4
+XM2c nm vbc ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ unit 3 of 4
+XM2d nm vbc ns vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ unit 4 of 4
+XR   ns vss vss sky130_fd_pr__res_high_po w=2.85 l=37.4 $ sets Iref = 20 uA at tt; w = 2.85 (a drawn width) for matching
+* PMOS mirror, 1:1; L = 4 for matching (its mismatch moves Iref directly)
+XM3  vbc nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt for headroom at 1.71 V
+XM4  nm nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ diode, equal to M3
+* vbn output: four copies of M4 into four 4/1 units, so each 4/1 consumer carries Iref and
+* the diode's own mismatch is that of 16 um2, not 4
+XMO1 vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ = M4: Iref
+XMO2 vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ = M4
+XMO3 vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ = M4
+XMO4 vbn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ = M4
+XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ vbn diode: unit 1 of 4, the 4/1 of the interface at Iref
+XMN2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ unit 2 of 4
+XMN3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ unit 3 of 4
+XMN4 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16     $ unit 4 of 4
+* vbp output: a copy of the vbn unit into the pfet_01v8 12/1 diode
+XM5  vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ 4/1 copy of the vbn unit: Iref
 XM6  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 12/1 at Iref: the vbp diode of the interface
 * vcn output: half of Iref into a weak diode
-XM7  vcn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half of M4: 10 uA
+XM7  vcn nm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ half of M4: 10 uA
 XM8  vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=3.16 ps=3.16     $ 1/3 at 10 uA: Vgs = vbn + 0.31 V at tt
 * start-up
 XS1  sx vcn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.84 ps=1.84 $ weak pull-up, on only while vcn is low: 30 nA once started
-XS2  sx vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16        $ overpowers S1 once vbn rises
-XS3  nm sx vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16         $ injector nm -> vbn; Vgs = -vbn once started
+XS2  sx vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16        $ overpowers S1 once the core's diode conducts
+XS3  nm sx vbc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16         $ injector nm -> vbc; Vgs = -vbc once started
 * ---- vbr: a current of VDD/5 over a res_high_po resistor (load-tracking reference) ----
 * divider: vset = VDD/5, filtered
 XRA  vdd vsr vss sky130_fd_pr__res_high_po w=0.35 l=71  $ ~72 kOhm: top of the VDD/5 divider (~20 uA)
