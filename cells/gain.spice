@@ -1,22 +1,24 @@
 * figtoa_gain: AC-coupled cascode common-source gain stage with its replica
 *
 * Ports
-*   vdd vss   1.8 V supply (1.71-1.89 V) and ground; every NMOS body and every
-*             res_high_po body at vss
+*   vdd vss   1.8 V supply (1.71-1.89 V) and ground; every NMOS body at vss except the
+*             three in isolated p-wells named below
 *   in        TIA output: DC about 0.55 V, falls 50-60 mV for 8 fC (peaking 1-1.5 ns),
-*             driven by a source follower of ~100-150 Ohm
+*             driven by a source follower of ~100-150 Ohm; clips near 0 V for large charges
 *   out       signal to the discriminator's inp: baseline VDD - I*R_D (1.15 V at tt),
 *             rises with charge (~5x the TIA pulse); load ~100 fF disc + ~20 fF wire
 *   ref       replica output, same baseline as out, source impedance R_D (2.5 kOhm)
-*             with a 3 pF MIM to vss; the DAC's current lands here (threshold = ref)
+*             with a 1 pF MIM to vdd; the DAC's current lands here (threshold = ref)
 *   vbn vcn   bias from figtoa_bias: vbn mirror gate (nfet_01v8 4/1 carries Iref =
 *             20 uA), vcn NMOS cascode gate (~vbn + 0.3 V)
 *
 * Budget (typical): gain 4-6 at every corner, ~35 mV/fC at 7 mV/fC from the TIA
 *   (8 fC -> ~280 mV); 0.3 mA + 0.3 mA replica; high-pass tau >= 200 ns (and
-*   <= 400 ns at res/cap high, so 8 tau fit in the logic's 3.2 us wait); bandwidth
+*   <= 400 ns at every corner, so 8 tau fit in the logic's 3.2 us wait); bandwidth
 *   >= 500 MHz into ~120 fF; undershoot after 8 fC <= 2 mV at out (R9); input device
-*   >= 60 um2 and R_D >= 350 um2 (R10); stage current set by Iref, not Vth or VDD (R6).
+*   >= 60 um2 and R_D >= 350 um2 (R10); stage current set by Iref, not Vth or VDD (R6);
+*   the ToA of 8 fC 25 ns after 100 fC within 30 ps of a lone pulse (D3); out - ref
+*   moves <= 3 mV for a 10 mV supply step with a 1 ns edge, TIA included (D4).
 *
 * How the sizes were chosen
 * - R_D comes first, from the DAC: one step is Ilsb*R_D = 6.3 mV and the DAC's 95 unit
@@ -48,65 +50,150 @@
 *   the signal's kick stays off ref.
 * - Gate bias (R6, R10): a local mirror from vbn (MN0 4/1 = Iref, into an lvt PMOS
 *   16/2 diode as in figtoa_bias) puts ~20 uA into the tracking node trk, where MT, a
-*   1/16 copy of M1 (12.5/0.35) with its own degeneration RT (2.6 kOhm = 16*Rs plus
-*   ~7 mV/18 uA for the divider's 1 %), is diode-connected. The divider RDT/RDB
-*   (3 k / 290 k) takes trk to the single tap. Its ratio is kept at 0.99 on purpose:
-*   the divider passes a*dVgs(T) of the diode to the gate while M1 needs all of it,
-*   and a ratio of 0.967 (first cut) left a +/-7 % drift of I(M1)/I(MT) from -20 to
-*   85 C; at 0.99 it is +/-3.5 %. RT was trimmed in simulation for 0.26 mA at tt.
-*   The stage current then follows Iref (-12 %/+13 % from -20 to 85 C in
-*   figtoa_bias) and not Vth or VDD. The divider draws ~2.5 uA.
+*   1/16 copy of M1 (12.5/0.35) with its own degeneration RT, is diode-connected. The
+*   divider RDT/RDB (3 k / 290 k) takes trk to the single tap. Its ratio is kept at
+*   0.99 on purpose: the divider passes a*dVgs(T) of the diode to the gate while M1
+*   needs all of it, and a ratio of 0.967 (first cut) left a +/-7 % drift of
+*   I(M1)/I(MT) from -20 to 85 C; at 0.99 it is +/-3.5 %. RT (2.4 kOhm) was trimmed in
+*   simulation for 0.258 mA at tt with the bias element's 0.43 uA flowing into the
+*   tap (below). The stage current then follows Iref (-12 %/+13 % from -20 to 85 C
+*   in figtoa_bias) and not Vth or VDD. The divider draws ~2.5 uA.
 * - Ctap = 1 pF MIM on the tap: filters the diode's and divider's noise (tap
 *   impedance ~8 kOhm) and keeps the signal gate's pulse off the replica gate.
-* - Rg = 77 kOhm from the tap to each gate: with the 3 pF coupling MIM (plus Cgg and
-*   the tap impedance) the high-pass tau is 285 ns at tt, 215 ns at res/cap low and
-*   cold, 371 ns at res/cap high and hot. The undershoot after 8 fC (80 mV ns of
-*   TIA pulse area) is then ~1.4 mV at out (1.8 mV at res/cap low).
-* - Replica: M1R, M2R, RSR, RDR, RGR, the vcn filter identical to the signal side; its
-*   gate gets a 3 pF MIM to vss in place of the coupling cap, so both gates see the
-*   same impedance and the same kT/C (Rg's noise ~35 uV at the gate, not ~110 uV).
-* - Cref = 3 pF MIM on ref: with R_D (and ~0.3 pF of DAC and disc), tau ~9.5 ns:
-*   filters the replica's wideband noise (ref 4 nV/rtHz at 100 MHz against 22 at
-*   out) and lets ref settle to 0.5 step ~40 ns after a DAC code change.
-* Simulated in block decks that the project does not keep (with
-*   figtoa_bias) at tt 27 C 1.8 V: 0.258 mA in M1 and M1R, 0.557 mA in all; out =
-*   ref = 1.150 V; mid-band 5.59, -3 dB 632 MHz, tau 285 ns; TIA-shaped pulse gain
-*   4.97 (small signal: 34.8 mV/fC at 7 mV/fC), 8 fC (56 mV in) -> 246 mV;
-*   undershoot 1.41 mV (1.26 mV 25 ns after the pulse); noise of out - ref 0.73 mV
-*   rms (10 kHz-10 GHz, this stage and the 120 Ohm source only).
-*   ss -20 C 1.71 V: baseline 1.216 V, mid-band 5.17, pulse gain 4.54, 597 MHz.
-*   ff -20 C 1.89 V: baseline 1.337 V, mid-band 5.44, pulse gain 4.85, 654 MHz.
-*   Over ss/ff/hh/ll and -20..85 C: mid-band 5.17-5.90, >= 552 MHz, tau 215-371 ns,
-*   undershoot <= 1.77 mV, baseline 0.94 V (ss 85 C 1.71 V) to 1.34 V (ff -20 C 1.89 V).
+* - Replica: M1R, M2R, RSR, RDR, the gate bias element, the vcn filter identical to
+*   the signal side; its gate gets a 3 pF MIM to vss in place of the coupling cap, so
+*   both gates see the same impedance and the same kT/C.
+*
+* Gate bias element, tap to g (and its copy, tap to gr): large charges (D3)
+*   A linear 77 kOhm here stored each pulse's area on the 3 pF coupling cap: the TIA
+*   output clips ~0.46 V low for ~3 ns after 100 fC, 6 uA flowed into g, and the
+*   gate came back ~3 mV high (20 mV low at out, +65 ps on the ToA of 8 fC 25 ns
+*   later). The element now passes a current that saturates for large fast
+*   excursions, behaves as a resistor for small ones, and conducts hard for slow
+*   large ones (start-up):
+* - XN1: nfet_01v8 4/1 from tap (drain) to g (source, the lower side while a charge
+*   arrives), in weak inversion at I_F ~0.43 uA at tt. At Vds = 0 it is a resistor of
+*   ~n*Vt/I_F ~80 kOhm: with ~3.4 pF at the gate the high-pass tau is ~280 ns at tt.
+*   Its gate vn is bootstrapped to g by XCN (0.1 pF MIM), and its body is g (an
+*   isolated p-well in deep n-well when drawn), so Vgs and Vbs hold while g falls:
+*   the current saturates at I_F, ~1.3 fC in 3 ns instead of ~15 fC. With the body
+*   at vss the bootstrap fails (the current grows as exp(dV*(1-1/n)/Vt), ~60x for
+*   0.46 V). No DC current flows, so XN1's mismatch adds no offset (R10). The
+*   p-well's junction to the deep n-well (~15 fF to vdd, the same on g and gr) is
+*   not in this netlist.
+* - XPN: pfet_01v8_lvt 0.42/8, gate at the tap (Vsg = vb - tap ~0.55 V), holds vn at
+*   vb in DC with a few nA. Its current into vn while vn is pulled low by a pulse
+*   also lands on g's side of XCN, so it must stay ~100x below I_F (a 2 MOhm poly
+*   resistor here stored ~1.4 fC, and its ~25 fF of poly-to-substrate capacitance
+*   spoilt the bootstrap: +31 ps).
+* - vb = tap + Vgs(XNB): XNB is a copy of XN1 (isolated p-well at the tap) carrying
+*   I_F from vdd, so XN1 sits at I_F whatever its Vth. I_F comes from a Widlar sink
+*   XMWA/XMWB (1:16, XRX ~0.22 MOhm) fed with ~0.54 uA from pm: I_F ~ n*Vt*ln(16*I/I_F)
+*   / R_X, so XN1's resistance ~n*Vt/I_F follows the poly resistor, and Iref only
+*   through the logarithm; from a plain Iref mirror tau spanned 198 to 382 ns over
+*   the 20 corners (Iref ~ 1/R^2 of the constant-gm bias), with the Widlar 217 to
+*   361 ns. XPD/XPB mirror I_F into vb.
+* - Restorer (per gate): the supply ramp leaves g ~0.4-0.7 V below the tap at ~1.5 us
+*   (the TIA's output overshoots to ~1.3 V during the ramp and falls back), which a
+*   current of 0.43 uA would take ~4 us to undo. A PMOS pair (XMA on the tap, XMB on
+*   the gate, 4 units of tail) compares g with the tap; when XMB carries more than
+*   3/4 of the tail (g ~40 mV below the tap) its mirrored current beats 3 units of
+*   pull-up and drags qn (0.1 pF MIM to vdd) low in ~300 ns, and XSW (lvt PMOS)
+*   ties vn to vb: XN1 is then an unbootstrapped pseudo-resistor whose current grows
+*   ~10x per 80 mV of offset, and g is within ~10 mV of the tap ~1 us later. A 5-ns
+*   pulse moves qn by ~25 mV (XSW needs ~0.5 V), so pulses never engage it; at rest
+*   qn sits at vdd and XSW is off. Start-up from a 1 us ramp at tt: g and gr within
+*   0.05 mV of the tap at 4.4 us (first trial of the search); the linear 77 kOhm had
+*   0.1 mV at 4.0 us.
+*
+* Supply steps (D4)
+* - out follows vdd through R_D with ~0.2 ns (its ~100 fF to vss); ref followed
+*   through a 9.5 ns RC to vss (3 pF Cref to vss): -10 mV gave ~8 mV of gout - ref
+*   from this stage alone (43 mV with the TIA). Cref is now 1 pF to vdd, and R_D's
+*   and R_DR's poly bodies are at vdd (an n-well under the poly when drawn), which
+*   moves their ~20 fF per end from vss to vdd. With a quiet input this stage and
+*   the DAC give ~0.8 mV of gout - ref for +/-10 mV in 1 ns: out's own lag during
+*   the edge, then the DAC pulling ~0.6 uA less into ref for ~2 ns. 3 pF to vdd left
+*   out's lag alone (-1.2 mV); no Cref left the DAC's tail (+1.4 mV).
+* - The other vdd paths: trk's current (MP0/MP1) moves the tap, common to both gates;
+*   vb, the comparators and qn are referenced to vdd or the tap the same way on g
+*   and gr; vcl/vclr, Cs, the gates' caps and the tap's cap go to vss on both sides.
+*   What remains is the TIA's output, which follows vdd (see the supply bench).
+*
+* Simulated with figtoa_bias, the TIA, DAC and disc of this tree (scratch .ac and
+*   start-up decks that the project does not keep, and benches/large.sp,
+*   benches/supply.sp, benches/pair.sp under signoff). tau is 1/(2 pi f) at the
+*   -3 dB high-pass corner of gout/tout inside the IP, gain the peak of |gout/tout|,
+*   bandwidth its upper -3 dB point:
+*   tt 27 C 1.8 V: 0.258 mA in M1 and M1R, out = 1.148 V, gain 5.74, 1.01 GHz, tau
+*   280 ns; over ss/ff/sf/fs, -20..85 C, 1.71..1.89 V, res/cap low..high (20
+*   corners): gain 5.27-5.97, >= 803 MHz, tau 217 ns (fs -20 C 1.89 V low) to 361 ns
+*   (ss -20 C 1.71 V high; 8 tau = 2.9 us). 8 fC 25 ns after 8 fC: undershoot
+*   0.85-1.18 mV at out, ToA +2.4 to +6.2 ps (tt, ss_hot, ss_cold, ff_cold). 8 fC 25
+*   ns after 100 fC: +11 to +20 ps (was +65 ps at tt). Out - ref for a 10 mV supply
+*   step in 1 ns with a quiet input (this stage, DAC and disc): 0.7-1.1 mV. Mismatch
+*   (20 seeds, code 24, tt): sigma of out - ref 4.9 mV (5.2 mV with the linear 77 kOhm
+*   and the same decks); g - gr = 0 in every seed.
 *
 .subckt figtoa_gain vdd vss in out ref vbn vcn
 * ---- signal side -----------------------------------------------------------------
 XCC  in   g   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF coupling: 90 % of the pulse reaches the gate past Cgg
-XRG  g    tap vss sky130_fd_pr__res_high_po w=0.35 l=76                                 $ 77 kOhm: tau ~285 ns with ~3.35 pF at the gate
+XN1  tap  vn  g   g   sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gate bias element: ~80 kOhm at rest, <= ~0.43 uA for fast large dips; body = g (isolated p-well)
+XCN  vn   g   sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF bootstrap: ~10x XN1's Cgd, holds Vgs while g moves
+XPN  vn   tap vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vn at vb in DC with nA: ~100x below I_F, so it stores little
 XM1  d1   g   s1  vss sky130_fd_pr__nfet_01v8 w=200 l=0.35 ad=58 as=58 pd=401.16 ps=401.16 $ 70 um2 (>= 60, R10); gm ~5.0 mS at 0.26 mA
 XRS  s1   vss vss sky130_fd_pr__res_high_po w=10 l=3.6                                  $ 160 Ohm: mid-band gain ~5.6 (<= 6 at 85 C); w=10 for 0.26 mA
 XCS  s1   vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37                                      $ 2.7 pF: zero ~360 MHz, just above the output pole (full cancellation over-shoots at res/cap high)
 XM2  out  vcl d1  vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode: ~0.25 V across M1; L=0.3 (gm*ro ~40) keeps out's and ref's swings off M1's Cgd
-XRD  vdd  out vss sky130_fd_pr__res_high_po w=7 l=53                                    $ R_D 2.52 kOhm, 371 um2 (R10); sets Ilsb of the DAC
+XRD  vdd  out vdd sky130_fd_pr__res_high_po w=7 l=53                                    $ R_D 2.52 kOhm, 371 um2 (R10); sets Ilsb of the DAC; body (n-well) at vdd so its end capacitance follows vdd (D4)
 XRC  vcn  vcl vss sky130_fd_pr__res_high_po w=0.35 l=18                                 $ 19 kOhm: local filter of the shared cascode line
 XCC2 vcl  vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                                  $ 1.4 pF: holds the cascode gate against M2's Cgs kick
 * ---- replica (no input) ----------------------------------------------------------
 XCCR gr   vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF in place of the coupling cap: same gate impedance and kT/C
-XRGR gr   tap vss sky130_fd_pr__res_high_po w=0.35 l=76                                 $ = XRG
+XN1R tap  vnr gr  gr  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1 (body = gr, its own isolated p-well)
+XCNR vnr  gr  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ = XCN
+XPNR vnr  tap vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ = XPN
 XM1R d1r  gr  s1r vss sky130_fd_pr__nfet_01v8 w=200 l=0.35 ad=58 as=58 pd=401.16 ps=401.16 $ = XM1 (separate instance, own mismatch)
 XRSR s1r  vss vss sky130_fd_pr__res_high_po w=10 l=3.6                                  $ = XRS
 XM2R ref  vclr d1r vss sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ = XM2
-XRDR vdd  ref vss sky130_fd_pr__res_high_po w=7 l=53                                    $ = XRD: ref's source impedance, 2.52 kOhm
+XRDR vdd  ref vdd sky130_fd_pr__res_high_po w=7 l=53                                    $ = XRD: ref's source impedance, 2.52 kOhm, body at vdd
 XRCR vcn  vclr vss sky130_fd_pr__res_high_po w=0.35 l=18                                $ = XRC, own filter so the signal's kick stays off the replica
 XCC2R vclr vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                                 $ = XCC2
-XCRF ref  vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ Cref 3.0 pF: tau ~9.5 ns with R_D and the DAC/disc load; filters the replica's noise
+XCRF ref  vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ Cref 0.97 pF to vdd: ref follows a supply step as out does (D4); 3.3 ns with R_D, DAC settles fast
 * ---- tracking node, divider and tap (R6, R10) -------------------------------------
 XMN0 pm   vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ copy of the bias diode: Iref = 20 uA
 XMP0 pm   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt diode (as in figtoa_bias): leaves MN0 ~0.8 V of Vds at 1.71 V
 XMP1 trk  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:1, ~20 uA into trk (L=2 for output resistance)
 XMT  trk  trk st  vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.35 ad=3.63 as=3.63 pd=26.16 ps=26.16 $ 1/16 copy of M1, diode-connected: the tracking node
-XRT  st   vss vss sky130_fd_pr__res_high_po w=1 l=6.8                                   $ ~2.6 kOhm ~ 16*Rs + 7 mV/18 uA for the 1 % divider loss; trims M1 to 0.258 mA
+XRT  st   vss vss sky130_fd_pr__res_high_po w=1 l=6.3                                   $ ~2.4 kOhm: trims M1 to 0.258 mA at tt with XNB's 0.43 uA into the tap
 XRDT trk  tap vss sky130_fd_pr__res_high_po w=0.35 l=2                                  $ divider top, ~3 kOhm
 XRDB tap  vss vss sky130_fd_pr__res_high_po w=0.35 l=290                                $ divider bottom, ~290 kOhm: ratio 0.990, ~2.5 uA
 XCTP tap  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 0.97 pF on the tap: filters trk and the divider (~20 MHz)
+* ---- bias of the gate elements: vb = tap + Vgs(XN1 at I_F) -------------------------
+XNB  vb   vb  tap tap sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1, diode, body = tap (isolated p-well): XN1 and XN1R carry I_F when bootstrapped
+XPI  wa   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.54 uA from pm into the Widlar's diode
+XMWA wa   wa  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Widlar diode, weak inversion
+XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %
+XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=240                                $ R_X ~0.22 MOhm: sets I_F ~0.43 uA, tau ~280 ns at tt
+XPD  wd   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode of I_F
+XPB  vb   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, I_F into XNB; keeps ~0.5 V at vb ~1.25 V at 1.71 V
+XCB  vb   vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: holds vb against XSW's switching
+* ---- restorer of g: ties vn to vb while g stays > ~40 mV below the tap for > ~0.3 us ---
+XMAG vss  tap csg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair on the tap: 2 um2, ~3 mV offset sigma against a 40 mV threshold
+XMBG dag  g   csg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair on g: a few fF on g, no DC current
+XMTG csg  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 4 units of ~0.48 uA
+XMDG dag  dag vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ XMB's current ...
+XMMG qng  dag vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ... pulls qn down against
+XMUG qng  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units of pull-up: trips at 3/4 of the tail, g ~nVt*ln3 ~40 mV below the tap
+XCQG qng  vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: ~5 V/us with one unit (0.48 uA): XSW trips after ~0.25 us, a 5-ns pulse moves qn ~25 mV
+XSWG vn   qng vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties vn to vb while engaged; off with qn at vdd
+* ---- restorer of gr (= that of g) --------------------------------------------------
+XMAR vss  tap csr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ = XMAG
+XMBR dar  gr  csr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ = XMBG
+XMTR csr  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ = XMTG
+XMDR dar  dar vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ = XMDG
+XMMR qnr  dar vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ = XMMG
+XMUR qnr  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ = XMUG
+XCQR qnr  vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ = XCQG
+XSWR vnr  qnr vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ = XSWG
 .ends figtoa_gain

@@ -1,0 +1,245 @@
+figtoa supply: fast supply steps against the threshold (finding D4)
+* The whole IP (bias + channel) with the code on d[5:0] from logic-level
+* sources through 1 kOhm, fed from a supply source through 0.5 Ohm of package
+* and bond wire (as benches/lib/rig.inc):
+*  1. c0, the toggle code, by the jitter bench's binary search of DC operating
+*     points; the DAC then gets c0 + N3 (N3 = 15), the logic's trim.
+*  2. Short transients, each from its own operating point (a settled
+*     baseline); a step of the supply source starts at 5 ns with a 1 ns edge:
+*       -10 mV and +10 mV, no pulse, 60 ns: supply_peak_mv
+*       -10 mV and +10 mV with an 8 fC pulse at 10 ns (5 ns after the step's
+*       start), and a lone 8 fC pulse at 10 ns with no step: supply_toa_shift_ps
+*       +50 mV and -50 mV, no pulse, 60 ns: supply_false_hits
+*     All pulses into 3.4 pF. ToA = the rising edge of hit through VDD/2 less
+*     the pulse's start.
+* Prints
+*   code_c0, code_trim       the toggle code and the code on the DAC
+*   supply_peak_mv           the largest |change of v(gout) - v(ref)| after the
+*                            -10 and +10 mV steps (from its value before the step)
+*   supply_peak_neg_mv, supply_peak_pos_mv   the same for each sign, signed (the
+*                            extreme change of gout - ref)
+*   supply_tout_mv           the largest |change of the TIA output tout| after the
+*                            +/-10 mV steps: the part that reaches the gain stage's input
+*   toa_lone_ns              ToA of the lone 8 fC pulse
+*   supply_toa_shift_ps      the ToA shift of the pulse after a 10 mV step (of the
+*                            sign that moves it most) against the lone pulse, signed
+*   supply_toa_shift_neg_ps, supply_toa_shift_pos_ps   each sign's shift
+*   supply_false_hits        rising edges of hit after the +50 and -50 mV steps
+.include $ROOT/cells/channel.spice
+.include $ROOT/cells/figtoa.spice
+.include $ROOT/benches/lib/sensor.inc
+* vnom: the supply voltage as a vector of the control language
+.csparam vnom={vdd}
+
+* the supply: a step of the source at 5 ns (1 ns edge) that stays; the control
+* section sets its height with alter (0 for the lone pulse)
+Vsup vsup 0 PULSE({vdd} {vdd} 5n 1n 1n 1 2)
+Rsup vsup vdd 0.5
+Xdut vdd 0 in hit d5 d4 d3 d2 d1 d0 figtoa
+* the 8 fC pulse (with the pad's 3.4 pF); alter moves it out of the record
+* (to 1 s) for the cases with no pulse
+Xsen in 0 figtoa_sensor q=8 td=10n cdet=3.4p
+* hit's next stage: a kit buffer input and ~100 um of wire
+Xnext hit 0 0 vdd vdd hitb sky130_fd_sc_hd__buf_1
+Cw_hit hit 0 10f
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* logic-level code sources, the drive of a small standard cell
+Vd5 s5 0 DC 0
+Vd4 s4 0 DC 0
+Vd3 s3 0 DC 0
+Vd2 s2 0 DC 0
+Vd1 s1 0 DC 0
+Vd0 s0 0 DC 0
+Rd5 s5 d5 1k
+Rd4 s4 d4 1k
+Rd3 s3 d3 1k
+Rd2 s2 d2 1k
+Rd1 s1 d1 1k
+Rd0 s0 d0 1k
+* on the baseline below the threshold the comparator's state is hit low; the
+* nodeset keeps each operating point off the metastable point of its feedback
+.nodeset v(hit)=0
+
+.control
+set num_threads=1
+let n3 = 15
+let half = 0.5*vnom
+let tstep = 5e-9
+let tpulse = 10e-9
+* ---- 1. binary search of the toggle code on DC operating points (as benches/jitter.sp)
+let reg = 0
+let bitw = 32
+while bitw >= 1
+  let code = reg + bitw
+  let c = code
+  let v5 = floor(c/32)*vnom
+  let c = c - 32*floor(c/32)
+  let v4 = floor(c/16)*vnom
+  let c = c - 16*floor(c/16)
+  let v3 = floor(c/8)*vnom
+  let c = c - 8*floor(c/8)
+  let v2 = floor(c/4)*vnom
+  let c = c - 4*floor(c/4)
+  let v1 = floor(c/2)*vnom
+  let c = c - 2*floor(c/2)
+  let v0 = c*vnom
+  alter vd5 dc = $&v5
+  alter vd4 dc = $&v4
+  alter vd3 dc = $&v3
+  alter vd2 dc = $&v2
+  alter vd1 dc = $&v1
+  alter vd0 dc = $&v0
+  op
+  let pd = v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n)
+  set pds = "$&pd"
+  setplot const
+  destroy all
+  let pdc = $pds
+  if pdc > 0
+    let reg = code
+  end
+  let bitw = bitw / 2
+end
+let code_c0 = reg + 1
+echo "code_c0 = $&code_c0"
+if code_c0 + n3 > 63
+  echo "Error: supply: toggle code $&code_c0 leaves no room for N3"
+  quit 1
+end
+* ---- 2. the trim code c0 + N3 on the DAC
+let code_trim = code_c0 + n3
+echo "code_trim = $&code_trim"
+let c = code_trim
+let v5 = floor(c/32)*vnom
+let c = c - 32*floor(c/32)
+let v4 = floor(c/16)*vnom
+let c = c - 16*floor(c/16)
+let v3 = floor(c/8)*vnom
+let c = c - 8*floor(c/8)
+let v2 = floor(c/4)*vnom
+let c = c - 4*floor(c/4)
+let v1 = floor(c/2)*vnom
+let c = c - 2*floor(c/2)
+let v0 = c*vnom
+alter vd5 dc = $&v5
+alter vd4 dc = $&v4
+alter vd3 dc = $&v3
+alter vd2 dc = $&v2
+alter vd1 dc = $&v1
+alter vd0 dc = $&v0
+* ---- 3. transients. Case k: step height dv[k] (V), pulse or not, record length
+*   0: -10 mV, no pulse   1: +10 mV, no pulse
+*   2: -10 mV, pulse      3: +10 mV, pulse      4: no step, pulse (the lone pulse)
+*   5: +50 mV, no pulse   6: -50 mV, no pulse
+save v(hit) v(xdut.xch.gout) v(xdut.xch.ref) v(xdut.xch.tout)
+let dv = 0*vector(7)
+let dv[0] = -0.010
+let dv[1] = 0.010
+let dv[2] = -0.010
+let dv[3] = 0.010
+let dv[4] = 0
+let dv[5] = 0.050
+let dv[6] = -0.050
+let withpulse = 0*vector(7)
+let withpulse[2] = 1
+let withpulse[3] = 1
+let withpulse[4] = 1
+let res = 0*vector(7)
+let rtout = 0*vector(7)
+let k = 0
+while k < 7
+  let v1s = vnom + dv[k]
+  alter @vsup[pulse] = [ $&vnom $&v1s 5n 1n 1n 1 2 ]
+  if withpulse[k] > 0
+    let tp = tpulse
+    let tstop = 17e-9
+    let tmax = 10e-12
+  else
+    let tp = 1
+    let tstop = 60e-9
+    let tmax = 50e-12
+  end
+  alter @i.xsen.isig[pulse] = [ 0 8e-6 $&tp 0.2n 0.2n 0.8n 1 ]
+  tran 10p $&tstop 0 $&tmax
+  if withpulse[k] > 0
+    * a failed meas keeps an old value: the result starts as a flag and is checked
+    let m_toa = -1
+    meas tran m_toa WHEN v(hit)=$&half RISE=1 FROM=$&tpulse
+    if m_toa < 0
+      echo "Error: supply: case $&k: the 8 fC pulse did not fire"
+      quit 1
+    end
+    let hb = v(hit) gt half
+    let nh = length(hb)
+    let hbefore = vecmax(hb[0,nh-1]*(time lt tpulse))
+    if hbefore > 0
+      echo "Error: supply: case $&k: hit rose before the pulse"
+      quit 1
+    end
+    let rk = m_toa - tpulse
+  else
+    * the disturbance of gout - ref from its value before the step, and of tout
+    let x = v(xdut.xch.gout) - v(xdut.xch.ref)
+    let y = v(xdut.xch.tout)
+    let pre = time lt tstep
+    let npre = mean(pre)*length(pre)
+    let x0 = mean(x*pre)*length(x)/npre
+    let y0 = mean(y*pre)*length(y)/npre
+    let dx = x - x0
+    let dxmax = vecmax(dx)
+    let dxmin = vecmin(dx)
+    let rk = dxmax
+    if abs(dxmin) > abs(dxmax)
+      let rk = dxmin
+    end
+    let rtk = vecmax(abs(y - y0))
+    set s_rt = "$&rtk"
+    * rising edges of hit through VDD/2 in the whole record
+    let hb = v(hit) gt half
+    let nh = length(hb)
+    let ups = (hb[1,nh-1] - hb[0,nh-2]) gt 0
+    let nup = mean(ups)*length(ups) + hb[0]
+    if k > 4
+      let rk = nup
+    end
+  end
+  set s_r = "$&rk"
+  setplot const
+  destroy all
+  let res[k] = $s_r
+  if withpulse[k] = 0
+    if k < 2
+      let rtout[k] = $s_rt
+    end
+  end
+  let k = k + 1
+end
+let supply_peak_neg_mv = 1e3*res[0]
+let supply_peak_pos_mv = 1e3*res[1]
+let supply_peak_mv = abs(supply_peak_neg_mv)
+if abs(supply_peak_pos_mv) > supply_peak_mv
+  let supply_peak_mv = abs(supply_peak_pos_mv)
+end
+let supply_tout_mv = 1e3*rtout[0]
+if rtout[1] > rtout[0]
+  let supply_tout_mv = 1e3*rtout[1]
+end
+let toa_lone_ns = 1e9*res[4]
+let supply_toa_shift_neg_ps = 1e12*(res[2] - res[4])
+let supply_toa_shift_pos_ps = 1e12*(res[3] - res[4])
+let supply_toa_shift_ps = supply_toa_shift_neg_ps
+if abs(supply_toa_shift_pos_ps) > abs(supply_toa_shift_neg_ps)
+  let supply_toa_shift_ps = supply_toa_shift_pos_ps
+end
+let supply_false_hits = res[5] + res[6]
+echo "supply_peak_mv = $&supply_peak_mv"
+echo "supply_peak_neg_mv = $&supply_peak_neg_mv"
+echo "supply_peak_pos_mv = $&supply_peak_pos_mv"
+echo "supply_tout_mv = $&supply_tout_mv"
+echo "toa_lone_ns = $&toa_lone_ns"
+echo "supply_toa_shift_ps = $&supply_toa_shift_ps"
+echo "supply_toa_shift_neg_ps = $&supply_toa_shift_neg_ps"
+echo "supply_toa_shift_pos_ps = $&supply_toa_shift_pos_ps"
+echo "supply_false_hits = $&supply_false_hits"
+.endc
+.end
