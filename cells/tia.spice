@@ -29,9 +29,13 @@
 *   gain of about 4 (0.4 mA in the cascode), so the amplifier's input capacitance (at `in`,
 *   fb held, 10 to 100 MHz) is 0.9 pF against 2.75 pF before.
 * Supply. Nothing that touches o1 or a hangs from vdd any more:
-* - R_L runs from o1 to q, a node with only a 10 pF MIM to vss: no DC current, so no headroom
-*   and no supply path; below 1/(2 pi R_L Cq) = 6.6 MHz the load rises (the loop bench's
-*   10 kHz gain reads 48 dB; 32 dB at 30 MHz is the gain that sets the loop).
+* - R_L runs from o1 to q, a node with only a 29 pF MIM to vss: no DC current, so no headroom
+*   and no supply path; below 1/(2 pi R_L Cq) = 2.3 MHz the load rises (the loop bench's
+*   10 kHz gain reads 48 dB; 32 dB at 30 MHz is the gain that sets the loop). Cq is sized for
+*   large charges (D3): q remembers o1's excursion, and with 10 pF its return put 0.36 mV on
+*   out 25 ns after 100 fC at tt (24.7 ps of ToA shift of the next 8 fC pulse, 37 ps at fs
+*   85 C 1.71 V low-ohmic); 3 and 5 pF were worse at the high-ohmic corners (tails of 1.2 to
+*   1.6 mV, 39.5 ps at ss_hot); 29 pF gives 16.2 ps at tt and 28.8 ps at that crossing.
 * - The cascode's 0.4 mA comes from Mo, the split 1.1 mA from Mp: PMOS sources with their
 *   gates held to their own rail, so the current stays put when the rail moves; what is left is
 *   their output conductance and capacitance, so both sit on vddf, a rail filtered by 125 Ohm and
@@ -88,15 +92,16 @@
 *   (3.4 pF); 6.23 to 6.88 mV/fC; jitter 17.6 to 25.2 ps. The 16 crossed corners (ss/ff/sf/fs,
 *   85 C 1.71 V or -20 C 1.89 V, resistors and capacitors low or high): jitter <= 25.2 ps,
 *   phase margin >= 73.1 / 66.5 deg, 5.65 to 7.22 mV/fC.
-*   MIM: about 47,000 um2 (97 pF), 34,000 of it the rail filter Cf1; MIM can sit over the
-*   devices.
+*   MIM: about 57,000 um2 (116 pF), 34,000 of it the rail filter Cf1 and 14,600 Cq; MIM can
+*   sit over the devices. (Figures above are from the cell with Cq = 10 pF; with 29 pF the
+*   loop bench gives 77.3 / 70.5 deg at tt, and the supply step 1.64 mV at gout - ref.)
 *
 .subckt figtoa_tia_amp vdd vss in out fb vbn vbp vcn
 * ---- input device, cascode, load
 XMin a in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=80 mult=80 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 400/0.15 lvt: 29 mS at 1.5 mA, Cgg 0.25 pF (noise goes as en*Ctot)
 XMc  o1 ncc a vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=16 mult=16 ad=1.45 as=1.45 pd=11.16 ps=11.16      $ 80/0.3: 6.1 mS at 0.4 mA, gain ~4 at a (Miller); L = 0.3 keeps the gain flat over corners
 XRL  o1 q vss sky130_fd_pr__res_high_po w=1.41 l=9.2                                             $ R_L 2.4 kOhm: 8 fC -> 53 mV; to q, so it carries no DC current
-XCq  q vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                  $ 10 pF: q is R_L's AC ground, quiet, 6.6 MHz with R_L
+XCq  q vss sky130_fd_pr__cap_mim_m3_1 w=121 l=121                                                $ 29 pF: q is R_L's AC ground, quiet, 2.3 MHz with R_L; a 100 fC pulse swings o1 ~0.4 V for ~5 ns, and q's return from that was a tail at out (0.36 mV 25 ns later with 10 pF, 1.2 to 1.6 mV with 3 pF) that moved the next pulse (design review D3); 29 pF leaves < 0.12 mV
 * ---- cascode gate: replica of gf (copy of Min's Vgs under a copy of Mf's Vgs), filtered
 XMr  r gl osr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=9.16 ps=9.16      $ 2 units of Ml: 10 uA into the replica
 XRsr vdd osr vss sky130_fd_pr__res_high_po w=0.69 l=10                                           $ 5.3 kOhm: the units' degeneration (53 mV)
