@@ -173,27 +173,27 @@ XCTP tap  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                              
 XNB  vb   vb  tap tap sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1, diode, body = tap (isolated p-well): XN1 and XN1R carry I_F when bootstrapped
 XPI  wa   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.54 uA from pm into the Widlar's diode
 XMWA wa   wa  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Widlar diode, weak inversion
-XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %
+XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %
 XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=240                                $ R_X ~0.22 MOhm: sets I_F ~0.43 uA, tau ~280 ns at tt
 XPD  wd   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode of I_F
 XPB  vb   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, I_F into XNB; keeps ~0.5 V at vb ~1.25 V at 1.71 V
 XCB  vb   vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: holds vb against XSW's switching
 * ---- restorer of g: ties vn to vb while g stays > ~40 mV below the tap for > ~0.3 us ---
-XMAG vss  tap csg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair on the tap: 2 um2, ~3 mV offset sigma against a 40 mV threshold
-XMBG dag  g   csg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair on g: a few fF on g, no DC current
-XMTG csg  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 4 units of ~0.48 uA
-XMDG dag  dag vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ XMB's current ...
-XMMG qng  dag vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ... pulls qn down against
-XMUG qng  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 3 units of pull-up: trips at 3/4 of the tail, g ~nVt*ln3 ~40 mV below the tap
+XMAG vss  tap csg vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair on the tap: 8 um2, ~2 mV offset sigma against a ~20 mV threshold
+XMBG dag  g   csg vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair on g: ~10 fF on g (against 3.4 pF), no DC current
+XMTG csg  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 8 units of ~0.48 uA
+XMDG dag  dag vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ XMB's current ... (16 um2: its mismatch moves the trip by ~1 mV)
+XMMG qng  dag vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ... pulls qn down against
+XMUG qng  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units of pull-up: trips at 5/8 of the tail, g ~nVt*ln(5/3) ~20 mV below the tap (3/4 left g stuck 78 mV low at ss_cold)
 XCQG qng  vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: ~5 V/us with one unit (0.48 uA): XSW trips after ~0.25 us, a 5-ns pulse moves qn ~25 mV
 XSWG vn   qng vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties vn to vb while engaged; off with qn at vdd
 * ---- restorer of gr (= that of g) --------------------------------------------------
-XMAR vss  tap csr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ = XMAG
-XMBR dar  gr  csr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ = XMBG
-XMTR csr  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ = XMTG
-XMDR dar  dar vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ = XMDG
-XMMR qnr  dar vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ = XMMG
-XMUR qnr  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ = XMUG
+XMAR vss  tap csr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ = XMAG
+XMBR dar  gr  csr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ = XMBG
+XMTR csr  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ = XMTG
+XMDR dar  dar vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XMDG
+XMMR qnr  dar vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XMMG
+XMUR qnr  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ = XMUG
 XCQR qnr  vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ = XCQG
 XSWR vnr  qnr vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ = XSWG
 .ends figtoa_gain
