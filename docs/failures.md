@@ -38,6 +38,20 @@ is named; those decks are not kept in the project.
   stage stays on the constant-gm vbn, which holds its gm*R_D; D7 is mended in the
   discriminator.
 
+- **The threshold's spread over mismatch samples came from the bias core.**
+  After the DAC moved to vbr, 20 samples at tt gave 2.65 to 3.50 fC after trim
+  (`signoff sim signoff/figtoa.toml mismatch --corner tt`), against 3.00 to
+  3.25 fC before. Cause: the chain's mV/fC varied +/-8% from sample to sample,
+  and a scratch deck that shifted one device's Vth by 2 mV at a time found the
+  core's 4/1 diode, which was also the vbn output, moving it by 4.3% (it moves
+  Iref and vbn against every consumer); the DAC's step had shared that diode
+  before, which hid it. Fix: the core is 8/2 and 32/4 devices, and vbn comes
+  from its own diode of four 4/1 units fed by four copies of the PMOS mirror;
+  the same deck then gives 2.8% for the core's diode, whose Vth sigma is half.
+- **The vbr OTA's offset was 7 mV (sigma over 10 samples)** with an 8 um2 PMOS
+  pair and a 4 um2 NMOS mirror: 2% of Ir. Fix: 32 um2 pair, 16 um2 mirror
+  (3 mV, step within +/-2%).
+
 ## TIA
 
 - **A tuning parameter named `nf` set the follower's finger count.** The
@@ -56,6 +70,41 @@ is named; those decks are not kept in the project.
   new plot. Fix: the loop bench names the first run's vectors as ac1.<vector>;
   the probe's orientation and formula were checked on a toy loop against its
   analytic loop gain.
+
+- **Noise (design review D6): the input capacitance, not the input device's gm.**
+  The 600/0.35 input device had 1.0 pF of gate and about 1.7 pF of Miller
+  capacitance (its drain node had a gain of 8 into a 0.2 mA cascode), so Cdet
+  was 58% of what the series noise works against; jitter 30.2 ps at tt
+  (jitter bench). Three recorded attempts, each with the jitter bench at tt and
+  its per-device .noise (`noise ... 1`):
+  1. 400/0.15 lvt input at 1.5 mA, 0.35 mA in the cascode from a PMOS source,
+     R_L returned to a node held only by a MIM: 19.4 ps (input device 77% of the
+     noise power, Rf 4.8%). Not kept: 28.9 dB and 5.1 mV/fC moved the
+     threshold, the PMOS source went into triode at ss_cold, and the supply
+     step left 1.8 mV at the output.
+  2. R_L 3.3 kOhm, lvt L = 0.3 cascode, PMOS sources on RC-filtered rails:
+     21.5 ps (noise 26.5 mV, slope 1.23 mV/ps, 7.2 mV/fC). Not kept: the
+     cascode output at 1.23 V left the PMOS source 0.05 V at ss_cold and the
+     split source's mirror in triode.
+  3. A diode level shift puts the follower's gate 0.54 V above the cascode
+     output, a replica biases the cascode, one filtered rail feeds the sources:
+     21.3 ps (input device 75.7%, Rf 4.5%, cascode 4.4%), every binding figure
+     kept. Kept. With an L = 0.15 cascode the amplitude had spread 5.4 to
+     7.2 mV/fC over the locked corners (threshold 2.7 to 3.55 fC); L = 0.3
+     gives 6.2 to 6.9.
+- **Supply steps (D4): every source and load of the core hung from vdd.** A
+  -10 mV step with a 1 ns edge moved the TIA's output 9.4 mV (43 mV at the
+  gain output). Fix: R_L returns to a node with only a MIM (no DC current),
+  the PMOS sources sit on a rail filtered by 125 Ohm and 70 pF with their gates
+  held to it, the follower's drain has its own 1 kOhm, 10 pF filter: 0.34 mV at
+  the TIA output.
+- **R_L's quiet node remembered large charges (D3).** With 10 pF on it, 100 fC
+  swung the cascode output ~0.4 V for ~5 ns, and the node's return left
+  0.36 mV at the output 25 ns later: 24.7 ps of shift of the next 8 fC pulse at
+  tt, 37 ps at fs, 85 C, 1.71 V, low-ohmic (large bench). 3 and 5 pF shortened
+  the memory but left 1.2 to 1.6 mV tails at the high-ohmic corners (39.5 ps
+  at ss_hot, 48.5 ps at ff 85 C 1.71 V high-ohmic). Fix: 29 pF (16.2 ps at tt,
+  28.8 ps at the fs crossing); the loop's margin rose to 77 deg.
 
 ## Gain stage and DAC
 
@@ -77,6 +126,35 @@ is named; those decks are not kept in the project.
 - **A low-Vt dump switch pulled a dumped unit's drain to ~0.6 V**, so each
   code change threw charge into ref. Fix: a regular-Vt dump switch whose Vsg
   holds the drain near ref's level.
+
+- **Large charges (design review D3): the coupling stored each pulse's area.**
+  The linear 77 kOhm gate resistor let ~6 uA into the gate while 100 fC held
+  the TIA output ~0.46 V low; the gate came back ~3 mV high, 20 mV low at the
+  output: +65 ps on an 8 fC pulse 25 ns later. Fix: a gate bias element whose
+  current saturates: an nfet 4/1 in weak inversion (~80 kOhm at rest, at most
+  ~0.43 uA), its gate bootstrapped to the signal gate by 0.1 pF and its body on
+  it (isolated p-well), biased by a replica diode above the tap and a Widlar
+  sink that ties tau to the poly resistor (217 to 361 ns over 20 corners).
+  Failures on the way: a PMOS element with a fixed gate bias could not undo
+  the start-up offset, and at cold, slow-PMOS corners its bias fell to 0.07 V
+  (tau 514 to 587 ns); poly resistors feeding the bootstrapped gate stored
+  charge themselves (30 ps); a keeper biased by its own diode shut the element
+  off; two stacked 0.42/20 nfets had no operating point at ss_cold.
+- **The gate stalled 78 mV below the tap after power-up at ss, -20 C.** The
+  reworked TIA settles from a small overshoot (0.80 to 0.68 V) 2.0 to 2.4 us
+  after the ramp; the bootstrapped element carried the gate down with it and
+  only the nA keeper brought it back. The restorer, a comparator that ties the
+  element's gate to its bias while the signal gate sits below the tap, tripped
+  at 3/4 of its tail (~40 mV in weak inversion, more at ss, -20 C) and never
+  engaged: the search raised err at ss_hot, ss_cold and ss, -20 C, 1.89 V,
+  high-ohmic (threshold bench). Fix: trip at 5/8 of the tail (~20 mV), with a
+  larger pair and mirror: the gate is within 0.5 mV of the tap at the first
+  trial (4.4 us) and the search ends with err = 0.
+- **Supply steps (D4) on the gain stage's side.** ref followed vdd through
+  9.5 ns (3 pF to vss) while the output followed in 0.4 ns. Fix: Cref is 1 pF
+  to vdd and the R_D bodies sit at vdd: 0.7 to 1.1 mV of gout - ref from this
+  stage and the DAC with a quiet input (3 pF to vdd left the output's own lag,
+  -1.2 mV; no Cref left the DAC's dip, +1.4 mV).
 
 ## Discriminator
 
@@ -128,6 +206,20 @@ is named; those decks are not kept in the project.
   branch never ran before the first clock. Fix: rst_n starts unknown and is
   driven low at 1 ns, as at power-up.
 
+- **The search raised a false err on 2 to 3% of good channels at the circuit's
+  own noise (design review D1).** The logic's bench had 3 mV rms; the .noise of
+  gout - ref at the toggle code was 8.5 mV at tt and 9.54 mV at the worst of
+  16 crossed corners (first-cut TIA). With that noise, band-limited as the
+  circuit's (150 to 560 MHz), confirmations at max(c0 - 2, 0) and c0 + 1 gave
+  54 misses in 2000 searches. Cause: noise puts c0 itself one code off, and a
+  confirmation one step from c0 then lands on the toggle point. Fix:
+  confirmations two steps out, max(c0 - 3, 0) and c0 + 2, with no clock added:
+  5 of 1000 searches more than one step off, no false err (`make logic-bench`).
+- **The first noisy bench took 2 minutes for 200 searches**: Icarus's
+  `$dist_normal` costs ~3.6 us a call. Fix: a table of seeded Gaussian draws
+  indexed by a fixed generator, and no noise drawn while the level is more than
+  7 sigma from both thresholds.
+
 ## Benches
 
 - **Control-language bookkeeping was lost between analyses.** ngspice puts a
@@ -138,3 +230,11 @@ is named; those decks are not kept in the project.
 - **`vdd` in the control language was the node, not the supply value.** After
   a transient, `vdd` names the node voltage vector. Fix: the benches carry the
   supply value as `vnom` (`.csparam vnom={vdd}`).
+- **ngspice's `vector(n)` is 0 .. n-1, not n zeros**, so the supply bench's case
+  flags were wrong at first. Fix: `0*vector(n)`.
+- **The noise bench's seeded source left repeated time points**, which the
+  waveform reader refuses (its scale must rise). Fix: the deck puts hit on the
+  transient's 10 ps grid (`linearize`) before writing it.
+- **`reset` after `alterparam` restored the code sources' DC values**, so the
+  noise bench's transient first ran at code 0 (hit high throughout). Fix: the
+  deck puts the code back after the reset.
