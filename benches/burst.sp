@@ -1,9 +1,11 @@
 figtoa burst: search, then 5, 8, 12 and 20 fC 200 ns apart
 * The whole IP with the calibration logic, from a supply ramp (R3). After the
-* search (done at about 8.85 us) one pulse each of 5, 8, 12 and 20 fC into
+* search (done at 8.60 us) one pulse each of 5, 8, 12 and 20 fC into
 * 3.4 pF, from 9.2 us, 200 ns apart. measure.hits prints fires (rising edges
 * of hit from 9.0 us to the end; each pulse must fire once: 4), the ToA and
 * ToT of each pulse, and tot_step_min_ns (ToT must rise with charge).
+* the clock runs throughout (1e6 cycles, 25 ms)
+.param nclk=1000000
 .include $ROOT/benches/lib/rig.inc
 Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 Xsen in 0 figtoa_sensor q=5 td=9.2u cdet=3.4p

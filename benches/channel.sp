@@ -6,6 +6,8 @@ figtoa channel: supply ramp, settle, calibration search, one 8 fC pulse, quiet w
 * Prints: hits (rising edges of hit from 9.0 us to the end; must be 1),
 * toa_ns and tot_ns of the pulse, code and err of the logic, tdone_us, and
 * power_mw (supply power averaged over the idle window 9.0 to 9.2 us).
+* the clock runs throughout (1e6 cycles, 25 ms)
+.param nclk=1000000
 .include $ROOT/benches/lib/rig.inc
 Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 Xsen in 0 figtoa_sensor q=8 td=9.2u cdet=3.4p

@@ -19,6 +19,9 @@ figtoa large: ToA of an 8 fC pulse 25 ns after a large charge (finding D3)
 *   tia_tail_100fc_mv, tia_tail_40fc_mv       the TIA output (tout) off its baseline at
 *                         30 ns, positive when above it (the part of the shift that the
 *                         gain stage does not make)
+* KLU, the sparse solver: at tt the same figures as the default one, in 2/3
+* of the time (84 s against 124 s)
+.options klu
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/figtoa.spice
 .include $ROOT/benches/lib/sensor.inc

@@ -2,13 +2,16 @@ figtoa mismatch: one fixed-seed mismatch sample of the whole channel, trimmed an
 * signoff runs this deck once per sample, with mismatch on every device of
 * every block: the gain stage and its replica, DAC, disc, TIA and bias, all
 * in the same run as the search that trims them (R4). From a supply ramp:
-*  1. the search (done at about 8.85 us) sets the trim code c0 + N3;
+*  1. the search (done at 8.60 us) sets the trim code c0 + N3;
 *  2. from 9.2 us, lone charges of 2.40, 2.45, ... 3.60 fC into 3.4 pF,
 *     200 ns apart: threshold_fc, the least charge that fires (row
 *     threshold_mismatch);
 *  3. from 14.1 us, override puts code UNTRIM on the DAC, the code that the
 *     mismatch-free typical search gives; from 14.3 us lone charges of 2.0,
 *     2.1, ... 4.0 fC: threshold_untrimmed_fc (row threshold_sigma_untrimmed).
+* the clock stops after 360 cycles (9.0 us), once the search is done; the
+* override at 14.1 us needs none
+.param nclk=360
 .include $ROOT/benches/lib/rig.inc
 Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 .param q0=2.40 dq=0.05 t1=9.2u sp=200n uq0=2.0 udq=0.1 ut1=14.3u

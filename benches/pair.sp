@@ -1,11 +1,13 @@
 figtoa pair: search, a lone 8 fC pulse, then two 8 fC pulses 25 ns apart
 * The whole IP with the calibration logic, from a supply ramp (R3). After the
-* search (done at about 8.85 us): a lone 8 fC pulse at 9.2 us, then a pair at
+* search (done at 8.60 us): a lone 8 fC pulse at 9.2 us, then a pair at
 * 9.6 us and 9.625 us, all into 3.4 pF. measure.hits prints toa_shift_ps, the
 * ToA of the pair's second pulse less that of the lone one (R9). The deck
 * prints undershoot_mv, how far the gain output sits below its baseline when
 * the second pulse arrives (25 ns after the first), and tia_tail_mv, the TIA
 * output's distance from its baseline at the same time.
+* the clock runs throughout (1e6 cycles, 25 ms)
+.param nclk=1000000
 .include $ROOT/benches/lib/rig.inc
 Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
 Xsen in 0 figtoa_sensor q=8 td=9.2u cdet=3.4p

@@ -14,6 +14,11 @@ figtoa startup bench: the IP's bias from supply ramps of 100 ns and of 100 us
 * startup_us: when the slow copy's Iref first reaches 90% of its final value.
 * ibias_total_ua: the slow copy's whole supply current at the end (the IP's
 *   idle current with code 0, not the bias alone).
+* KLU, the sparse solver, and steps of up to 500 ns (the error control still
+* takes short ones on the ramps): the same figures as the default solver at
+* 20 ns steps, in 1/10 of the time (tt: iref_ua 18.5253 both, startup_us
+* 69.014 against 69.020; 20 s against 199 s).
+.options klu
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/figtoa.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -63,7 +68,7 @@ XLr2s dcrs xips.vcn nr1s 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.
 * each measure starts from -1e30, so a failed one (which keeps its old value) stops the deck with an error
 set num_threads=1
 save i(vcpf) i(vcps) i(vcrf) i(vcrs) i(vibs) xips.vbn xips.vbp xips.vcn xips.vbr
-tran 20n 160u
+tran 20n 160u 0 500n
 let iref_fast = -1e30
 let iref_slow = -1e30
 let ir_fast = -1e30

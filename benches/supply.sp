@@ -25,6 +25,9 @@ figtoa supply: fast supply steps against the threshold (finding D4)
 *                            sign that moves it most) against the lone pulse, signed
 *   supply_toa_shift_neg_ps, supply_toa_shift_pos_ps   each sign's shift
 *   supply_false_hits        rising edges of hit after the +50 and -50 mV steps
+* KLU, the sparse solver: at tt the same figures as the default one, in 2/3
+* of the time (87 s against 126 s)
+.options klu
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/figtoa.spice
 .include $ROOT/benches/lib/sensor.inc

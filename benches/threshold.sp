@@ -15,6 +15,9 @@ figtoa threshold: search, code sweep under override, staircase of lone charges
 * 3.60 fC pulse over its charge, above the baseline before it.
 * sp is a parameter: `signoff sim ... --at sp=400n` makes the run with double
 * spacing of design review R5.
+* the clock stops after 392 cycles (9.8 us), once the sweep has handed the DAC
+* back to the search's code
+.param nclk=392
 .include $ROOT/benches/lib/rig.inc
 .param t1=10.0u sp=200n
 .param q00=1.80 q01=1.90 q02=2.00 q03=2.10 q04=2.20 q05=2.30 q06=2.40 q07=2.45

@@ -12,7 +12,8 @@
 *             source at vdd carries about 1.67 uA per um of W at vbp.
 *
 * Signal path (no clock, no latch)
-*   preamp   NMOS low-Vt pair, res_high_po loads, tail mirrored from vbn.
+*   preamp   NMOS low-Vt pair, res_high_po loads; tail 200/0.5 on its own diode, fed
+*            by a copy of the vbp diode (design review D7, see XM3).
 *            Outputs pa_p / pa_n: pa_p rises and pa_n falls when inp rises. The jitter
 *            bench reads noise and slope on v(pa_p) - v(pa_n) (design review R1).
 *   stage 2  NMOS pair with res_high_po loads: gain ~5 at low impedance, so the slow

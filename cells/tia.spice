@@ -94,7 +94,9 @@
 *   phase margin >= 73.1 / 66.5 deg, 5.65 to 7.22 mV/fC.
 *   MIM: about 57,000 um2 (116 pF), 34,000 of it the rail filter Cf1 and 14,600 Cq; MIM can
 *   sit over the devices. (Figures above are from the cell with Cq = 10 pF; with 29 pF the
-*   loop bench gives 77.3 / 70.5 deg at tt, and the supply step 1.64 mV at gout - ref.)
+*   loop bench gives 77.3 / 70.5 deg at tt, and the supply step 1.64 mV at gout - ref;
+*   the jitter bench 20.4 ps at tt and 16.7 to 24.9 ps over the locked and the 16 crossed
+*   corners, worst at ss_hot: `signoff sim signoff/scan/crossed16.toml jitter`.)
 *
 .subckt figtoa_tia_amp vdd vss in out fb vbn vbp vcn
 * ---- input device, cascode, load

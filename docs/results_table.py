@@ -1,23 +1,31 @@
-"""Write the README's table of results from a `signoff run` report.
+"""Write the README's tables of results from `signoff run` reports.
 
-    python3 docs/results_table.py [build/signoff/figtoa/report.json]
+    python3 docs/results_table.py signoff/figtoa.toml [build/signoff/figtoa/report.json]
+    python3 docs/results_table.py signoff/figtoa_crossings.toml
 
-For each row of the locked limits (signoff/figtoa.limits.toml) and of the
-project's own configuration it prints the limit, the corners, signoff's own
-words for the figure (worst value and where), and the status: met, missed
-(stretch rows: printed, gating nothing), or pending with the pending list's
-reason. The figures are signoff's; this script only lays them out.
+For each row of the configuration and of the files it includes, it prints
+the limit, the corners, signoff's own words for the figure (worst value and
+where), and the status: met, missed (stretch rows: printed, gating nothing),
+or pending with the pending list's reason. The report defaults to
+build/signoff/NAME/report.json, NAME being the configuration's file name.
+The figures are signoff's; this script only lays them out.
 """
 import json
+import pathlib
 import sys
 import tomllib
 
-REPORT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/figtoa/report.json"
 
-
-def rows(path):
+def load(path):
+    """The configuration's rows and corners, its includes' first."""
     with open(path, "rb") as fh:
-        return tomllib.load(fh).get("spec", [])
+        conf = tomllib.load(fh)
+    rows, corners = [], []
+    inc = conf.get("include", [])
+    for sub in [inc] if isinstance(inc, str) else inc:
+        r, c = load(sub)
+        rows, corners = rows + r, corners + c
+    return rows + conf.get("spec", []), corners + [c["name"] for c in conf.get("corner", [])]
 
 
 def limit(row):
@@ -30,16 +38,20 @@ def limit(row):
 
 
 def main():
-    with open(REPORT) as fh:
+    if len(sys.argv) < 2:
+        sys.exit(__doc__)
+    config = sys.argv[1]
+    report_path = sys.argv[2] if len(sys.argv) > 2 else f"build/signoff/{pathlib.Path(config).stem}/report.json"
+    with open(report_path) as fh:
         report = json.load(fh)
     items = {it["name"]: it for it in report["checks"]["spec"]["items"]}
     notes = report["checks"]["spec"].get("notes", [])
-    spec = rows("signoff/figtoa.limits.toml") + rows("signoff/figtoa.toml")
+    spec, all_corners = load(config)
     print("| row | limit | corners | figure (signoff's words: worst, where) | status |")
     print("|---|---|---|---|---|")
     for row in spec:
         name = row["name"]
-        corners = ", ".join(row.get("corners", ["tt", "ss_hot", "ss_cold", "ff_cold"]))
+        corners = ", ".join(row.get("corners", all_corners))
         if row.get("samples"):
             corners += f", {row['samples']} mismatch samples"
         it = items.get(name)

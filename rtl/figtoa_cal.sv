@@ -37,14 +37,17 @@
 //      which only an N3 below 2 can reach.
 //   4. DONE: code = c0 + N3, done = 1.
 //
-// Majority over N_VOTE samples: the baseline noise at the discriminator's
-// input is 8.5 mV rms at typical and up to 9.5 mV at the corners (.noise of
-// gout - ref at the toggle code), about 1.5 steps of 6.3 mV, with its power at
-// 150 to 560 MHz, so samples 25 ns apart are nearly independent. One sample
-// one step from the toggle point is wrong about one time in four; a majority
-// of 15 about one in 50, two steps away one in 5 x 10^4. The search so ends
-// within one code of the toggle point in more than 99% of runs, and the
-// confirmations, two steps out, rarely disagree (logic bench: search_noise).
+// Majority over N_VOTE samples: the circuit's baseline noise at the
+// discriminator's input (.noise of gout - ref at the toggle code, noise bench)
+// is 5.5 mV rms at typical and at most 6.3 mV (ss_hot) over the specified and
+// the crossed corners, against a step of about 6.3 mV; its power lies at
+// hundreds of MHz, so samples 25 ns apart are nearly independent. The logic's
+// bench tests the search at 9.6 mV rms (the first-cut TIA's worst, band-limited
+// as that circuit's, 150 to 560 MHz), the harsher case: there one sample one
+// step from the toggle point is wrong about one time in four; a majority of 15
+// about one in 50, two steps away one in 5 x 10^4. The search so ends within
+// one code of the toggle point in more than 99% of runs, and the confirmations,
+// two steps out, rarely disagree (logic bench: search_noise).
 `timescale 1ns/1ps
 module figtoa_cal #(
     parameter int N3       = 15,   // codes for 3 fC at typical (15 steps of 0.18 fC + offsets, see the datasheet)

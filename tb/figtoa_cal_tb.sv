@@ -15,6 +15,10 @@
 // 560 MHz (0.42 uV/rtHz at 300 to 400 MHz: the TIA's noise through the gain
 // stage), falls as f^-3 above 700 MHz (80 nV/rtHz at 1 GHz), and holds
 // 0.7 mV rms below 30 MHz (flicker, and ref's noise through its 9.5 ns RC).
+// The TIA of this release is quieter: the noise bench prints 5.5 mV rms of
+// gout - ref at tt and at most 6.3 mV (ss_hot) over the locked and the 16
+// crossed corners (noise_circuit_mv, schematic). The bench keeps the first
+// cut's 9.6 mV and its band, the harsher case for the search.
 // The bench makes it from two seeded white Gaussian sources, each through a
 // bilinear-transform filter:
 //   band: first-order high-pass at FH = 81 MHz, then a second-order low-pass
@@ -62,7 +66,7 @@ module figtoa_cal_tb;
     localparam real   F1   = 442.0e6;  // Hz, band part: second-order low-pass ...
     localparam real   Q1   = 1.41;     //     ... and its Q
     localparam real   FR   = 16.8e6;   // Hz, low part: ref's RC (9.5 ns)
-    localparam real   SIGMA_WORST = 9.6;  // mV rms, worst corner's .noise (9.54 mV), rounded up
+    localparam real   SIGMA_WORST = 9.6;  // mV rms, the first cut's worst .noise (9.54 mV), rounded up; this release's worst is 6.3 mV
     localparam real   SIGMA_LOW   = 0.7;  // mV rms below 30 MHz, carried by the low part
 
     logic clk = 0, start = 0, override = 0;

@@ -238,3 +238,23 @@ is named; those decks are not kept in the project.
 - **`reset` after `alterparam` restored the code sources' DC values**, so the
   noise bench's transient first ran at code 0 (hit high throughout). Fix: the
   deck puts the code back after the reset.
+- **CI took 30.6 minutes (1839 s where CI runs), over its 30.** Causes: every
+  whole-channel bench ran the 40 MHz clock to its end, and each clock edge is
+  a breakpoint of the analog solver (the staircases after the search ran at
+  the search's cost per microsecond); the start-up bench took 20 ns steps for
+  160 us (ngspice's default largest step is the print step); and the 20
+  mismatch samples are half of all the work. Fix: KLU, ngspice's sparse
+  solver, in the transient decks; the threshold and mismatch benches stop the
+  clock once the logic no longer needs it (nclk); the start-up bench takes
+  steps of up to 500 ns. One bench at tt each, old against new: threshold
+  330 s to 223 s, a mismatch sample 323 s to 222 s, start-up 199 s to 20 s.
+  KLU moves figures by the solvers' own difference: one of two mismatch
+  samples read 3.15 fC against 3.20 fC (one step of its staircase) and ended
+  its search one clock earlier with the same code; the large-charge shift at
+  fs, 85 C, 1.71 V, low-ohmic read 29.4 ps against 28.9 ps.
+- **The rig released reset on a clock edge.** rst_n rose at 1.2 us, the
+  moment of the 48th rising clock edge; the adc_bridge saw the two crossings
+  at analog time points 0.3 ns apart, so whether the logic counted that edge
+  depended on the solver's steps: with KLU one mismatch sample's search ended
+  one clock early (done at 8.576 us against 8.601 us, the same code). Fix: the
+  reset rises at 1.2125 us, half a clock from the rising edges.
