@@ -13,7 +13,10 @@ figtoa loop bench: TIA loop gain by Tian's method, Cdet = 6 pF and 3.4 pF
 * carries the discriminator's input and its wire as an estimated 120 fF.
 * open_loop_gain_db: |v(out)/v(in)| of the 6 pF amplifier in run 1 at 10 kHz, where
 * the loop is open at the probe (the amplifier's own gain with its real load).
-* v_rl_v: voltage across the load resistor R_L of the 6 pF amplifier.
+* Headroom of the cascode branch of the 6 pF amplifier (design review R8): R_L
+* returns to a quiet node and carries no DC current, so the branch's room is
+* v_mo_room_v, from the filtered rail vddf down to o1 (the cascode's PMOS
+* source Mo and its degeneration), and v_casc_vds_v, o1 - a across the cascode.
 
 Vsup src 0 {vdd}
 Rsup src vdd 1
@@ -47,9 +50,11 @@ Cwt outt 0 20f $ estimated wire
 .control
 set num_threads=1
 op
-let v_rl = v(vdd) - v(xa6.o1)
+let v_mo_room = v(xa6.vddf) - v(xa6.o1)
+let v_casc_vds = v(xa6.o1) - v(xa6.a)
 let vout_dc = v(out6)
-echo "v_rl_v = $&v_rl"
+echo "v_mo_room_v = $&v_mo_room"
+echo "v_casc_vds_v = $&v_casc_vds"
 echo "out_dc_v = $&vout_dc"
 * run 1: voltage injection
 alter vi6 acmag=1

@@ -258,3 +258,8 @@ is named; those decks are not kept in the project.
   depended on the solver's steps: with KLU one mismatch sample's search ended
   one clock early (done at 8.576 us against 8.601 us, the same code). Fix: the
   reset rises at 1.2125 us, half a clock from the rising edges.
+- **The loop bench still printed "the voltage across R_L" as vdd - o1** after
+  R_L moved to the quiet node q, where it carries no DC current (it read
+  1.12 V at tt, which is no voltage across any resistor). Fix: the bench
+  prints the cascode branch's room, vddf - o1 (v_mo_room_v, 0.92 V at tt,
+  0.80 V at ss_hot) and o1 - a (v_casc_vds_v, 0.35 V).

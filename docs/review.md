@@ -1,28 +1,53 @@
 # figtoa review table
 
-Each finding of the plan's design review (R1 to R11), and each case of the
-second review of the plan (C1), with the test or run in the project that
-shows it and what that run gave. Unless a line says otherwise the figures are
-from the CI run of commit 2dab3ff (`.ci/run`, whose `signoff run
-signoff/figtoa.toml` runs every bench), on the schematic (every block as
-first-cut transistors, estimated wire loads), at tt, 27 C, 1.8 V; the same
-run's figures at every corner are in the README.
+Each finding of the plan's design review (R1 to R11), the case of the second
+review of the plan (C1) and the findings of the review of the first whole
+channel (D1 to D8), with the test or run in the project that shows it and
+what that run gave. All figures are from the schematic: every block as SKY130
+transistors with kit resistors and capacitors, junction areas and estimated
+wire loads, nothing drawn or extracted yet.
+
+Runs named below:
+- **CI**: one run of `.ci/run` in a fresh clone with an empty HOME of the
+  commit that carries this table, on 2026-12-21. Its `make check` runs
+  `signoff run signoff/figtoa.toml` (the locked corners tt, ss_hot, ss_cold,
+  ff_cold and 20 mismatch samples at tt) and `signoff run
+  signoff/figtoa_crossings.toml` (fs, 85 C, 1.71 V, resistors and capacitors
+  low: x_fs_hot_rl). The README holds the same run's tables.
+- **crossed scan**: `signoff sim signoff/scan/crossed16.toml BENCH --corner
+  <the 16 crossings> -j 8` for each bench (ss, ff, sf, fs; 85 C with 1.71 V and
+  -20 C with 1.89 V; resistors and capacitors low or high), on the cells of
+  this release, with the benches as they were before they moved to the KLU
+  solver (same figures at tt; at x_fs_hot_rl the large-charge shift read
+  28.9 ps there against 29.4 ps in CI). Not part of CI.
+- **R5 run**: `signoff sim signoff/figtoa.toml threshold --corner tt --at
+  sp=400n` on this release.
+
+Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 
 | id | finding | test or run that shows it | what it gave |
 |---|---|---|---|
-| R1 | jitter's noise and slope must be read at one preamp operating point | `jitter` bench: a DC binary search finds the toggle code c0 (preamp output changes sign on the baseline); .noise at c0 with `hit` checked to sit low (not on the comparator's metastable point); .tran of 8 fC at c0 + 15; both at the preamp's differential output pa_p - pa_n | code_noise = 24, code_tran = 39; preamp output at the noise point -10.7 mV (within the +/-10 mV over which its gain is flat to 1%, block deck of the discriminator); sigma_v 36.4 mV, slope 1.20 mV/ps, jitter 30.2 ps at tt; worst 34.5 ps at ss_hot (sigma_v 37.5 mV, slope 1.09 mV/ps). The short deck comparing the preamp's incremental gain at both operating points is not in the project: the disc block deck (not kept) gave 0.67 of the balanced gain at -105 mV, which is the error R1 describes |
-| R2 | the search ends one code low; codes 0 and 63 never tried | rtl/figtoa_cal.sv: c0 = register + 1, each trial from code 0, confirmation, err for code 63 and c0 + N3 > 63; logic bench (`make logic-bench`) with toggle codes 0, 1, 24 (three baseline positions), 48, 49, 63 and a channel that always fires; row `toggle` | logic bench: every case as wanted (rtl_failures = 0); threshold bench: toggle_target 24, search's c0 24, toggle_error_lsb 0 at all four corners |
-| R3 | the search must not start before the AC coupling settles | the logic waits T_SETTLE = 128 clocks (3.2 us) after reset; every whole-channel bench starts from a 1 us supply ramp with reset released at 1.2 us | channel bench: done at 8.60 us, code 39, err 0, one hit for 8 fC, at all four corners |
-| R4 | the mismatch bench must hold the gain stage and replica | `mismatch` bench: the whole IP (bias, TIA, gain with replica, DAC, disc) and the same logic from a supply ramp, mismatch on every device, 20 samples | threshold_fc from 3.00 to 3.25 fC over the 20 samples (codes 37 to 42), threshold_untrimmed_fc sigma 0.21 fC |
-| R5 | the threshold bench needs a code sweep, and a dense staircase lowers the baseline | the logic's `override` and `code_in`; the threshold bench sweeps code 0 then 18..30 under override (50 ns each), then sends lone charges 200 ns apart in 0.05 fC steps | toggle_target 24; threshold_fc 3.00 fC. The run with double spacing is not made yet: listed as `review_r5_spacing` in signoff/pending |
-| R6 | the gain stage's current must follow Iref, not Vth | gain stage: divider from a tracking node (1/16 diode copy of the input device with its own degeneration, fed by a mirrored Iref); threshold bench prints gain_mv_per_fc | gain_mv_per_fc 35.6 at tt, 36.1 at ss_hot, 30.3 at ss_cold, 32.9 at ff_cold; threshold 3.00 to 3.15 fC over the corners |
-| R7 | every threshold error adds on the high side | step chosen so 15 steps plus the half step, half the hysteresis and the dynamic term centre on 3.0 fC | threshold_fc 3.00 fC at tt (margin 0.50 fC to both bounds of 2.5 to 3.5 fC); 3.00 to 3.25 fC over 20 mismatch samples (least margin 0.25 fC) |
-| R8 | the TIA's cascode branch must keep its headroom at ss_cold | low-Vt input and follower (follower body on its source); loop bench prints both phase margins and the voltage across R_L | tt: 79.1 deg at 6 pF, 74.9 deg at 3.4 pF, 0.597 V across R_L; ss_cold: 79.4 and 75.1 deg, 0.440 V across R_L; least over the corners 78.6 deg (ss_hot) |
-| R9 | the pair budget: undershoot <= 2 mV, tail <= 0.5 mV | pair bench prints toa_shift_ps, undershoot_mv and tia_tail_mv | toa_shift 7.0 ps, undershoot 1.47 mV, TIA tail 0.0003 mV at tt; worst toa_shift 7.5 ps (ss_hot), worst undershoot 1.55 mV (ff_cold) |
-| R10 | the untrimmed offset comes from the replica's resistors | one divider tap feeding both gates through their own resistors, 1 pF MIM on the tap, R_D 371 um2, input device 70 um2 | mismatch bench's threshold_untrimmed_fc: sigma 0.21 fC over 20 samples (stretch row threshold_sigma_untrimmed, 0.3 fC) |
-| R11 | the benches' budgets and CI's 30 minutes | .ci/run prints its wall time | 20 min 48 s for the whole of CI (on this machine's 8 cores), 1204 s of it in the spec check |
-| C1 | single-sample decisions under 2 to 3 mV rms baseline noise give false err in about 20% of good channels | logic bench: 200 searches with 3 mV rms Gaussian noise (new value every 5 ns) at random baseline positions, behavioural comparator with 2.5 mV hysteresis; row `search_noise` of signoff/figtoa.toml (at most 2 of 200) | the case held for the plan: with the plan's logic (one sample, confirmation at c0 - 1 and c0) 77 of 200 searches raised a false err; with a majority of 15 samples and the plan's confirmation codes, 18 of 200; with the majority and confirmation at max(c0 - 2, 0) and c0 + 1, 0 of 200. The plan's logic variants were run as copies outside the project |
+| R1 | jitter's noise and slope must be read at one preamp operating point | `jitter` bench: a DC binary search finds the toggle code c0; .noise at the code nearest the preamp's balance (c0 or c0 - 1, D5) with `hit` checked to sit at a rail; .tran of 8 fC at c0 + 15; both at the preamp's differential output pa_p - pa_n | code_noise 24, code_tran 39, preamp output at the noise point -9.9 mV; sigma_v 22.4 mV, slope 1.10 mV/ps, jitter 20.4 ps; worst 24.9 ps at ss_hot (sigma_v 24.8 mV, slope 1.00 mV/ps) |
+| R2 | the search ends one code low; codes 0 and 63 never tried | rtl/figtoa_cal.sv: c0 = register + 1, each trial from code 0, confirmation, err for code 63 and c0 + N3 > 63; logic bench (`make logic-bench`, run by signoff as bench `logic`) with toggle codes 0, 1, 24 (three baseline positions), 48, 49, 63 and a channel that always fires; row `toggle` | logic bench: every case as wanted (rtl_failures = 0); threshold bench: toggle_target 24, search's c0 24, toggle_error_lsb 0 at all four corners; 0 at x_fs_hot_rl |
+| R3 | the search must not start before the AC coupling settles | the logic waits T_SETTLE = 128 clocks (3.2 us) after reset; every whole-channel bench starts from a 1 us supply ramp with reset released at 1.2125 us (half a clock from an edge) | channel bench: done at 8.60 us, code 39, err 0, one hit for 8 fC, at all four corners. The gain stage's high-pass tau is 217 to 361 ns over 20 corners (gain cell's header), so T_SETTLE is 8.9 tau of the slowest |
+| R4 | the mismatch bench must hold the gain stage and replica | `mismatch` bench: the whole IP (bias, TIA, gain with replica, DAC, disc) and the same logic from a supply ramp, mismatch on every device, 20 samples | threshold_fc from 2.85 to 3.30 fC over the 20 samples; threshold_untrimmed_fc sigma 0.193 fC |
+| R5 | the threshold bench needs a code sweep, and a dense staircase lowers the baseline | the logic's `override` and `code_in`; the threshold bench sweeps code 0 then 18..30 under override (50 ns each), then sends lone charges 200 ns apart, 1.8 to 4.2 fC; the R5 run doubles the spacing | toggle_target 24; threshold_fc 2.95 fC at 200 ns and at 400 ns spacing (the staircase's step is 0.05 fC); the gain output's baseline before the 3.6 fC pulse 1.1523 V against 1.1528 V, 0.5 mV or 0.014 fC at 35.0 mV/fC: < 0.02 fC |
+| R6 | the gain stage's current must follow Iref, not Vth | gain stage: divider from a tracking node (1/16 diode copy of the input device with its own degeneration, fed by a mirrored Iref); threshold bench prints gain_mv_per_fc | gain_mv_per_fc 35.1 at tt, 36.8 at ss_hot, 32.2 at ss_cold, 31.8 at ff_cold; threshold 2.70 to 3.35 fC over the corners |
+| R7 | every threshold error adds on the high side | step and N3 chosen so 15 steps plus the half step, half the hysteresis and the dynamic term centre on 3.0 fC; Rx in the bias sets the step, centred between the corners and the mismatch samples | threshold_fc 2.95 fC at tt (margin 0.45 fC to 2.5 and 0.55 fC to 3.5); 2.85 to 3.30 fC over 20 mismatch samples (least margin 0.20 fC, to 3.5) |
+| R8 | the TIA's cascode branch must keep its headroom at ss_cold | low-Vt input and follower (bodies on their sources), cascode biased from a replica, PMOS sources on a filtered rail; loop bench prints both phase margins and the cascode branch's room (`signoff sim signoff/figtoa.toml loop --corner tt,ss_hot,ss_cold,ff_cold`, this release) | phase margin 77.2 deg at 6 pF and 70.4 deg at 3.4 pF at tt; least 75.9 and 68.3 deg at ss_cold (CI); room from the filtered rail to o1 0.92 V at tt, 0.80 V at ss_hot, 0.82 V at ss_cold; 0.34 to 0.36 V across the cascode (loop run) |
+| R9 | the pair budget: undershoot <= 2 mV, tail <= 0.5 mV | pair bench prints toa_shift_ps, undershoot_mv and tia_tail_mv | toa_shift 4.7 ps, undershoot 1.05 mV, TIA tail 0.007 mV at tt; toa_shift -1.8 to 5.4 ps, undershoot at most 1.14 mV (ff_cold) over the corners |
+| R10 | the untrimmed offset comes from the replica's resistors | one divider tap feeding both gates through their own resistors, 1 pF MIM on the tap, R_D 371 um2, input device 70 um2 | mismatch bench's threshold_untrimmed_fc: sigma 0.193 fC over 20 samples (stretch row threshold_sigma_untrimmed, 0.3 fC) |
+| R11 | the benches' budgets and CI's 30 minutes | .ci/run prints its wall time; the staircase benches stop the clock after the search, the transient decks use KLU, the start-up bench takes steps of up to 500 ns (docs/failures.md, Benches) | CI 21 min 45 s on an 8-core machine: 1142 s in the spec check of figtoa.toml, 115 s in that of figtoa_crossings.toml. The CI of the release before took 1839 s where CI runs |
+| C1 | single-sample decisions under baseline noise give false err | logic bench: 1000 searches at random baseline positions with noise band-limited as the circuit's; row `search_noise` (at most 10 of 1000) | with the plan's logic (one sample, confirmation at c0 - 1 and c0) 77 of 200 searches raised a false err at 3 mV (first run, copies outside the project); now 5 of 1000 end more than one step off and none raises a false err at 9.6 mV |
+| D1 | the search was tested against a third of the circuit's noise | logic bench at 9.6 mV rms, the first-cut circuit's worst .noise of gout - ref over 20 corners (9.54 mV), band-limited as that circuit's (150 to 560 MHz), 6.3 mV step, 2.5 mV hysteresis, row search_noise; the noise bench prints this release's own figure, noise_circuit_mv | confirmations moved two steps out, max(c0 - 3, 0) and c0 + 2: 0 false err and 5 searches more than one step off in 1000 (search_noise_misses = 5); the old codes gave 54 in 2000. This release's circuit noise: 5.50 mV at tt, 4.57 to 6.26 mV over the corners (CI), 6.26 mV worst of the 20 (crossed scan, ss_hot), so the logic bench's case is the harsher |
+| D2 | at crossed corners the threshold neared its upper limit | row threshold_margin (2.3 to 3.7 fC) at the four corners; row threshold_crossed at x_fs_hot_rl; the crossed scan of the threshold bench | cause: the DAC's step Ilsb x R_D followed Iref x R_D of the constant-gm core; fix: the DAC's units hang from vbr, VDD/5 over Rx (res_high_po, as R_D), so the step is VDD/5 x R_D/(8 Rx). Threshold 2.70 to 3.35 fC over the four corners, 3.20 fC at x_fs_hot_rl (CI); 2.70 (ss_hot, fs 85 C high-ohmic) to 3.35 fC (ff_cold, sf -20 C low-ohmic) over the 16 crossings (crossed scan), against 2.9 to 4.1 fC before; 2.85 to 3.30 fC over 20 mismatch samples |
+| D3 | a large charge shifted the next pulse's ToA by more than the jitter | `large` bench: from a settled operating point at c0 + 15, a lone 8 fC pulse, 8 fC 25 ns after 100 fC, 8 fC 25 ns after 40 fC; rows large_charge (four corners) and large_charge_crossed (x_fs_hot_rl) | fix: the gain stage's gate bias element saturates (weak-inversion nfet, bootstrapped, Widlar sink for tau) and the TIA's quiet node has 29 pF. After 100 fC: 16.3 ps at tt, 11.6 to 17.7 ps over the corners, 29.4 ps at x_fs_hot_rl (CI; 0.6 ps from the 30 ps limit); after 40 fC: 10.0 ps at tt, 6.7 to 10.7 ps, 17.1 ps at x_fs_hot_rl; 11.2 to 28.9 ps after 100 fC over the 16 crossings (crossed scan); +65 ps at tt before |
+| D4 | fast supply steps became signal | `supply` bench: +/-10 mV supply steps with 1 ns edges through the supply source, TIA included (peak of gout - ref; ToA of 8 fC 5 ns after), and +/-50 mV with no charge; rows supply_peak, supply_toa, supply_hits and their _crossed rows | fix: the TIA's R_L to a quiet node, its PMOS sources on a filtered rail, the follower's drain filtered; the gain stage's Cref 1 pF to vdd. Peak 1.84 mV at tt, at most 2.15 mV (ss_hot), 2.46 mV at x_fs_hot_rl; ToA shift -0.8 ps at tt, at most 1.13 ps, -3.89 ps at x_fs_hot_rl; no hit after +/-50 mV at any of them (CI). Before: 43 mV and 16 to 18 ps |
+| D5 | three benches could not show their rows at every corner | threshold staircase 1.8 to 4.2 fC (37 pulses); jitter bench's .noise at the code nearest balance (prints preamp_offset_at_noise_mv); start-up bench is the whole IP twice (fast and slow ramps) with its sensor, code inputs and hit's buffer | staircase spans the row's window at every corner; preamp output at the noise point -13.6 to -7.5 mV over the four corners (CI), -13.7 to +18.0 mV over the 16 crossings (crossed scan), against 35 to 42 mV before; start-up iref_ua 18.5 uA at tt, least 12.9 uA at ss_cold |
+| D6 | the jitter was set inside the TIA | jitter bench with its per-device .noise (`noise ... 1`) for each attempt; stretch row jitter_stretch | three recorded attempts (docs/failures.md, TIA), the third kept: 400/0.15 low-Vt input at 1.5 mA, R_L to a quiet node, diode level shift. Jitter 20.4 ps at tt (stretch row met; 30.2 ps before), 16.7 to 24.9 ps over the corners; power 5.77 mW at tt |
+| D7 | the discriminator's tail left saturation at hot, low-ohmic corners | jitter bench prints tail_vds_v at its .noise point; jitter_crossed row at x_fs_hot_rl | fix: the tail is 200/0.5 on its own diode fed by a copy of the vbp diode. Tail Vds 0.47 V at tt, least 0.32 V (ss_hot) over the corners, 0.129 V at x_fs_hot_rl (CI) against a Vdsat of 0.095 V there (scratch DC deck, --schematic, not kept); 0.129 V is also the least over the 16 crossings (crossed scan) |
+| D8 | noise against 2.5 mV of hysteresis might double-fire a pulse | `noise` bench: seeded trrandom noise at the sensor sized so that gout - ref carries the circuit's own .noise figure; 12 pulses of 5 and 8 fC; rows noise_double_fire, noise_missed, noise_baseline_hits | no pulse fired twice, none missed, no hit on the baseline at the four corners (CI) and at the 16 crossings (crossed scan); the transient's noise 5.59 mV against 5.50 mV of .noise at tt |
 
-The transistor benches have no device noise in their transients, so no
-transistor bench can show C1; the logic's bench with a behavioural comparator
-is where it shows.
+The transistor benches have no device noise in their transients except where
+the noise bench puts a seeded source in, so the search's behaviour under
+noise is shown by the logic's bench with a behavioural comparator.
