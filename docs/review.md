@@ -8,8 +8,8 @@ transistors with kit resistors and capacitors, junction areas and estimated
 wire loads, nothing drawn or extracted yet.
 
 Runs named below:
-- **CI**: one run of `.ci/run` in a fresh clone with an empty HOME of the
-  commit that carries this table, on 2026-12-21. Its `make check` runs
+- **CI**: one run of `.ci/run` in a fresh clone with an empty HOME of commit
+  226736a, on 2026-12-21 (commits after it change documents only). Its `make check` runs
   `signoff run signoff/figtoa.toml` (the locked corners tt, ss_hot, ss_cold,
   ff_cold and 20 mismatch samples at tt) and `signoff run
   signoff/figtoa_crossings.toml` (fs, 85 C, 1.71 V, resistors and capacitors
@@ -37,7 +37,7 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 | R8 | the TIA's cascode branch must keep its headroom at ss_cold | low-Vt input and follower (bodies on their sources), cascode biased from a replica, PMOS sources on a filtered rail; loop bench prints both phase margins and the cascode branch's room (`signoff sim signoff/figtoa.toml loop --corner tt,ss_hot,ss_cold,ff_cold`, this release) | phase margin 77.2 deg at 6 pF and 70.4 deg at 3.4 pF at tt; least 75.9 and 68.3 deg at ss_cold (CI); room from the filtered rail to o1 0.92 V at tt, 0.80 V at ss_hot, 0.82 V at ss_cold; 0.34 to 0.36 V across the cascode (loop run) |
 | R9 | the pair budget: undershoot <= 2 mV, tail <= 0.5 mV | pair bench prints toa_shift_ps, undershoot_mv and tia_tail_mv | toa_shift 4.7 ps, undershoot 1.05 mV, TIA tail 0.007 mV at tt; toa_shift -1.8 to 5.4 ps, undershoot at most 1.14 mV (ff_cold) over the corners |
 | R10 | the untrimmed offset comes from the replica's resistors | one divider tap feeding both gates through their own resistors, 1 pF MIM on the tap, R_D 371 um2, input device 70 um2 | mismatch bench's threshold_untrimmed_fc: sigma 0.193 fC over 20 samples (stretch row threshold_sigma_untrimmed, 0.3 fC) |
-| R11 | the benches' budgets and CI's 30 minutes | .ci/run prints its wall time; the staircase benches stop the clock after the search, the transient decks use KLU, the start-up bench takes steps of up to 500 ns (docs/failures.md, Benches) | CI 21 min 45 s on an 8-core machine: 1142 s in the spec check of figtoa.toml, 115 s in that of figtoa_crossings.toml. The CI of the release before took 1839 s where CI runs |
+| R11 | the benches' budgets and CI's 30 minutes | .ci/run prints its wall time; the staircase benches stop the clock after the search, the transient decks use KLU, the start-up bench takes steps of up to 500 ns (docs/failures.md, Benches) | CI 21 min 53 s on an 8-core machine: 1132 s in the spec check of figtoa.toml, 148 s in that of figtoa_crossings.toml. The CI of the release before took 1839 s where CI runs |
 | C1 | single-sample decisions under baseline noise give false err | logic bench: 1000 searches at random baseline positions with noise band-limited as the circuit's; row `search_noise` (at most 10 of 1000) | with the plan's logic (one sample, confirmation at c0 - 1 and c0) 77 of 200 searches raised a false err at 3 mV (first run, copies outside the project); now 5 of 1000 end more than one step off and none raises a false err at 9.6 mV |
 | D1 | the search was tested against a third of the circuit's noise | logic bench at 9.6 mV rms, the first-cut circuit's worst .noise of gout - ref over 20 corners (9.54 mV), band-limited as that circuit's (150 to 560 MHz), 6.3 mV step, 2.5 mV hysteresis, row search_noise; the noise bench prints this release's own figure, noise_circuit_mv | confirmations moved two steps out, max(c0 - 3, 0) and c0 + 2: 0 false err and 5 searches more than one step off in 1000 (search_noise_misses = 5); the old codes gave 54 in 2000. This release's circuit noise: 5.50 mV at tt, 4.57 to 6.26 mV over the corners (CI), 6.26 mV worst of the 20 (crossed scan, ss_hot), so the logic bench's case is the harsher |
 | D2 | at crossed corners the threshold neared its upper limit | row threshold_margin (2.3 to 3.7 fC) at the four corners; row threshold_crossed at x_fs_hot_rl; the crossed scan of the threshold bench | cause: the DAC's step Ilsb x R_D followed Iref x R_D of the constant-gm core; fix: the DAC's units hang from vbr, VDD/5 over Rx (res_high_po, as R_D), so the step is VDD/5 x R_D/(8 Rx). Threshold 2.70 to 3.35 fC over the four corners, 3.20 fC at x_fs_hot_rl (CI); 2.70 (ss_hot, fs 85 C high-ohmic) to 3.35 fC (ff_cold, sf -20 C low-ohmic) over the 16 crossings (crossed scan), against 2.9 to 4.1 fC before; 2.85 to 3.30 fC over 20 mismatch samples |
