@@ -25,6 +25,10 @@ figtoa supply: fast supply steps against the threshold (finding D4)
 *                            sign that moves it most) against the lone pulse, signed
 *   supply_toa_shift_neg_ps, supply_toa_shift_pos_ps   each sign's shift
 *   supply_false_hits        rising edges of hit after the +50 and -50 mV steps
+* The no-pulse records are 60 ns long: with 1 us records the same deck gave the
+* same peaks (1.845 mV at tt, 2.149 at ss_hot, 2.459 at fs 85 C 1.71 V low-ohmic;
+* scratch copy, schematic) and no hit, so the peak comes within the first 60 ns
+* and the slow paths (the TIA's Cq and rail filter, the coupling) add nothing.
 * KLU, the sparse solver: at tt the same figures as the default one, in 2/3
 * of the time (87 s against 126 s)
 .options klu

@@ -96,15 +96,18 @@
 * - Restorer (per gate): the supply ramp leaves g ~0.4-0.7 V below the tap at ~1.5 us
 *   (the TIA's output overshoots to ~1.3 V during the ramp and falls back), which a
 *   current of 0.43 uA would take ~4 us to undo. A PMOS pair (XMA on the tap, XMB on
-*   the gate, 4 units of tail) compares g with the tap; when XMB carries more than
-*   3/4 of the tail (g ~40 mV below the tap) its mirrored current beats 3 units of
-*   pull-up and drags qn (0.1 pF MIM to vdd) low in ~300 ns, and XSW (lvt PMOS)
-*   ties vn to vb: XN1 is then an unbootstrapped pseudo-resistor whose current grows
-*   ~10x per 80 mV of offset, and g is within ~10 mV of the tap ~1 us later. A 5-ns
-*   pulse moves qn by ~25 mV (XSW needs ~0.5 V), so pulses never engage it; at rest
-*   qn sits at vdd and XSW is off. Start-up from a 1 us ramp at tt: g and gr within
-*   0.05 mV of the tap at 4.4 us (first trial of the search); the linear 77 kOhm had
-*   0.1 mV at 4.0 us.
+*   the gate, 8 units of tail) compares g with the tap; when XMB carries more than
+*   5/8 of the tail (g ~nVt*ln(5/3) ~20 mV below the tap) its mirrored current beats
+*   5 units of pull-up and drags qn (0.1 pF MIM to vdd) low, at up to ~15 V/us (3
+*   units net), and XSW (lvt PMOS) ties vn to vb: XN1 is then an unbootstrapped
+*   pseudo-resistor whose current grows ~10x per 80 mV of offset. Even a 100 fC
+*   pulse, which swings g ~0.4 V for ~3 to 5 ns, moves qn by at most ~75 mV (XSW
+*   needs ~0.5 V), so pulses never engage it; at rest qn sits at vdd and XSW is off. A trip
+*   at 3/4 of 4 units (~40 mV, more at ss, -20 C) never engaged at ss, -20 C and left
+*   g 78 mV low. Start-up from the rig's 1 us ramp, g and gr less the tap at 4.4 us
+*   (the search's first trial; scratch copy of benches/channel.sp ended at 4.5 us,
+*   schematic): -0.04 / -0.04 mV at tt, -0.24 / -0.25 mV at ss_hot, -0.46 / -2.97 mV
+*   at ss_cold, -0.25 / -0.34 mV at ss, -20 C, 1.89 V, high-ohmic.
 *
 * Supply steps (D4)
 * - out follows vdd through R_D with ~0.2 ns (its ~100 fF to vss); ref followed
@@ -130,7 +133,9 @@
 *   corners): gain 5.27-5.97, >= 803 MHz, tau 217 ns (fs -20 C 1.89 V low) to 361 ns
 *   (ss -20 C 1.71 V high; 8 tau = 2.9 us). 8 fC 25 ns after 8 fC: undershoot
 *   0.85-1.18 mV at out, ToA +2.4 to +6.2 ps (tt, ss_hot, ss_cold, ff_cold). 8 fC 25
-*   ns after 100 fC: +11 to +20 ps (was +65 ps at tt). Out - ref for a 10 mV supply
+*   ns after 100 fC, with the TIA's Cq of 29 pF (large bench, CI of commit 226736a):
+*   +11.6 to +17.7 ps at the four locked corners, +29.4 ps at fs, 85 C, 1.71 V,
+*   low-ohmic (was +65 ps at tt). Out - ref for a 10 mV supply
 *   step in 1 ns with a quiet input (this stage, DAC and disc): 0.7-1.1 mV. Mismatch
 *   (20 seeds, code 24, tt): sigma of out - ref 4.9 mV (5.2 mV with the linear 77 kOhm
 *   and the same decks); g - gr = 0 in every seed.
@@ -178,14 +183,14 @@ XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=240                        
 XPD  wd   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode of I_F
 XPB  vb   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, I_F into XNB; keeps ~0.5 V at vb ~1.25 V at 1.71 V
 XCB  vb   vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: holds vb against XSW's switching
-* ---- restorer of g: ties vn to vb while g stays > ~40 mV below the tap for > ~0.3 us ---
+* ---- restorer of g: ties vn to vb while g stays > ~20 mV below the tap for > ~0.3 us ---
 XMAG vss  tap csg vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair on the tap: 8 um2, ~2 mV offset sigma against a ~20 mV threshold
 XMBG dag  g   csg vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair on g: ~10 fF on g (against 3.4 pF), no DC current
 XMTG csg  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, 8 units of ~0.48 uA
 XMDG dag  dag vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ XMB's current ... (16 um2: its mismatch moves the trip by ~1 mV)
 XMMG qng  dag vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ... pulls qn down against
 XMUG qng  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units of pull-up: trips at 5/8 of the tail, g ~nVt*ln(5/3) ~20 mV below the tap (3/4 left g stuck 78 mV low at ss_cold)
-XCQG qng  vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: ~5 V/us with one unit (0.48 uA): XSW trips after ~0.25 us, a 5-ns pulse moves qn ~25 mV
+XCQG qng  vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: ~5 V/us per net unit (0.48 uA), 3 units at most: a 5-ns pulse moves qn <= ~75 mV, XSW needs ~0.5 V
 XSWG vn   qng vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties vn to vb while engaged; off with qn at vdd
 * ---- restorer of gr (= that of g) --------------------------------------------------
 XMAR vss  tap csr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ = XMAG

@@ -35,7 +35,8 @@
 *   large charges (D3): q remembers o1's excursion, and with 10 pF its return put 0.36 mV on
 *   out 25 ns after 100 fC at tt (24.7 ps of ToA shift of the next 8 fC pulse, 37 ps at fs
 *   85 C 1.71 V low-ohmic); 3 and 5 pF were worse at the high-ohmic corners (tails of 1.2 to
-*   1.6 mV, 39.5 ps at ss_hot); 29 pF gives 16.2 ps at tt and 28.8 ps at that crossing.
+*   1.6 mV, 39.5 ps at ss_hot); 29 pF gives 16.2 ps at tt and 28.8 ps at that crossing
+*   (16.3 and 29.4 ps in the large bench with KLU, CI of commit 226736a).
 * - The cascode's 0.4 mA comes from Mo, the split 1.1 mA from Mp: PMOS sources with their
 *   gates held to their own rail, so the current stays put when the rail moves; what is left is
 *   their output conductance and capacitance, so both sit on vddf, a rail filtered by 125 Ohm and
