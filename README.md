@@ -33,7 +33,7 @@ Every row of the locked limits and the project's own rows, from one run of
 `.ci/run` (which calls `make check`, whose last steps are `signoff run
 signoff/figtoa.toml` and `signoff run signoff/figtoa_crossings.toml`) in a
 fresh clone of commit 226736a, with an empty HOME, on 2026-12-21, on an
-8-core machine (commits after it change documents only): CI's wall time was
+8-core machine (commits after it change documents and comments only): CI's wall time was
 21 min 53 s (R11), 1132 s of it in the spec check of figtoa.toml and 148 s in
 that of figtoa_crossings.toml.
 Every figure comes from the schematic: every analog block as SKY130

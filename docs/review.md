@@ -9,7 +9,8 @@ wire loads, nothing drawn or extracted yet.
 
 Runs named below:
 - **CI**: one run of `.ci/run` in a fresh clone with an empty HOME of commit
-  226736a, on 2026-12-21 (commits after it change documents only). Its `make check` runs
+  226736a, on 2026-12-21 (commits after it change documents and comments
+  only). Its `make check` runs
   `signoff run signoff/figtoa.toml` (the locked corners tt, ss_hot, ss_cold,
   ff_cold and 20 mismatch samples at tt) and `signoff run
   signoff/figtoa_crossings.toml` (fs, 85 C, 1.71 V, resistors and capacitors
