@@ -257,31 +257,45 @@ class Drawer:
         self.cut_col("mcon", y1 + 0.12, y2 - 0.12, cx, CUT, 0.19)
         return self.rect("m1", cx - 0.145, y1 + 0.04, cx + 0.145, y2 - 0.04)
 
-    # ---- res_high_po (vertical; body from (x0, y0) to (x0 + w, y0 + l)) ---------------
-    def res_high_po(self, x0, y0, w, l):
+    # ---- res_high_po: body from (x0, y0), w across, l along; vertical, or horizontal ----
+    def res_high_po(self, x0, y0, w, l, horizontal=False):
+        """Returns the two heads' m1 ("lo": bottom or left, "hi": top or right) and "box"."""
         self.at(0, 0)
+
+        def r(layer, a1, b1, a2, b2):
+            # a: across the body (from x0 or y0), b: along it
+            if horizontal:
+                return self.rect(layer, x0 + b1, y0 + a1, x0 + b2, y0 + a2)
+            return self.rect(layer, x0 + a1, y0 + b1, x0 + a2, y0 + b2)
+
         hd = 2.08
-        self.rect("poly", x0, y0 - hd, x0 + w, y0 + l + hd)
-        self.rect("resid", x0, y0, x0 + w, y0 + l)
+        r("poly", 0, -hd, w, l + hd)
+        r("resid", 0, 0, w, l)
         rh = max(w / 2 + 0.2, 0.635)      # rpm 0.2 round the poly, and 1.27 wide at least
-        self.rect("rpm", x0 + w / 2 - rh, y0 - hd - 0.2, x0 + w / 2 + rh, y0 + l + hd + 0.2)
-        self.rect("psdm", x0 - 0.11, y0 - hd - 0.11, x0 + w + 0.11, y0 + l + hd + 0.11)
-        self.rect("npc", x0 - 0.095, y0 - hd - 0.095, x0 + w + 0.095, y0 + l + hd + 0.095)
-        m = x0 + w / 2
+        r("rpm", w / 2 - rh, -hd - 0.2, w / 2 + rh, l + hd + 0.2)
+        r("psdm", -0.11, -hd - 0.11, w + 0.11, l + hd + 0.11)
+        r("npc", -0.095, -hd - 0.095, w + 0.095, l + hd + 0.095)
+        m = w / 2
         slots = [(m - 0.095, m + 0.095)] if w < 1.0 else [(m - 0.45, m - 0.26), (m + 0.26, m + 0.45)]
+        ncut = max(1, int((w - 0.12 - CUT) / (CUT + 0.19) + 1e-9) + 1)
+        cspan = ncut * CUT + (ncut - 1) * 0.19
         heads = []
-        for (ya, yb) in ((y0 - 2.0, y0), (y0 + l, y0 + l + 2.0)):
+        for (ba, bb) in ((-2.0, 0.0), (l, l + 2.0)):
             for (sa, sb) in slots:
-                self.rect("licon", sa, ya, sb, yb)
-            la, lb = ya - 0.08, yb + 0.08
-            self.rect("li", x0, la, x0 + w, lb)
-            self.cut_row("mcon", x0 + 0.06, x0 + w - 0.06, (la + lb) / 2, CUT, 0.19)
-            for k in range(5):
-                yy = ya + 0.2 + k * 0.4
-                self.cut_row("mcon", x0 + 0.06, x0 + w - 0.06, yy, CUT, 0.19)
-            heads.append(self.rect("m1", x0 + 0.03, ya - 0.03, x0 + w - 0.03, yb + 0.03))
-        return {"lo": heads[0], "hi": heads[1],
-                "box": Box("box", x0 - 0.2, y0 - hd - 0.2, x0 + w + 0.2, y0 + l + hd + 0.2)}
+                r("licon", sa, ba, sb, bb)
+            r("li", 0, ba - 0.08, w, bb + 0.08)
+            for k in range(6):                      # mcon 0.17 on a 0.36 pitch along the head
+                b1 = ba + k * 0.36
+                for i in range(ncut):
+                    a1 = (w - cspan) / 2 + i * (CUT + 0.19)
+                    r("mcon", a1, b1, a1 + CUT, b1 + CUT)
+            heads.append(r("m1", 0.03, ba - 0.07, w - 0.03, bb + 0.07))
+        box = r("resid", 0, 0, 0, 0) if False else None
+        if horizontal:
+            box = Box("box", x0 - hd - 0.2, y0 + w / 2 - rh, x0 + l + hd + 0.2, y0 + w / 2 + rh)
+        else:
+            box = Box("box", x0 + w / 2 - rh, y0 - hd - 0.2, x0 + w / 2 + rh, y0 + l + hd + 0.2)
+        return {"lo": heads[0], "hi": heads[1], "box": box}
 
     # ---- cap_mim_m3_1 (capm from (x0, y0), w x l; top plate m4 is the first terminal) ----
     def mim(self, x0, y0, w, l):
