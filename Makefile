@@ -2,6 +2,7 @@
 #   make sim     the whole channel at typical: hits, ToA, ToT, trim code, power
 #   make check   everything from source: logic, tests, then `signoff run` on each configuration
 #   make logic-bench   the calibration logic's self-checking Icarus bench and reset test
+#   make layout  the drawn cells' GDS (klayout.db script layout/figtoa_layout.py) into build/layout
 SHELL    := /bin/bash
 PYTHON   ?= python3
 IVERILOG ?= iverilog
@@ -11,7 +12,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic-bench test sim check signoff clean
+.PHONY: all rtl layout layout-png logic-bench test sim check signoff clean
 
 all: rtl
 
@@ -31,6 +32,15 @@ build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 
 rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
 
+# the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
+LAYOUT_CELLS ?= figtoa_disc
+layout:
+	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS)
+
+# the layouts' pictures in docs/ (committed)
+layout-png:
+	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS) --png docs
+
 # prints rtl_failures, reset_unknown_outputs and search_noise_misses; fails if the bench did not finish
 logic-bench: build/rtl/cal_tb
 	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log; rc=$$?; \
@@ -41,10 +51,10 @@ logic-bench: build/rtl/cal_tb
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/figtoa.toml channel --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: rtl test signoff

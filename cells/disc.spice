@@ -49,6 +49,11 @@
 *   Static current at typical: 200 + 60 + 40 + 2 x 10 (bleeds) + ~50 (NMOS mirror branch
 *   in the idle state) + 1.2 (Ih) ~ 0.39 mA; all of it scales with Iref from figtoa_bias.
 *
+* Drawn by layout/figtoa_layout.py (figtoa_disc). The schematic's estimated wire loads
+*   (5 fF on pa_p and pa_n, 3 fF on s2_p and s2_n, 2 fF on co) were taken out when the
+*   cell was drawn: an ideal capacitor can't be drawn, and every bench simulates the
+*   extracted netlist, whose wiring capacitance stands in for them.
+*
 * Use
 *   Inside the hysteresis window (about -0.6 to +2.0 mV of inp - inn at typical) the
 *   comparator is bistable, and a .op there may land on the metastable point of the
@@ -71,8 +76,6 @@ XM3 tp tg vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=4
 XMT1 tg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ copy of the bias's vbp diode (12/1): Iref = 20 uA into the tail's own diode
 XMT2 tg tg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ local diode, 1/10 of XM3 at the same L: the tail carries 10 x Iref at the tail's own current density
 XCT tg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF: holds the tail's gate against the pair's common-source kick
-Cw1 pa_p vss 5f   $ estimated wire: pa_p to stage 2 and the hysteresis switch (schematic only)
-Cw2 pa_n vss 5f   $ estimated wire: pa_n to stage 2 and the hysteresis switch (schematic only)
 
 * ---- stage 2 -----------------------------------------------------------------------
 XM21 s2_n pa_p t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 1 um2: its offset / 4.5 ~1 mV at the input; ~4 fF on pa_p
@@ -80,8 +83,6 @@ XM22 s2_p pa_n t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16
 XR21 vdd s2_n vss sky130_fd_pr__res_high_po w=0.69 l=25   $ ~12.7 kOhm: gain ~5 at 30 uA, 0.38 V drop
 XR22 vdd s2_p vss sky130_fd_pr__res_high_po w=0.69 l=25   $ matched to XR21
 XM23 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ 60 uA tail
-Cw3 s2_p vss 3f   $ estimated wire (schematic only)
-Cw4 s2_n vss 3f   $ estimated wire (schematic only)
 
 * ---- OTA with push-pull output ----------------------------------------------------------
 XM5 dp s2_p ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ short: least load on s2; offset / (4.5 x 5) is negligible
@@ -97,7 +98,6 @@ XP7 co dp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=
 XP8 nd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ x1 of XP6 into the NMOS mirror
 XN9 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16   $ NMOS mirror diode
 XN10 co nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ x2 of XN9: pulls co down
-Cw5 co vss 2f   $ estimated wire (schematic only)
 
 * ---- output inverters ----------------------------------------------------------------
 XN14 cb co vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=4.16 ps=4.16   $ strong N, weak P: trip ~0.75 V, co travels less on the rising edge

@@ -129,11 +129,12 @@ class Drawer:
         self.rect("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.rect("m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
-    def via2(self, x, y):
-        """m2 to m3: 0.2 cut, m2 0.085 and m3 0.065 round it (m3 pad 0.5 for its area rule)."""
+    def via2(self, x, y, m3=0.5):
+        """m2 to m3: 0.2 cut, m2 0.085 and m3 0.065 round it. The m3 pad is 0.5 for its
+        area rule, or m3 = 0.33 where a third-metal line carries on from the via."""
         self.rect("via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
         self.rect("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.rect("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.rect("m3", x - m3 / 2, y - m3 / 2, x + m3 / 2, y + m3 / 2)
 
     def via3(self, x, y):
         """m3 to m4: 0.2 cut, 0.1 metal round it (m4 pad 0.5 for its area rule)."""
@@ -342,9 +343,370 @@ def save_png(gds, png, w=900, h=700):
 # figtoa_disc
 # ============================================================================
 def draw_disc(layout):
-    """The discriminator (cells/disc.spice, subckt figtoa_disc)."""
+    """The discriminator (cells/disc.spice, subckt figtoa_disc).
+
+    Floorplan, from the bottom: the MIM that holds the tail's gate (XCT);
+    the p-tap rail (vss); the NMOS row, every diffusion's top edge at y = 0,
+    gates contacted above; the routing channel (second-metal tracks); the
+    PMOS row in one n-well, mirrored so that its gates face the channel; the
+    n-tap rail (vdd); the preamp's loads; the stage-2 loads. Left to right
+    the signal goes preamp, stage 2, tail and its diode, OTA, inverters; the
+    hysteresis switches sit over stage 2, next to the preamp's outputs.
+    Input pair XM1 / XM2: a cross-coupled quad of 2-finger lvt devices
+    (A = XM1 upper left and lower right, B = XM2 upper right and lower
+    left), the lower row mirrored so that both rows' sources meet in one
+    strap (tp) between them; a dummy at each end of both rows. Loads
+    XR1 / XR2 side by side between two dummy resistors. Stage-2 pair
+    XM21 / XM22 as single fingers in the order A B B A between dummies.
+    pa_n and pa_p run on tracks 3 and 5, with vbp between them; s2_n and
+    s2_p on tracks 6 and 8, with vbn between them; a vdd track shields them
+    from the output's cb and hit above.
+    """
     d = Drawer(layout, "figtoa_disc")
-    raise NotImplementedError("figtoa_disc is not drawn yet")
+    used = []          # (layer, x1, y1, x2, y2, net) of the wiring, for the overlap check below
+
+    def note(b, net):
+        used.append((b.layer, b.x1, b.y1, b.x2, b.y2, net))
+        return b
+
+    # ---- routing channel: track k at TY(k), second metal 0.37 wide on a 0.55 pitch ----
+    T0 = 1.2
+
+    def TY(k):
+        return T0 + 0.55 * k
+
+    track_of = {"inp": 0, "t2": 0, "tg": 0, "ts": 0, "nd": 0,
+                "inn": 1, "hs": 1,
+                "tp": 2, "co": 2,
+                "pa_n": 3, "dp": 3,
+                "vbp": 4, "dn": 4,
+                "pa_p": 5,
+                "s2_n": 6,
+                "vbn": 7,
+                "s2_p": 8,
+                "vdd": 9,
+                "cb": 10,
+                "hit": 11}
+    NT = 12
+    YP = TY(NT - 1) + 1.05          # PMOS diffusions' bottom edge
+    span = {}                       # net -> [xmin, xmax] on its track
+
+    def reach(net, x):
+        a = span.setdefault(net, [x, x])
+        a[0], a[1] = min(a[0], x), max(a[1], x)
+
+    def gate(dev, x, net, up=True):
+        """First-metal jog from a gate bar to the net's track, via1 there."""
+        ty = TY(track_of[net])
+        g = dev["g"]
+        if up:
+            note(d.rect("m1", x - 0.13, g.y1, x + 0.13, ty), net)
+        else:
+            note(d.rect("m1", x - 0.13, ty, x + 0.13, g.y2), net)
+        d.via1(x, ty)
+        note(Box("m1", x - 0.16, ty - 0.16, x + 0.16, ty + 0.16), net)
+        reach(net, x)
+
+    def vert(x, y_from, net, from_layer):
+        """Third-metal line from a bar at (x, y_from) to the net's track."""
+        ty = TY(track_of[net])
+        if from_layer == "m1":
+            d.stack(x, y_from, 1, 3)
+        else:
+            d.via2(x, y_from)
+        note(d.rect("m3", x - 0.15, min(y_from, ty), x + 0.15, max(y_from, ty)), net)
+        note(Box("m3", x - 0.25, y_from - 0.25, x + 0.25, y_from + 0.25), net)
+        d.via2(x, ty, m3=0.33)
+        note(Box("m3", x - 0.165, ty - 0.165, x + 0.165, ty + 0.165), net)
+        reach(net, x)
+
+    def drain(dev, x, net):
+        db_ = dev["d"]
+        if x < db_.x1 + 0.16 or x > db_.x2 - 0.16:      # carry the drain bar to x
+            d.rect("m2", min(x - 0.16, db_.x1), db_.y1, max(x + 0.16, db_.x2), db_.y2)
+        vert(x, db_.cy, net, "m2")
+
+    def source(dev, x, net):
+        vert(x, dev["s"].cy, net, "m1")
+
+    def bridge(layer, b1, b2):
+        """Joins two bars at the same height."""
+        d.rect(layer, min(b1.x2, b2.x2), max(b1.y1, b2.y1), max(b1.x1, b2.x1), min(b1.y2, b2.y2))
+
+    # ---- NMOS row: diffusion tops at y = 0 ------------------------------------------
+    def nmos(x, w, l, nf=1, lvt=False):
+        return d.mos(x, -w, "n", w, l, nf, lvt)
+
+    RAIL_Y = -12.55                 # p-tap rail (vss): its m1 from RAIL_Y - 0.3 to RAIL_Y + 0.3
+    to_rail = []                    # source bars tied down to the vss rail
+
+    # input quad: 2 fingers of 5 um per quadrant, lvt; upper row at y = -5, lower row mirrored
+    qx = [0.0, 1.53, 3.70, 5.87]    # dummy, column 1, column 2, dummy
+    UL = d.mos(qx[1], -5.0, "n", 5, 0.35, 2, lvt=True)                 # A: XM1 (inp, pa_n)
+    UR = d.mos(qx[2], -5.0, "n", 5, 0.35, 2, lvt=True)                 # B: XM2 (inn, pa_p)
+    LL = d.mos(qx[1], -5.8, "n", 5, 0.35, 2, lvt=True, flip=True)      # B
+    LR = d.mos(qx[2], -5.8, "n", 5, 0.35, 2, lvt=True, flip=True)      # A
+    DUL = d.mos(qx[0], -5.0, "n", 5, 0.35, 1, lvt=True)
+    DLL = d.mos(qx[0], -5.8, "n", 5, 0.35, 1, lvt=True, flip=True)
+    DUR = d.mos(qx[3], -5.0, "n", 5, 0.35, 1, lvt=True)
+    DLR = d.mos(qx[3], -5.8, "n", 5, 0.35, 1, lvt=True, flip=True)
+    d.rect("lvtn", qx[0] + SD - LVT, -10.8 - LVT, qx[3] + 0.93 - SD + LVT, LVT)
+    # tp: both rows' source bars are one strap
+    bridge("m1", UL["s"], UR["s"])
+    note(Box("m1", UL["s"].x1, UL["s"].y1, UR["s"].x2, UR["s"].y2), "tp")
+    # dummies: gate, source and drain on vss through a first-metal strap outside
+    for dev_u, dev_l, xs in ((DUL, DLL, qx[0] - 0.3), (DUR, DLR, qx[3] + 0.93 - 0.25)):
+        d.rect("m1", xs, RAIL_Y, xs + 0.55, dev_u["g"].y2)
+        for dv in (dev_u, dev_l):
+            if xs < qx[1]:          # the left dummies' drains are on their right: carry them over
+                d.rect("m2", xs + 0.1, dv["d"].y1, dv["d"].x2, dv["d"].y2)
+                d.via1(xs + 0.275, dv["d"].cy)
+        note(Box("m1", xs, RAIL_Y, xs + 0.55, dev_u["g"].y2), "vss")
+    # upper gates to the channel; drains up on third metal (a, b, c, d); tp up between the columns
+    gate(UL, 2.0, "inp")
+    gate(UR, 4.6, "inn")
+    drain(UL, 1.8, "pa_n")
+    drain(LL, 2.6, "pa_p")
+    drain(UR, 4.15, "pa_p")
+    drain(LR, 4.95, "pa_n")
+    vert(3.4, UL["s"].cy, "tp", "m1")
+    # lower gates: inp on a line through LR's bar, inn on a line below; both up at the sides
+    yl1 = LR["g"].cy
+    yl2 = LR["g"].y1 - 0.55
+    d.via1(4.5, yl1)
+    note(d.rect("m2", -0.8 - 0.15, yl1 - 0.15, 4.66, yl1 + 0.15), "inp")
+    d.rect("m1", 2.0 - 0.13, yl2, 2.0 + 0.13, LL["g"].y1 + 0.05)
+    d.via1(2.0, yl2)
+    note(d.rect("m2", 1.84, yl2 - 0.15, 7.6 + 0.15, yl2 + 0.15), "inn")
+    d.via2(-0.8, yl1)
+    d.via2(7.6, yl2)
+    note(d.rect("m3", -0.95, yl1, -0.65, TY(track_of["inp"])), "inp")
+    note(d.rect("m3", 7.45, yl2, 7.75, TY(track_of["inn"])), "inn")
+    d.via2(-0.8, TY(track_of["inp"]))
+    d.via2(7.6, TY(track_of["inn"]))
+    reach("inp", -0.8)
+    reach("inn", 7.6)
+    d.label("m3", "inp", -0.8, yl1 + 0.6)
+    d.label("m3", "inn", 7.6, yl2 + 0.6)
+
+    # stage-2 pair, A B B A (A = XM21: pa_p -> s2_n, B = XM22: pa_n -> s2_p), dummies at the ends
+    sx = [8.5 + 1.43 * i for i in range(6)]
+    S2 = [nmos(x, 2, 0.25, 1) for x in sx]
+    DS1, A1, B1, B2, A2, DS2 = S2
+    for a, b in zip(S2[1:4], S2[2:5]):
+        bridge("m1", a["s"], b["s"])
+    note(Box("m1", A1["s"].x1, A1["s"].y1, A2["s"].x2, A2["s"].y2), "t2")
+    gate(A1, A1["box"].x1 + 0.5, "pa_p")
+    gate(A2, A2["box"].x1 + 0.5, "pa_p")
+    gate(B1, B1["box"].x1 + 0.5, "pa_n")
+    gate(B2, B2["box"].x1 + 0.5, "pa_n")
+    drain(A1, A1["drn"][0], "s2_n")
+    drain(A2, A2["drn"][0], "s2_n")
+    drain(B1, B1["drn"][0], "s2_p")
+    drain(B2, B2["drn"][0], "s2_p")
+    source(A1, (A1["drn"][0] + B1["drn"][0]) / 2, "t2")
+    for dv in (DS1, DS2):           # dummies: all on vss
+        d.rect("m1", dv["s"].x1, dv["s"].y1, dv["s"].x1 + 0.26, dv["g"].y2)
+        d.rect("m2", dv["s"].x1, dv["d"].y1, dv["d"].x2, dv["d"].y2)
+        d.via1(dv["s"].x1 + 0.16, dv["d"].cy)
+        to_rail.append(dv)
+    M23 = nmos(17.1, 6, 1, 2)
+    to_rail.append(M23)
+    drain(M23, M23["drn"][0], "t2")
+    gate(M23, 18.4, "vbn")
+
+    # tail XM3 (20 fingers of 10 um) and its diode XMT2 (2 of 10), gates joined
+    M3 = nmos(20.6, 10, 0.5, 20)
+    MT2 = nmos(37.3, 10, 0.5, 2)
+    bridge("m1", M3["g"], MT2["g"])
+    to_rail += [M3, MT2]
+    drain(M3, M3["drn"][0], "tp")
+    gate(M3, 24.0, "tg")
+    drain(MT2, MT2["drn"][0], "tg")
+
+    # OTA: pair XM5 (s2_p -> dp) / XM6 (s2_n -> dn) on ts, tail XM7, bleeds XB1 / XB2
+    M5 = nmos(40.1, 2, 0.15, 2)
+    M6 = nmos(41.9, 2, 0.15, 2)
+    bridge("m1", M5["s"], M6["s"])
+    note(Box("m1", M5["s"].x1, M5["s"].y1, M6["s"].x2, M6["s"].y2), "ts")
+    gate(M5, 40.9, "s2_p")
+    gate(M6, 42.1, "s2_n")
+    drain(M5, 40.585, "dp")             # in line with XP5's drain
+    drain(M6, 43.385, "dn")             # in line with XP6x's drain
+    source(M5, 41.6, "ts")
+    M7 = nmos(43.7, 4, 1, 2)
+    B1_ = nmos(47.2, 2, 1, 1)
+    B2_ = nmos(49.4, 2, 1, 1)
+    bridge("m1", M7["g"], B1_["g"])
+    bridge("m1", B1_["g"], B2_["g"])
+    to_rail += [M7, B1_, B2_]
+    drain(M7, M7["drn"][0], "ts")
+    gate(M7, 45.1, "vbn")
+    drain(B1_, B1_["drn"][0], "dp")
+    drain(B2_, B2_["drn"][0], "dn")
+    # output mirror XN9 (diode) / XN10, inverters XN14 / XN15
+    N9 = nmos(51.6, 1, 0.15, 1)
+    N10 = nmos(52.95, 2, 0.15, 1)
+    bridge("m1", N9["g"], N10["g"])
+    N14 = nmos(54.3, 1.5, 0.15, 1)
+    N15 = nmos(55.65, 1.3, 0.15, 1)
+    to_rail += [N9, N10, N14, N15]
+    gate(N9, 51.75, "nd")
+    drain(N9, N9["drn"][0], "nd")
+    drain(N10, N10["drn"][0], "co")
+    gate(N14, 54.45, "co")
+    drain(N14, N14["drn"][0], "cb")
+    gate(N15, 55.8, "cb")
+    drain(N15, N15["drn"][0], "hit")
+
+    # vss rail: p-tap under a wide first-metal strap; sources tied down to it
+    XR = 57.2
+    d.tap("p", -1.4, RAIL_Y - 0.145, XR, RAIL_Y + 0.145)
+    d.rect("m1", -1.4, RAIL_Y - 0.3, XR, RAIL_Y + 0.3)
+    for dv in to_rail:
+        d.rect("m1", dv["s"].x1, RAIL_Y, dv["s"].x2, dv["s"].y2)
+    d.label("m1", "vss", 30.0, RAIL_Y)
+    d.rect("nsdm", -0.2, -10.8 - IMP, XR - 0.5, IMP)        # one n+ implant over the row
+
+    # ---- PMOS row, mirrored: diffusion bottoms at YP, gates below facing the channel ----
+    def pmos(x, w, l, nf=1, lvt=False):
+        return d.mos(x, YP + w, "p", w, l, nf, lvt, flip=True)
+
+    # hysteresis: XP11 (Ih from vbp into hs), XP12 (hit: hs -> pa_n), XP13 (cb: hs -> pa_p)
+    P11 = pmos(15.5, 0.7, 1, 1)
+    P12 = pmos(17.6, 0.42, 0.15, 1)
+    P13 = pmos(19.0, 0.42, 0.15, 1)
+    gate(P11, 15.8, "vbp", up=False)
+    drain(P11, P11["drn"][0], "hs")
+    gate(P12, 17.75, "hit", up=False)
+    gate(P13, 19.15, "cb", up=False)
+    drain(P12, P12["drn"][0], "pa_n")
+    drain(P13, P13["drn"][0], "pa_p")
+    bridge("m1", P12["s"], P13["s"])
+    d.rect("m1", P13["s"].x1, P13["s"].y1, 20.76, P13["s"].y2)
+    source(dict(P13, s=Box("m1", 20.44, P13["s"].y1, 20.76, P13["s"].y2)), 20.6, "hs")
+    MT1 = pmos(22.0, 6, 1, 2)
+    gate(MT1, 22.5, "vbp", up=False)
+    drain(MT1, MT1["drn"][0], "tg")
+    P5 = pmos(40.0, 2, 0.15, 1)
+    P5x = pmos(41.4, 0.42, 0.15, 1)
+    P6x = pmos(42.8, 0.42, 0.15, 1)
+    P6 = pmos(44.2, 2, 0.15, 1)
+    P7 = pmos(45.6, 4, 0.15, 1)
+    P8 = pmos(47.0, 2, 0.15, 1)
+    P14 = pmos(50.0, 0.42, 0.15, 1)
+    P15 = pmos(51.4, 3.2, 0.15, 1)
+    gate(P5, 40.15, "dp", up=False)
+    drain(P5, P5["drn"][0], "dp")
+    gate(P5x, 41.55, "dn", up=False)
+    drain(P5x, P5x["drn"][0], "dp")
+    gate(P6x, 42.95, "dp", up=False)
+    drain(P6x, P6x["drn"][0], "dn")
+    gate(P6, 44.35, "dn", up=False)
+    drain(P6, P6["drn"][0], "dn")
+    gate(P7, 45.75, "dp", up=False)
+    drain(P7, P7["drn"][0], "co")
+    gate(P8, 47.15, "dn", up=False)
+    drain(P8, P8["drn"][0], "nd")
+    gate(P14, 50.15, "co", up=False)
+    drain(P14, P14["drn"][0], "cb")
+    gate(P15, 51.55, "cb", up=False)
+    drain(P15, P15["drn"][0], "hit")
+    to_vdd = [MT1, P11, P5, P5x, P6x, P6, P7, P8, P14, P15]
+
+    # vdd rail: n-tap under a wide first-metal strap over the PMOS row
+    VR = YP + 6.9
+    d.rect("nwell", 15.1, YP - NW, XR, VR + 0.6)
+    d.tap("n", 15.3, VR - 0.145, XR - 0.2, VR + 0.145)
+    d.rect("m1", -1.4, VR - 0.3, XR, VR + 0.3)
+    for dv in to_vdd:
+        d.rect("m1", dv["s"].x1, dv["s"].y1, dv["s"].x2, VR)
+    d.rect("psdm", 15.3, YP - IMP, XR - 0.5, YP + 6 + IMP)      # one p+ implant over the row
+    d.label("m1", "vdd", 30.0, VR)
+
+    # ---- preamp loads XR1 (pa_n) / XR2 (pa_p) above the rail, between dummy resistors;
+    #      outputs at the left heads, over the quad; vdd heads on the right ----
+    ry = [VR + 1.0 + 2.2 * i for i in range(4)]
+    R = [d.res_high_po(3.0, y, 1.41, 12, horizontal=True) for y in ry]
+    group_implants(d, R)
+    d.rect("m1", R[0]["hi"].x2 - 0.6, VR, R[0]["hi"].x2, R[3]["hi"].y2)   # vdd heads to the rail
+    for r in (R[0], R[3]):                                       # dummies: both heads on vdd
+        d.rect("m1", r["lo"].x2 - 0.1, r["lo"].cy - 0.15, r["hi"].x1 + 0.1, r["lo"].cy + 0.15)
+    vert(1.8, R[1]["lo"].cy, "pa_n", "m1")                       # in line with UL's drain
+    vert(2.6, R[2]["lo"].cy, "pa_p", "m1")                       # in line with LL's drain
+
+    # ---- stage-2 loads XR21 (s2_n) / XR22 (s2_p) above those, between dummies;
+    #      outputs at the right heads, down between XMT1 and the OTA ----
+    qy = [ry[-1] + 2.8 + 1.75 * i for i in range(4)]
+    Q = [d.res_high_po(5.0, y, 0.69, 25, horizontal=True) for y in qy]
+    group_implants(d, Q)
+    d.rect("m1", Q[0]["lo"].x1, R[3]["box"].y2 + 0.3, Q[0]["lo"].x1 + 0.6, Q[3]["lo"].y2)
+    d.rect("m1", 3.4, VR, 3.9, Q[0]["lo"].y1 + 0.3)            # vdd heads to the rail
+    d.rect("m1", 3.4, Q[0]["lo"].y1, Q[0]["lo"].x1 + 0.6, Q[0]["lo"].y1 + 0.3)
+    for r in (Q[0], Q[3]):
+        d.rect("m1", r["lo"].x2 - 0.1, r["lo"].cy - 0.15, r["hi"].x1 + 0.1, r["lo"].cy + 0.15)
+    vert(30.4, Q[1]["hi"].cy, "s2_n", "m1")
+    vert(31.3, Q[2]["hi"].cy, "s2_p", "m1")
+
+    # ---- XCT: 16 x 16 um MIM under the rail; top plate (tg) up on fourth metal ----
+    C = d.mim(20.6, RAIL_Y - 1.5 - 16, 16, 16)
+    d.rect("m4", 26.75, C["top"].y2 - 0.1, 27.25, TY(track_of["tg"]) + 0.25)
+    d.via3(27.0, TY(track_of["tg"]))
+    d.via2(27.0, TY(track_of["tg"]))
+    reach("tg", 27.0)
+    d.rect("m3", C["bot"].x1, C["bot"].y2 - 0.1, C["bot"].x1 + 1.0, RAIL_Y)
+    d.via2(C["bot"].x1 + 0.5, RAIL_Y)
+    d.via1(C["bot"].x1 + 0.5, RAIL_Y)
+
+    # ---- shields: the bias tracks run on under the sensitive pairs of tracks (vbp between
+    #      pa_n and pa_p, vbn between s2_n and s2_p), and a vdd track keeps cb and hit off s2_p ----
+    reach("vbp", 1.4)
+    reach("vbn", 9.6)
+    reach("vdd", 9.6)
+    reach("vdd", 42.6)
+    vert(34.0, VR, "vdd", "m1")
+
+    # ---- the channel's tracks ----
+    for net, (x1, x2) in span.items():
+        ty = TY(track_of[net])
+        note(d.rect("m2", x1 - 0.2, ty - 0.185, x2 + 0.2, ty + 0.185), net)
+    d.label("m2", "pa_n", 6.0, TY(track_of["pa_n"]))
+    d.label("m2", "pa_p", 6.0, TY(track_of["pa_p"]))
+    d.label("m2", "tp", 6.0, TY(track_of["tp"]))
+    d.label("m2", "hit", span["hit"][1], TY(track_of["hit"]))
+    d.label("m2", "vbn", span["vbn"][1], TY(track_of["vbn"]))
+    d.label("m2", "vbp", span["vbp"][1], TY(track_of["vbp"]))
+
+    check_overlaps(used)
+    return d
+
+
+def group_implants(d, group):
+    """One rpm, psdm and npc over a group of resistors side by side (rpm spacing 0.84)."""
+    x1 = min(r["box"].x1 for r in group)
+    x2 = max(r["box"].x2 for r in group)
+    y1 = min(r["box"].y1 for r in group)
+    y2 = max(r["box"].y2 for r in group)
+    d.rect("rpm", x1, y1, x2, y2)
+    d.rect("psdm", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09)
+    d.rect("npc", x1 + 0.105, y1 + 0.105, x2 - 0.105, y2 - 0.105)
+
+
+def check_overlaps(used):
+    """Fails on two wiring shapes of different nets on one layer closer than its spacing."""
+    space = {"m1": 0.14, "m2": 0.14, "m3": 0.3}
+    bad = []
+    for i, a in enumerate(used):
+        for b in used[i + 1:]:
+            if a[0] != b[0] or a[5] == b[5]:
+                continue
+            s = space[a[0]] - 1e-6
+            if a[1] < b[3] + s and b[1] < a[3] + s and a[2] < b[4] + s and b[2] < a[4] + s:
+                bad.append((a, b))
+    for a, b in bad:
+        print("too close: %s %s and %s %s" % (a[5], a[1:5], b[5], b[1:5]), file=sys.stderr)
+    if bad:
+        raise SystemExit("figtoa_disc: %d wiring conflicts" % len(bad))
 
 
 # ============================================================================
