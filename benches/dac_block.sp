@@ -1,0 +1,150 @@
+figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL
+* Signoff supplies the models, .temp, .param vdd and the cell figtoa_dac
+* (the schematic until the block's layout key is set, then its extraction).
+* The block has its own supply source (so that its current can be read); the
+* bench's bias, ref load and replica sink sit on a second one. Both are {vdd}
+* behind 1 Ohm.
+*   bias   vbr: a res_high_po from vdd into a diode of 8 nfet_01v8 2.88/8
+*          units (the DAC's NMOS unit), ~20 uA at tt, so each DAC unit carries
+*          ~2.5 uA; vbp: a pfet_01v8 12/1 diode into a res_high_po, ~20 uA.
+*          (The interface of figtoa_bias, which this configuration leaves out;
+*          its Ir = VDD/5 / Rx is here (VDD - Vgs) / R, so the step follows the
+*          corner more than in the channel.)
+*   ref    loaded as in the channel: R_D, a res_high_po of 2.52 kOhm to vdd
+*          (w=7 l=53, body at vdd, as the gain stage's XRDR), 3 pF
+*          (cap_mim_m3_1), the gain stage's replica as a cascoded NMOS sink
+*          of ~258 uA (so that ref sits near the replica's baseline, ~1.15 V
+*          at code 24), and the discriminator's inn as a gate of the size of
+*          its pair half (nfet_01v8_lvt 20/0.35, ~60 fF in inversion).
+*   d5..d0 a binary count from logic-level PULSE sources (0 to vdd, 1 ns
+*          edges) through ~1 kOhm each (res_high_po): code n holds from n*tc
+*          to (n+1)*tc, tc = 60 ns, codes 0 to 63 in 3.84 us.
+* ref is read 0.5 ns before the end of each code's window, before the next
+* edge. ref's own tau (R_D x 3 pF) is ~7.6 ns, so 60 ns is ~8 tau; a slower
+* tail (the unit gate line vgp) makes ref lag the count a little more at each
+* code. Against tc = 240 ns (tt, schematic) no reading moved by more than
+* 0.039 LSB (code 63; 0.009 LSB with tc = 120 ns), INL read 0.135 against
+* 0.118 LSB and DNL 0.0135 against 0.0119 LSB.
+* Prints
+*   dac_step_mv           endpoint step: (ref(63) - ref(0)) / 63
+*   dac_inl_lsb           largest |INL| about the endpoint line (through the
+*                         readings at codes 0 and 63), in endpoint steps
+*   dac_dnl_lsb           largest |DNL|: |ref(n+1) - ref(n)| / step - 1, in
+*                         endpoint steps, over the 63 transitions
+*   dac_code24_offset_mv  ref at code 24 less the baseline, the ref that the
+*                         sink alone would give with R_D: the DAC's net
+*                         current into ref at code 24 times R_D there (chord)
+*   dac_ref0_v, dac_ref24_v, dac_ref63_v   ref at codes 0, 24 and 63
+*   dac_idd_ua            the block's current from its vdd pin at code 24 (the
+*                         pedestal's 24 units, ~60 uA, draw theirs through ref)
+*   dac_ir_ua             the bench's vbr current (8 units)
+
+.param tc=60n trf=1n
+* vnom: the supply voltage as a vector of the control language
+.csparam vnom={vdd}
+.csparam tcw={tc}
+
+* ---- supplies ----
+Vsup vs 0 {vdd}
+Rsup vs vdd 1
+Vsupb vsb 0 {vdd}
+Rsupb vsb vddb 1
+
+* ---- bias: the interface of figtoa_bias from kit devices ----
+XRBR vdd vbr 0 sky130_fd_pr__res_high_po w=0.35 l=50 $ ~49 kOhm: (1.8 V - Vgs) / 20 uA into the 8-unit diode
+XMB0 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ vbr diode: 8 units equal to the DAC's NMOS unit
+XMB1 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB2 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB3 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB4 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB5 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB6 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMB7 vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ = XMB0
+XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ the vbp diode of the interface, 12/1
+XRBP vbp 0 0 sky130_fd_pr__res_high_po w=0.35 l=28 $ ~28 kOhm: (1.8 V - Vsg ~1.24 V) / 20 uA
+
+* ---- ref's load: R_D, Cref, the replica's current, the discriminator's inn ----
+XRD vdd ref vdd sky130_fd_pr__res_high_po w=7 l=53 $ R_D 2.52 kOhm, as the gain stage's replica (XRDR)
+XCR ref 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF on ref
+XRBN vdd vbn 0 sky130_fd_pr__res_high_po w=0.35 l=50.5 $ ~50 kOhm: 20 uA into the 4/1 diode
+XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 4/1 diode at 20 uA
+XMS ds vbn 0 0 sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.1 as=15.1 pd=104.6 ps=104.6 $ 13 x the diode: ~258 uA, the replica's current (ref ~1.15 V at code 24)
+XMSC ref vcs ds 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode as the replica's XM2R: ref's swing stays off XMS
+XRC1 vdd vcs 0 sky130_fd_pr__res_high_po w=0.35 l=40 $ ~40 kOhm over ~50 kOhm: vcs ~5/9 vdd, ~0.3 V across XMS
+XRC2 vcs 0 0 sky130_fd_pr__res_high_po w=0.35 l=50
+XCC vcs 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF: holds vcs against XMSC's Cgd when ref steps
+XMI 0 ref 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ the discriminator's inn: a gate of its pair half
+
+* ---- code: a binary count, each bit through ~1 kOhm ----
+V0 s0 0 PULSE(0 {vdd} {1*tc} {trf} {trf} {1*tc-trf} {2*tc})
+V1 s1 0 PULSE(0 {vdd} {2*tc} {trf} {trf} {2*tc-trf} {4*tc})
+V2 s2 0 PULSE(0 {vdd} {4*tc} {trf} {trf} {4*tc-trf} {8*tc})
+V3 s3 0 PULSE(0 {vdd} {8*tc} {trf} {trf} {8*tc-trf} {16*tc})
+V4 s4 0 PULSE(0 {vdd} {16*tc} {trf} {trf} {16*tc-trf} {32*tc})
+V5 s5 0 PULSE(0 {vdd} {32*tc} {trf} {trf} {32*tc-trf} {64*tc})
+XR0 s0 d0 0 sky130_fd_pr__res_high_po w=1 l=2.2 $ ~1 kOhm: the logic's drive
+XR1 s1 d1 0 sky130_fd_pr__res_high_po w=1 l=2.2
+XR2 s2 d2 0 sky130_fd_pr__res_high_po w=1 l=2.2
+XR3 s3 d3 0 sky130_fd_pr__res_high_po w=1 l=2.2
+XR4 s4 d4 0 sky130_fd_pr__res_high_po w=1 l=2.2
+XR5 s5 d5 0 sky130_fd_pr__res_high_po w=1 l=2.2
+
+* ---- the block ----
+Xdut vddb 0 ref d5 d4 d3 d2 d1 d0 vbr vbp figtoa_dac
+
+.control
+set num_threads=1
+save v(ref) v(vdd) i(vsupb) @r.xrd.rbody[i] @m.xmsc.msky130_fd_pr__nfet_01v8[id] @m.xmb0.msky130_fd_pr__nfet_01v8[id]
+let tstop = 64 * tcw
+tran 50p $&tstop 0 1n
+* ref at the end of each code's window
+let r = vector(64)
+let k = 0
+while k < 64
+  let tk = (k + 1) * tcw - 0.5n
+  let rk = -1
+  meas tran rk FIND v(ref) AT=$&tk
+  if rk < 0
+    echo "Error: ref not read at code $&k"
+    quit 1
+  end
+  let r[k] = rk
+  let k = k + 1
+end
+let codes = vector(64)
+let step = (r[63] - r[0]) / 63
+let inl = (r - (r[0] + codes * step)) / step
+let dnl = vector(63)
+let k = 0
+while k < 63
+  let dnl[k] = (r[k + 1] - r[k]) / step - 1
+  let k = k + 1
+end
+let dac_step_mv = 1e3 * step
+let dac_inl_lsb = vecmax(abs(inl))
+let dac_dnl_lsb = vecmax(abs(dnl))
+* code 24: the DAC's net current into ref times R_D (its chord at that point)
+let t24 = 25 * tcw - 0.5n
+meas tran vdd24 FIND v(vdd) AT=$&t24
+meas tran ird24 FIND @r.xrd.rbody[i] AT=$&t24
+meas tran isk24 FIND @m.xmsc.msky130_fd_pr__nfet_01v8[id] AT=$&t24
+meas tran idd24 FIND i(vsupb) AT=$&t24
+meas tran ir24 FIND @m.xmb0.msky130_fd_pr__nfet_01v8[id] AT=$&t24
+let rd24 = (vdd24 - r[24]) / ird24
+let dac_code24_offset_mv = 1e3 * (isk24 - ird24) * rd24
+let dac_ref0_v = r[0]
+let dac_ref24_v = r[24]
+let dac_ref63_v = r[63]
+let dac_idd_ua = -1e6 * idd24
+let dac_ir_ua = 8e6 * ir24
+echo "dac_step_mv = $&dac_step_mv"
+echo "dac_inl_lsb = $&dac_inl_lsb"
+echo "dac_dnl_lsb = $&dac_dnl_lsb"
+echo "dac_code24_offset_mv = $&dac_code24_offset_mv"
+echo "dac_ref0_v = $&dac_ref0_v"
+echo "dac_ref24_v = $&dac_ref24_v"
+echo "dac_ref63_v = $&dac_ref63_v"
+echo "dac_idd_ua = $&dac_idd_ua"
+echo "dac_ir_ua = $&dac_ir_ua"
+.endc
+.end

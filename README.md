@@ -135,6 +135,16 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which CI prints. The cells and benches that
 both configurations share are in signoff/blocks/figtoa_blocks.toml.
 
+Two configurations of kind analog hold one block each, alone with its block
+deck, at tt, ss_hot and ff_cold: signoff/figtoa_disc.toml (benches/disc_block.sp:
+hysteresis of the discriminator, row disc_hysteresis, 1.9 to 3.2 mV) and
+signoff/figtoa_dac.toml (benches/dac_block.sp: step, INL and DNL over the 64
+codes, row dac_inl, at most 0.5 LSB). Each deck biases its block from kit
+devices of its own, not from figtoa_bias. Until a block's layout key is set
+they simulate its schematic, and their row stands on the pending list;
+`signoff sim signoff/figtoa_disc.toml disc_block --corner tt --out build/decks_disc`
+runs one corner (about 25 s each, either deck).
+
 ## Set-up and use
 
 Two set-up commands, from the project's root (Python with numpy and pytest
