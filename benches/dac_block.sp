@@ -11,7 +11,7 @@ figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL
 *          its Ir = VDD/5 / Rx is here (VDD - Vgs) / R, so the step follows the
 *          corner more than in the channel.)
 *   ref    loaded as in the channel: R_D, a res_high_po of 2.52 kOhm to vdd
-*          (w=7 l=53, body at vdd, as the gain stage's XRDR), 3 pF
+*          (w=7 l=53, body at vdd, as the gain stage's XRDR), 0.97 pF to vdd
 *          (cap_mim_m3_1), the gain stage's replica as a cascoded NMOS sink
 *          of ~258 uA (so that ref sits near the replica's baseline, ~1.15 V
 *          at code 24), and the discriminator's inn as a gate of the size of
@@ -20,7 +20,7 @@ figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL
 *          edges) through ~1 kOhm each (res_high_po): code n holds from n*tc
 *          to (n+1)*tc, tc = 60 ns, codes 0 to 63 in 3.84 us.
 * ref is read 0.5 ns before the end of each code's window, before the next
-* edge. ref's own tau (R_D x 3 pF) is ~7.6 ns, so 60 ns is ~8 tau; a slower
+* edge. ref's own tau (R_D x 0.97 pF) is ~2.5 ns (3 pF, ~7.6 ns, was tried first); a slower
 * tail (the unit gate line vgp) makes ref lag the count a little more at each
 * code. Against tc = 240 ns (tt, schematic) no reading moved by more than
 * 0.039 LSB (code 63; 0.009 LSB with tc = 120 ns), INL read 0.135 against
@@ -65,7 +65,7 @@ XRBP vbp 0 0 sky130_fd_pr__res_high_po w=0.35 l=28 $ ~28 kOhm: (1.8 V - Vsg ~1.2
 
 * ---- ref's load: R_D, Cref, the replica's current, the discriminator's inn ----
 XRD vdd ref vdd sky130_fd_pr__res_high_po w=7 l=53 $ R_D 2.52 kOhm, as the gain stage's replica (XRDR)
-XCR ref 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF on ref
+XCR ref vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cref 0.97 pF to vdd, as the gain stage's XCRF
 XRBN vdd vbn 0 sky130_fd_pr__res_high_po w=0.35 l=50.5 $ ~50 kOhm: 20 uA into the 4/1 diode
 XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 4/1 diode at 20 uA
 XMS ds vbn 0 0 sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.1 as=15.1 pd=104.6 ps=104.6 $ 13 x the diode: ~258 uA, the replica's current (ref ~1.15 V at code 24)

@@ -7,7 +7,7 @@ figtoa disc_block: the discriminator alone, hysteresis and overdrive delay
 *          pfet_01v8 12/1 diode into a res_high_po to vss; each ~20 uA at tt
 *          (the interface of figtoa_bias, which this configuration leaves out)
 *   inn    the threshold as the DAC's ref presents it: a source at vicm behind
-*          ~2.5 kOhm (res_high_po) with 3 pF (cap_mim_m3_1) on the pin
+*          ~2.5 kOhm (res_high_po) with 0.97 pF (cap_mim_m3_1) to vdd on the pin
 *   inp    the gain stage's output: a source behind ~2 kOhm (res_high_po),
 *          the sum of a triangle (Vtri) and a step (Vstp)
 *   hit    one sky130_fd_sc_hd__inv_1 input (its two kit transistors, written
@@ -55,7 +55,7 @@ XRBP vbp 0 0 sky130_fd_pr__res_high_po w=0.35 l=28 $ ~28 kOhm: (1.8 V - Vsg ~1.2
 * ---- threshold side: ref of the channel ----
 Vinn vinns 0 {vicm}
 XRN vinns inn 0 sky130_fd_pr__res_high_po w=1 l=6.7 $ ~2.5 kOhm: R_D of the replica
-XCN inn 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF on ref
+XCN inn vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cref 0.97 pF to vdd, as the gain stage's XCRF
 
 * ---- signal side: the gain stage's output ----
 Vtri vtri 0 PWL(0 {vicm+vlo} 0.1u {vicm+vlo} 0.2u {vicm+va} {0.2u+tsl} {vicm+vb} {0.3u+tsl} {vicm+vhi}

@@ -36,7 +36,7 @@
 *   hit rise/fall < 200 ps into its load.
 *
 * How the sizes were chosen
-*   Preamp 2 x 100 uA: gm1 ~1.4 mS with R_L ~3.3 kOhm gives a gain of ~4.5 and a 0.33 V
+*   Preamp 2 x 100 uA: gm1 ~1.4 mS with R_L ~3.0 kOhm gives a gain of ~4.3 and a 0.30 V
 *   drop, so pa_p / pa_n sit near 1.48 V and the pair stays saturated over the 1.1-1.4 V
 *   input common mode. ~40 fF on each pa net (pair drain, stage-2 gate, switch, wire)
 *   puts the pole near 1.9 GHz. Low-Vt pair devices leave ~0.4 V on the tail mirror at
@@ -44,7 +44,12 @@
 *   Pair W*L = 7 um2: 2.9 mV sigma of the pair's Vth difference (lvt A_VT ~5.5 mV um) at
 *   ~40 fF input capacitance; the whole cell reads ~4 mV sigma of offset, which the DAC
 *   trims (its range is +/-24 steps of 6.3 mV).
-*   Stage 2, 2 x 30 uA into 12.7 kOhm: gain ~5, output common mode ~1.40 V for the OTA.
+*   Stage 2, 2 x 30 uA into 12.3 kOhm: gain ~5, output common mode ~1.40 V for the OTA.
+*   Each load is two res_high_po halves in series, so that the pair's loads interleave
+*   A B B A when drawn. res_high_po is ~278 Ohm (two heads) + 230 Ohm/um at w = 1.41 and
+*   ~526 Ohm + 471 Ohm/um at w = 0.69 (tt, 27 C, a scratch DC deck): two 5.4 um halves
+*   give the 3.04 kOhm of one 12 um body and two 11.94 um halves the 12.3 kOhm of one
+*   25 um body, within 0.2 % at tt, ss and ff from -20 to 85 C.
 *   OTA 40 uA with x2 output mirrors: co slews at up to 80 uA.
 *   Static current at typical: 200 + 60 + 40 + 2 x 10 (bleeds) + ~50 (NMOS mirror branch
 *   in the idle state) + 1.2 (Ih) ~ 0.39 mA; all of it scales with Iref from figtoa_bias.
@@ -70,8 +75,10 @@
 * pair halves: separate instances, each its own mismatch draw (common-centroid when drawn)
 XM1 pa_n inp tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ 7 um2: 2.9 mV pair offset sigma, ~40 fF at the input; gm ~1.4 mS at 100 uA
 XM2 pa_p inn tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ matched to XM1
-XR1 vdd pa_n vss sky130_fd_pr__res_high_po w=1.41 l=12   $ ~3.3 kOhm (2 heads ~0.44 k + 8.7 sq): gain ~4.5, pole ~1.9 GHz; 17 um2: <1 mV offset
-XR2 vdd pa_p vss sky130_fd_pr__res_high_po w=1.41 l=12   $ matched to XR1
+XR1a vdd r1m vss sky130_fd_pr__res_high_po w=1.41 l=5.4   $ R_L ~3.0 kOhm as two halves in series (common-centroid A B B A when drawn):
+XR1b r1m pa_n vss sky130_fd_pr__res_high_po w=1.41 l=5.4   $ 2 x 5.4 um with 4 heads = one 12 um body with 2 (within 0.2 % over corners); gain ~4.5
+XR2a vdd r2m vss sky130_fd_pr__res_high_po w=1.41 l=5.4   $ matched to XR1a
+XR2b r2m pa_p vss sky130_fd_pr__res_high_po w=1.41 l=5.4   $ matched to XR1b
 XM3 tp tg vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58   $ 200 uA tail, W/L 400: Vdsat ~0.09 V hot with low-ohmic resistors, where the inputs sit at ~0.81 V and leave it ~0.14 V (D7)
 XMT1 tg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ copy of the bias's vbp diode (12/1): Iref = 20 uA into the tail's own diode
 XMT2 tg tg vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ local diode, 1/10 of XM3 at the same L: the tail carries 10 x Iref at the tail's own current density
@@ -80,8 +87,10 @@ XCT tg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF: holds the tail's gat
 * ---- stage 2 -----------------------------------------------------------------------
 XM21 s2_n pa_p t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 1 um2: its offset / 4.5 ~1 mV at the input; ~4 fF on pa_p
 XM22 s2_p pa_n t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ matched to XM21
-XR21 vdd s2_n vss sky130_fd_pr__res_high_po w=0.69 l=25   $ ~12.7 kOhm: gain ~5 at 30 uA, 0.38 V drop
-XR22 vdd s2_p vss sky130_fd_pr__res_high_po w=0.69 l=25   $ matched to XR21
+XR21a vdd r21m vss sky130_fd_pr__res_high_po w=0.69 l=11.94   $ ~12.3 kOhm as two halves in series (A B B A when drawn), = one 25 um body:
+XR21b r21m s2_n vss sky130_fd_pr__res_high_po w=0.69 l=11.94   $ gain ~5 at 30 uA, 0.38 V drop
+XR22a vdd r22m vss sky130_fd_pr__res_high_po w=0.69 l=11.94   $ matched to XR21a
+XR22b r22m s2_p vss sky130_fd_pr__res_high_po w=0.69 l=11.94   $ matched to XR21b
 XM23 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16   $ 60 uA tail
 
 * ---- OTA with push-pull output ----------------------------------------------------------

@@ -345,11 +345,11 @@ def save_png(gds, png, w=900, h=700):
 def draw_disc(layout):
     """The discriminator (cells/disc.spice, subckt figtoa_disc).
 
-    Floorplan, from the bottom: the MIM that holds the tail's gate (XCT);
-    the p-tap rail (vss); the NMOS row, every diffusion's top edge at y = 0,
+    Floorplan, from the bottom: the p-tap rail (vss); the NMOS row, every diffusion's top edge at y = 0,
     gates contacted above; the routing channel (second-metal tracks); the
     PMOS row in one n-well, mirrored so that its gates face the channel; the
-    n-tap rail (vdd); the preamp's loads; the stage-2 loads. Left to right
+    n-tap rail (vdd); the preamp's loads, the stage-2 loads and the MIM that
+    holds the tail's gate (XCT) side by side. Left to right
     the signal goes preamp, stage 2, tail and its diode, OTA, inverters; the
     hysteresis switches sit over stage 2, next to the preamp's outputs.
     Input pair XM1 / XM2: a cross-coupled quad of 2-finger lvt devices
@@ -624,39 +624,54 @@ def draw_disc(layout):
     d.rect("psdm", 15.3, YP - IMP, XR - 0.5, YP + 6 + IMP)      # one p+ implant over the row
     d.label("m1", "vdd", 30.0, VR)
 
-    # ---- preamp loads XR1 (pa_n) / XR2 (pa_p) above the rail, between dummy resistors;
-    #      outputs at the left heads, over the quad; vdd heads on the right ----
-    ry = [VR + 1.0 + 2.2 * i for i in range(4)]
-    R = [d.res_high_po(3.0, y, 1.41, 12, horizontal=True) for y in ry]
-    group_implants(d, R)
-    d.rect("m1", R[0]["hi"].x2 - 0.6, VR, R[0]["hi"].x2, R[3]["hi"].y2)   # vdd heads to the rail
-    for r in (R[0], R[3]):                                       # dummies: both heads on vdd
-        d.rect("m1", r["lo"].x2 - 0.1, r["lo"].cy - 0.15, r["hi"].x1 + 0.1, r["lo"].cy + 0.15)
-    vert(1.8, R[1]["lo"].cy, "pa_n", "m1")                       # in line with UL's drain
-    vert(2.6, R[2]["lo"].cy, "pa_p", "m1")                       # in line with LL's drain
+    # ---- loads above the vdd rail, each resistor as two halves in series, the halves of a
+    #      pair interleaved A B B A between dummy rows (both heads of a dummy on vdd).
+    #      Preamp: XR1a/b (pa_n) = A, XR2a/b (pa_p) = B; outputs at the left heads, over the
+    #      quad; vdd on a second-metal strap at the left; the halves joined at the right. ----
+    def load_group(x0, y0, w, l, pitch, out_x, outs, join_left, vdd_x):
+        """Rows D A1 B1 B2 A2 D from y0 up. The A1 and B1 halves run from vdd, the A2 and
+        B2 halves end at outs = (net of A, net of B); heads on the out side: vdd (A1, B1,
+        dummies) on a second-metal strap at vdd_x, outputs up on third metal at
+        out_x = (x of A, x of B); heads on the other side: A1-A2 on second metal,
+        B1-B2 on first metal."""
+        rows = [d.res_high_po(x0, y0 + pitch * i, w, l, horizontal=True) for i in range(6)]
+        group_implants(d, rows)
+        out = "lo" if not join_left else "hi"
+        jn = "hi" if not join_left else "lo"
+        D1, A1, B1, B2, A2, D2 = rows
+        for r in (D1, D2):                          # dummies: heads joined along the body
+            d.rect("m1", r["lo"].x2 - 0.1, r["lo"].cy - 0.15, r["hi"].x1 + 0.1, r["lo"].cy + 0.15)
+        top = D2[out].cy
+        d.rect("m2", vdd_x - 0.2, VR, vdd_x + 0.2, top + 0.16)
+        for r in (D1, A1, B1, D2):
+            d.via1(vdd_x, r[out].cy)
+        d.via1(vdd_x, VR)
+        vert(out_x[0], A2[out].cy, outs[0], "m1")
+        vert(out_x[1], B2[out].cy, outs[1], "m1")
+        jx = A1[jn].cx
+        d.rect("m1", B1[jn].x1 + 0.1, B1[jn].cy, B1[jn].x2 - 0.1, B2[jn].cy)      # B1-B2
+        d.via1(jx + (0.5 if not join_left else -0.5), A1[jn].cy)
+        d.via1(jx + (0.5 if not join_left else -0.5), A2[jn].cy)
+        d.rect("m2", jx + (0.3 if not join_left else -0.7), A1[jn].cy,
+               jx + (0.7 if not join_left else -0.3), A2[jn].cy)                 # A1-A2
+        return rows
 
-    # ---- stage-2 loads XR21 (s2_n) / XR22 (s2_p) above those, between dummies;
-    #      outputs at the right heads, down between XMT1 and the OTA ----
-    qy = [ry[-1] + 2.8 + 1.75 * i for i in range(4)]
-    Q = [d.res_high_po(5.0, y, 0.69, 25, horizontal=True) for y in qy]
-    group_implants(d, Q)
-    d.rect("m1", Q[0]["lo"].x1, R[3]["box"].y2 + 0.3, Q[0]["lo"].x1 + 0.6, Q[3]["lo"].y2)
-    d.rect("m1", 3.4, VR, 3.9, Q[0]["lo"].y1 + 0.3)            # vdd heads to the rail
-    d.rect("m1", 3.4, Q[0]["lo"].y1, Q[0]["lo"].x1 + 0.6, Q[0]["lo"].y1 + 0.3)
-    for r in (Q[0], Q[3]):
-        d.rect("m1", r["lo"].x2 - 0.1, r["lo"].cy - 0.15, r["hi"].x1 + 0.1, r["lo"].cy + 0.15)
-    vert(30.4, Q[1]["hi"].cy, "s2_n", "m1")
-    vert(31.3, Q[2]["hi"].cy, "s2_p", "m1")
+    R = load_group(3.0, VR + 1.0, 1.41, 5.4, 2.2, (1.8, 2.6), ("pa_n", "pa_p"), False, 1.2)
+    #      Stage 2: XR21a/b (s2_n) = A, XR22a/b (s2_p) = B; outputs at the right heads, down
+    #      between XMT1 and the OTA; joined at the left.
+    Q = load_group(17.56, VR + 1.0, 0.69, 11.94, 1.75, (30.4, 31.25), ("s2_n", "s2_p"), True, 29.8)
 
-    # ---- XCT: 16 x 16 um MIM under the rail; top plate (tg) up on fourth metal ----
-    C = d.mim(20.6, RAIL_Y - 1.5 - 16, 16, 16)
-    d.rect("m4", 26.75, C["top"].y2 - 0.1, 27.25, TY(track_of["tg"]) + 0.25)
-    d.via3(27.0, TY(track_of["tg"]))
-    d.via2(27.0, TY(track_of["tg"]))
-    reach("tg", 27.0)
-    d.rect("m3", C["bot"].x1, C["bot"].y2 - 0.1, C["bot"].x1 + 1.0, RAIL_Y)
-    d.via2(C["bot"].x1 + 0.5, RAIL_Y)
-    d.via1(C["bot"].x1 + 0.5, RAIL_Y)
+    # ---- XCT: 16 x 16 um MIM over the right end, above the rail; top plate (tg) on fourth
+    #      metal to the channel, bottom plate (vss) on third metal down the right edge ----
+    C = d.mim(40.2, VR + 0.9, 16, 16)
+    d.rect("m4", 36.25, C["top"].y1, C["top"].x1 + 0.5, C["top"].y1 + 0.5)
+    d.rect("m4", 36.25, TY(track_of["tg"]) - 0.25, 36.75, C["top"].y1 + 0.5)
+    d.via3(36.5, TY(track_of["tg"]))
+    d.via2(36.5, TY(track_of["tg"]))
+    reach("tg", 36.5)
+    d.rect("m3", C["bot"].x2 - 0.1, C["bot"].y1, 57.35, C["bot"].y1 + 0.6)
+    d.rect("m3", 56.85, RAIL_Y, 57.35, C["bot"].y1 + 0.6)
+    d.stack(57.0, RAIL_Y, 1, 3)
 
     # ---- shields: the bias tracks run on under the sensitive pairs of tracks (vbp between
     #      pa_n and pa_p, vbn between s2_n and s2_p), and a vdd track keeps cb and hit off s2_p ----
