@@ -336,10 +336,430 @@ def draw_disc(layout):
 # ============================================================================
 # figtoa_dac
 # ============================================================================
+# Floorplan (y up):
+#
+#   [inverters b5 b4 b3]                                    [inverters b2 b1 b0]
+#   switch strip: one dump switch XD over one steering switch XS on each unit's
+#     own third-metal track; the sd and sr buses (second metal) run between the
+#     two rows of switches, the ref strap below them, the vss strap above
+#   PMOS array: 12 x 6 units (63 switched, 8 of the diode, 1 dummy) in a ring of
+#     dummies; an n-tap row every two rows and an n-tap ring
+#   NMOS array: 8 x 4 units (8 reference, 24 pedestal) in a ring of dummies,
+#     a p-tap row every two rows, a p-tap ring  | cascode XMCP, XMCD, XMCB; MIM XCCP
+#
+# Rows of units alternate upright and turned over, so that the gate bars of a
+# pair of rows face each other across a gate channel (the gate line: vgp or
+# vbr on a second-metal strap) and their source bars face the next pair's
+# across a tap channel (the tap row and the supply on first metal).
+
+# The PMOS array's map, top row first: a unit's bit, R a unit of the vgp diode,
+# X a dummy. It is point-symmetric about the array's centre, so every bit and
+# the diode have their centroid there: bit 5 on a checkerboard, bit 4 on every
+# other diagonal of the other colour, bit 3 and the diode alternating on the
+# remaining diagonals, bit 2 a diamond round the centre, bit 1 the centre pair,
+# bit 0 the cell left of and above the centre (its mirror is the dummy X).
+DAC_PMAP = (
+    "R 5 4 5 3 2 4 5 R 5 4 5",
+    "5 4 5 3 5 4 5 R 5 4 5 3",
+    "2 5 3 5 4 0 1 5 4 5 R 5",
+    "5 R 5 4 5 1 X 4 5 3 5 2",
+    "3 5 4 5 R 5 4 5 3 5 4 5",
+    "5 4 5 R 5 4 2 3 5 4 5 R",
+)
+# The NMOS array's map, top row first: R a reference unit (drain vgp), P a
+# pedestal unit (drain dp). Point-symmetric; one R in every column, two in
+# every row.
+DAC_NMAP = (
+    "P R P P P R P P",
+    "R P P P R P P P",
+    "P P P R P P P R",
+    "P P R P P P R P",
+)
+
+DAC_PU = (4.0, 4.0, 2)    # PMOS unit 8/4 as two 4/4 fingers sharing the drain: 8.87 x 4, half the drain junction
+DAC_NU = (2.88, 8.0, 1)   # NMOS unit 2.88/8 in one finger (wn of the bias diode; L = 8 for matching)
+DAC_PPX = 9.27            # PMOS column pitch: 8.87 of diffusion and 0.4 between
+DAC_NPX = 8.98            # NMOS column pitch: 8.58 of diffusion and 0.4 between
+DAC_TAPCH = 1.2           # tap channel: 0.5 tap row, 0.35 from each diffusion
+DAC_GATECH = 1.3          # gate channel: the two gate bars' npc 0.28 apart
+DAC_SLOT0 = 0.85          # a unit's drain track: column x + DAC_SLOT0 + row * DAC_SLOT
+DAC_SLOT = 1.545          # = DAC_PPX / 6: the tracks, and so the switch pairs, on one even pitch
+DAC_INV = 1.9             # inverter pitch in the driver rows
+DAC_TRACK = 0.4           # a unit's drain track (m3)
+
+
+def dac_check_maps():
+    """The maps hold the netlist's units, symmetric about the arrays' centres."""
+    rows = [r.split() for r in DAC_PMAP]
+    flat = "".join("".join(r) for r in rows)
+    want = {"5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "R": 8, "X": 1}
+    assert all(flat.count(k) == n for k, n in want.items()) and len(flat) == 72, "PMOS map counts"
+    for r, row in enumerate(rows):
+        for c, s in enumerate(row):
+            m = rows[5 - r][11 - c]
+            assert m == s or {s, m} == {"0", "X"}, "PMOS map not point-symmetric at %d,%d" % (c, r)
+    nrows = [r.split() for r in DAC_NMAP]
+    assert "".join("".join(r) for r in nrows).count("R") == 8
+    for r, row in enumerate(nrows):
+        for c, s in enumerate(row):
+            assert nrows[3 - r][7 - c] == s, "NMOS map not point-symmetric"
+
+
+def dac_rows(n, y0, w):
+    """Diffusion bottoms of n rows of units w tall: row 0 turned over, then
+    alternating; a tap channel above each turned-over row, a gate channel above
+    each upright one."""
+    ys = [y0]
+    for k in range(n - 1):
+        ys.append(ys[-1] + w + (DAC_TAPCH if k % 2 == 0 else DAC_GATECH))
+    return ys
+
+
+def dac_dev(d, x, yb, kind, w, l, nf=1, up=True, lvt=False):
+    """Drawer.mos with the diffusion's lower left at (x, yb) either way up:
+    up puts the gate bar above, else below (and the source bar above)."""
+    dev = d.mos(x, yb if up else yb + w, kind, w, l, nf=nf, lvt=lvt, flip=not up)
+    dev.update(x=x, yb=yb, mid=yb + w / 2, kind=kind)
+    return dev
+
+
+def dac_tie(d, dev):
+    """A dummy: gate, drain and source joined on first metal down the drain column."""
+    cx = dev["drn"][0]
+    d.rect("m1", cx - 0.13, min(dev["g"].y1, dev["s"].y1), cx + 0.13, max(dev["g"].y2, dev["s"].y2))
+
+
+def dac_vias(d, lo, x1, y1, x2, y2):
+    """Vias from metal lo to lo + 1 filling a box, both metals drawn over it."""
+    a, cut, b, size, space = {1: ("m1", "via", "m2", VIA1, 0.17), 2: ("m2", "via2", "m3", VIA2, 0.2),
+                              3: ("m3", "via3", "m4", VIA3, 0.2)}[lo]
+    d.rect(a, x1, y1, x2, y2)
+    d.rect(b, x1, y1, x2, y2)
+    d.cut_array(cut, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, size, space)
+
+
+def dac_ring(d, kind, x1, y1, x2, y2, t=0.5):
+    """A tap ring t wide whose outer edge is the box; returns its bars' m1 strips."""
+    bars = [d.tap(kind, x1, y1, x2, y1 + t), d.tap(kind, x1, y2 - t, x2, y2),
+            d.tap(kind, x1, y1 + t, x1 + t, y2 - t), d.tap(kind, x2 - t, y1 + t, x2, y2 - t)]
+    for xa in (x1, x2 - t):       # join the bars' m1 at the corners
+        d.rect("m1", xa + 0.06, y1 + 0.06, xa + t - 0.06, y1 + t + 0.2)
+        d.rect("m1", xa + 0.06, y2 - t - 0.2, xa + t - 0.06, y2 - 0.06)
+    return bars
+
+
+def dac_array(d, kind, cols, rows, px, x0, y0, unit, sym):
+    """A grid of units (outer ring of dummies included), diffusion of column 0
+    at x0, of row 0 at y0. sym(col, row) gives a unit's symbol, None for a dummy.
+    Returns the units by (col, row) and the rows' diffusion bottoms."""
+    w, l, nf = unit
+    ys = dac_rows(rows, y0, w)
+    units = {}
+    for g in range(cols):
+        for r in range(rows):
+            dev = dac_dev(d, x0 + g * px, ys[r], kind, w, l, nf=nf, up=r % 2 == 1)
+            dev["sym"] = sym(g, r)
+            if dev["sym"] in (None, "X"):
+                dac_tie(d, dev)
+            else:       # the drain bar across the unit, for the via to its own track
+                d.rect("m2", dev["x"] + 0.3, dev["mid"] - 0.16, dev["x"] + dev["L"] - 0.3, dev["mid"] + 0.16)
+            units[g, r] = dev
+    for r in range(rows):
+        dac_implant(d, [units[g, r] for g in range(cols)])
+    return units, ys
+
+
+def dac_implant(d, devs):
+    """One implant over a row of devices of one kind: their own stop 0.25 apart,
+    under the 0.38 that nsdm and psdm need."""
+    a, b = devs[0], devs[-1]
+    lay = "nsdm" if a["kind"] == "n" else "psdm"
+    d.rect(lay, a["x"] - IMP, a["yb"] - IMP, b["x"] + b["L"] + IMP, a["yb"] + a["w"] + IMP)
+
+
+def dac_tap_channels(d, kind, units, ys, cols, rows, w, xr1, xr2):
+    """Tap rows in the channels where source bars face, with the supply's m1
+    band across the array from ring bar to ring bar. Returns the bands' y."""
+    out = []
+    x1 = units[0, 0]["x"]
+    x2 = units[cols - 1, 0]["x"] + units[cols - 1, 0]["L"]
+    for k in range(0, rows - 1, 2):
+        ya = ys[k + 1]
+        d.tap(kind, x1, ya - 0.85, x2, ya - 0.35)
+        d.rect("psdm" if kind == "p" else "nsdm", xr1, ya - 0.85 - IMP, xr2, ya - 0.35 + IMP)   # into the ring's
+        d.rect("m1", xr1, ya - DAC_TAPCH + 0.25, xr2, ya - 0.25)
+        out.append(ya - DAC_TAPCH / 2)
+    return out
+
+
+def dac_gate_channels(d, units, ys, cols, rows, w, sx1, sx2):
+    """Gate channels: each row's gate bars joined on first metal (dummies left
+    out), vias every few um up to a second-metal strap from sx1 to sx2.
+    Returns the straps' centre y."""
+    out = []
+    for k in range(1, rows - 1, 2):
+        lo, hi = ys[k] + w, ys[k + 1]
+        for r in (k, k + 1):
+            run = []
+            for g in range(cols + 1):
+                dev = units.get((g, r))
+                if dev is not None and dev["sym"] not in (None, "X"):
+                    run.append(dev)
+                    continue
+                if run:
+                    gb = run[0]["g"]
+                    d.rect("m1", run[0]["x"] + 0.015, gb.y1, run[-1]["x"] + run[-1]["L"] - 0.015, gb.y2)
+                    for u in run:
+                        for fx in (0.12, 0.5, 0.88):
+                            d.via1(u["x"] + fx * u["L"], gb.cy)
+                    run = []
+        d.rect("m2", sx1, lo + 0.12, sx2, hi - 0.12)
+        out.append((lo + hi) / 2)
+    return out
+
+
+def dac_inverter(d, x, yn):
+    """A driver inverter: nfet 0.84/0.15 upright at (x, yn), pfet 1.68/0.15
+    turned over above it with its gate bar on the nfet's (one poly bar), the
+    output on a second-metal strap from drain to drain. Gate bar extended 0.6
+    to the left for the input's via at x - 0.45."""
+    n = dac_dev(d, x, yn, "n", 0.84, 0.15, up=True)    # 0.84/1.68 at L 0.15: ~0.1 ns into 32 switch gates
+    p = dac_dev(d, x, yn + 0.84 + 0.65, "p", 1.68, 0.15, up=False)
+    ox = n["drn"][0]
+    d.rect("m2", ox - 0.16, n["mid"] - 0.16, ox + 0.16, p["mid"] + 0.16)
+    gb = n["g"]
+    d.rect("m1", x - 0.61, gb.y1, gb.x2, gb.y2)
+    d.via1(x - 0.45, gb.cy)
+    return {"n": n, "p": p, "out": ox, "in": x - 0.45, "gy": gb.cy}
+
+
+def dac_drivers(d, bits, x0, ytap, vdd_x):
+    """The two inverters of each bit in `bits`, left to right from x0: a p-tap
+    row (vss) at ytap, the nfets above it, the pfets above them and an n-tap row
+    (vdd) on top, joined to a vdd strap (m3) at vdd_x. Returns the outputs'
+    x by net, the inputs' x by bit, the nfets' drain y and the gate y."""
+    n_inv = 2 * len(bits)
+    xs = [x0 + k * DAC_INV for k in range(n_inv)]
+    yn = ytap + 0.85
+    ptap = d.tap("p", xs[0] - 0.9, ytap, xs[-1] + 1.6, ytap + 0.5)
+    ntap = d.tap("n", xs[0] - 0.9, yn + 3.52, xs[-1] + 1.6, yn + 4.02)
+    d.rect("nwell", xs[0] - 1.1, yn + 1.31, xs[-1] + 1.8, yn + 4.2)
+    d.rect("m1", min(xs[0] - 0.9, vdd_x - 0.5), ntap.y1, max(xs[-1] + 1.6, vdd_x + 0.5), ntap.y2)
+    d.stack(vdd_x, ntap.cy, 1, 3)
+    outs, ins = {}, {}
+    for i, b in enumerate(bits):
+        a = dac_inverter(d, xs[2 * i], yn)        # first inverter: sr = not d
+        c = dac_inverter(d, xs[2 * i + 1], yn)    # second: sd = not sr
+        d.rect("m2", a["out"] - 0.16, a["gy"] - 0.16, c["in"] + 0.16, a["gy"] + 0.16)
+        d.stack(a["in"], a["gy"], 2, 3)
+        outs["sr%d" % b], outs["sd%d" % b], ins[b] = a["out"], c["out"], a["in"]
+        for inv in (a, c):
+            d.stack(inv["out"], inv["n"]["mid"], 2, 3)
+    return outs, ins, yn + 0.42, yn + 1.165, ptap, ntap
+
+
 def draw_dac(layout):
     """The threshold DAC (cells/dac.spice, subckt figtoa_dac)."""
     d = Drawer(layout, "figtoa_dac")
-    raise NotImplementedError("figtoa_dac is not drawn yet")
+    dac_check_maps()
+    pw, nw = DAC_PU[0], DAC_NU[0]
+
+    # ---- NMOS array: 10 x 6 with its dummies, p-tap ring -------------------------------
+    nsym = lambda g, r: DAC_NMAP[4 - r].split()[g - 1] if 1 <= g <= 8 and 1 <= r <= 4 else None
+    nun, nys = dac_array(d, "n", 10, 6, DAC_NPX, 0.0, 1.6, DAC_NU, nsym)
+    nx2 = 9 * DAC_NPX + nun[9, 0]["L"]
+    nring = dac_ring(d, "p", -0.9, nys[0] - 1.4, nx2 + 0.9, nys[5] + nw + 1.4)
+    dac_tap_channels(d, "p", nun, nys, 10, 6, nw, -0.86, nx2 + 0.86)
+    # drain lines in the tap channels: vgp 0.3 and dp 0.9 under the upper row
+    xd = nun[9, 0]["x"]           # the right dummy column
+    vgp_x = (1.0, 3.0)            # vgp strap (m3) over the left dummy columns, up into the PMOS array
+    vbr_x = (xd + 1.2, xd + 2.7)  # vbr strap (m3) over the right dummy column
+    dp_x = (xd + 4.7, xd + 6.2)   # dp strap (m3) beside it
+    lines = {}
+    for k in range(0, 5, 2):
+        ya = nys[k + 1]
+        lines[k, "vgp"] = ya - 0.3
+        lines[k, "dp"] = ya - 0.9
+        d.rect("m2", vgp_x[0], ya - 0.5, nun[8, 0]["x"] + nun[8, 0]["L"], ya - 0.1)
+        d.rect("m2", nun[1, 0]["x"], ya - 1.1, dp_x[1], ya - 0.7)
+        dac_vias(d, 2, vgp_x[0], ya - 0.5, vgp_x[1], ya - 0.1)
+        dac_vias(d, 2, dp_x[0], ya - 1.1, dp_x[1], ya - 0.7)
+    for (g, r), u in nun.items():
+        if u["sym"] is None:
+            continue
+        k = r - 1 if r % 2 == 1 else r      # upright rows use the tap channel below, the others the one above
+        sx = u["x"] + (3.0 if r <= 2 else 5.5)
+        ly = lines[k, "vgp" if u["sym"] == "R" else "dp"]
+        d.via2(sx, u["mid"])
+        d.via2(sx, ly)
+        d.wire("m3", [(sx, u["mid"]), (sx, ly)], DAC_TRACK)
+    vbr_y = dac_gate_channels(d, nun, nys, 10, 6, nw, nun[1, 0]["x"], vbr_x[1])
+    for yc in vbr_y:
+        dac_vias(d, 2, vbr_x[0], yc - 0.5, vbr_x[1], yc + 0.5)
+    ntop = nys[5] + nw + 1.4
+
+    # ---- PMOS array: 14 x 8 with its dummies, n-tap ring, one n-well with the strip ----------
+    psym = lambda g, r: DAC_PMAP[6 - r].split()[g - 1] if 1 <= g <= 12 and 1 <= r <= 6 else None
+    py0 = ntop + 1.2 + 0.18 + 1.4
+    pun, pys = dac_array(d, "p", 14, 8, DAC_PPX, 0.0, py0, DAC_PU, psym)
+    px2 = 13 * DAC_PPX + pun[13, 0]["L"]
+    pr1, pr2 = pys[0] - 1.4, pys[7] + pw + 1.4
+    pring = dac_ring(d, "n", -0.9, pr1, px2 + 0.9, pr2)
+    dac_tap_channels(d, "n", pun, pys, 14, 8, pw, -0.86, px2 + 0.86)
+    xd = pun[13, 0]["x"]          # the right dummy column
+    ref_x = (xd + 1.0, xd + 3.0)  # ref strap (m3) from the switch strip down to the cascode
+    vgpr_x = (xd + 5.5, xd + 7.5) # the second vgp strap
+    vgp_y = dac_gate_channels(d, pun, pys, 14, 8, pw, vgp_x[0], vgpr_x[1])
+    for yc in vgp_y:
+        for xa, xb in (vgp_x, vgpr_x):
+            dac_vias(d, 2, xa, yc - 0.45, xb, yc + 0.45)
+    d.rect("m3", vgp_x[0], lines[0, "vgp"] - 0.2, vgp_x[1], vgp_y[-1] + 0.45)
+    d.rect("m3", vgpr_x[0], vgp_y[0] - 0.45, vgpr_x[1], vgp_y[-1] + 0.45)
+
+    # ---- switch strip above the PMOS array ---------------------------------------------------
+    ys0 = pr2 + 2.0               # XS diffusion bottom
+    ybd = ys0 + 9.4               # XD diffusion bottom
+    sr_y = {b: ys0 + 1.85 + 0.6 * b for b in range(6)}
+    sd_y = {b: ys0 + 5.45 + 0.6 * b for b in range(6)}
+    switches = []                 # (x of the track, bit)
+    row_s, row_d = [], []
+    for (g, r), u in pun.items():
+        s = u["sym"]
+        if s in (None, "X"):
+            continue
+        sx = u["x"] + DAC_SLOT0 + (r - 1) * DAC_SLOT
+        d.via2(sx, u["mid"])
+        if s == "R":              # a diode unit: its drain straight onto the vgp strap beside it
+            yc = vgp_y[(r - 1) // 2]
+            d.wire("m3", [(sx, u["mid"]), (sx, yc)], DAC_TRACK)
+            d.via2(sx, yc)
+            continue
+        b = int(s)
+        switches.append((sx, b))
+        d.wire("m3", [(sx, u["mid"]), (sx, ybd + 0.21)], DAC_TRACK)
+        # XS: steers the unit to ref while sr is low (lvt 0.84/0.35: ~30 mV at 2.5 uA)
+        xs = dac_dev(d, sx - 0.785, ys0, "p", 0.84, 0.35, up=True, lvt=True)
+        d.via2(sx, xs["mid"])
+        rx = xs["x"] + 0.25
+        d.rect("m1", rx - 0.13, xs["g"].y1, rx + 0.13, sr_y[b] + 0.16)
+        d.via1(rx, sr_y[b])
+        # XD: dumps it to vss while sd is low (0.42/0.5: its Vsg holds the drain near ref's level)
+        xd = dac_dev(d, sx - 0.935, ybd, "p", 0.42, 0.5, up=False)
+        d.via2(sx, xd["mid"])
+        rx = xd["x"] + 0.25
+        d.rect("m1", rx - 0.13, sd_y[b] - 0.16, rx + 0.13, xd["g"].y2)
+        d.via1(rx, sd_y[b])
+        row_s.append(xs)
+        row_d.append(xd)
+    row_s.sort(key=lambda u: u["x"])
+    row_d.sort(key=lambda u: u["x"])
+    dac_implant(d, row_s)
+    dac_implant(d, row_d)
+    sw_x1 = min(x for x, _ in switches) - 1.0
+    sw_x2 = max(x for x, _ in switches) + 0.5
+    # ref strap under the XS row (their source bars sit on it), m1 and m2, out to the ref strap (m3)
+    dac_vias(d, 1, sw_x1, ys0 - 1.5, ref_x[1], ys0 - 0.25)
+    dac_vias(d, 2, ref_x[0], ys0 - 1.5, ref_x[1], ys0 - 0.25)
+    d.rect("m3", ref_x[0], pr1 - 6.0, ref_x[1], ys0 - 0.25)
+    # n-well of the array, the ring and the switches
+    d.rect("nwell", -1.08, pr1 - 0.18, px2 + 1.08, ybd + 0.72)
+
+    # ---- drivers: bits 5..3 above the strip's left end, 2..0 above its right end -------------
+    vdd_l, vdd_r = -2.6, px2 + 2.5
+    ytap = ybd + 1.8
+    outs_l, ins_l, ydl, gyl, ptl, ntl = dac_drivers(d, (5, 4, 3), -0.9, ytap, vdd_l)
+    x0r = sw_x2 + 0.9 - 0.585
+    outs_r, ins_r, _, _, _, _ = dac_drivers(d, (2, 1, 0), x0r, ytap, vdd_r)
+    outs = dict(outs_l, **outs_r)
+    # vss strap over the XD row (their source bars sit on it), joined to the drivers' p-taps
+    vss_x = (px2 + 3.6, px2 + 5.6)   # vss strap (m3) down the right side to the MIM and the NMOS ring
+    dac_vias(d, 1, ptl.x1, ybd + 0.67, vss_x[1], ybd + 2.0)
+    dac_vias(d, 2, vss_x[0], ybd + 0.67, vss_x[1], ybd + 2.0)
+    # buses: each bit's line from its driver to its last switch
+    for b in range(6):
+        xs_b = [x for x, bb in switches if bb == b]
+        for net, y, off in (("sr%d" % b, sr_y[b], 0.535), ("sd%d" % b, sd_y[b], 0.685)):
+            ox = outs[net]
+            d.rect("m2", min(ox, min(xs_b) - off) - 0.16, y - 0.16, max(ox, max(xs_b) - off) + 0.16, y + 0.16)
+            d.via2(ox, y)
+            d.wire("m3", [(ox, y), (ox, ydl)], 0.3)
+    # drivers' vdd: m3 straps down to the n-tap ring's top bar, extended out to them on m1
+    for vx in (vdd_l, vdd_r):
+        d.rect("m1", min(vx - 0.5, -0.86), pr2 - 0.395, max(vx + 0.5, px2 + 0.86), pr2 - 0.105)
+        d.stack(vx, pr2 - 0.25, 1, 3)
+        d.rect("m3", vx - 0.5, pr2 - 0.5, vx + 0.5, ntl.cy + 0.25)
+    # code inputs: m3 from each first inverter's gate up to the top edge
+    ytop = ntl.y2 + 0.6
+    for b, x in list(ins_l.items()) + list(ins_r.items()):
+        d.wire("m3", [(x, gyl), (x, ytop)], 0.3)
+        d.label("m3", "d%d" % b, x, ytop - 0.3)
+
+    # ---- cascode, its bias and the MIM, right of the NMOS array --------------------------------
+    # XMCP 10/0.5 as two 5 um fingers: ref to dp, holds the pedestal's drains at ~0.3 V
+    # (the nfets within 10 um of the NMOS ring's p-taps, XMCB under the PMOS ring's n-taps)
+    cx0 = nx2 + 0.9               # the NMOS ring's outer edge
+    dpy = lines[2, "dp"]          # its source bar on the middle dp line, carried on out of the array
+    mcp = dac_dev(d, cx0 + 2.2, dpy + 0.4, "n", 5.0, 0.5, nf=2, up=True)
+    # XMCD 0.42/4: the weak diode that sets vcp ~1.1 V
+    mcd = dac_dev(d, cx0 + 5.7, 3.0, "n", 0.42, 4.0, up=True)
+    # XMCB 1.5/1 in the array's n-well: 1/8 copy of the vbp diode, ~3 uA into XMCD
+    mcb = dac_dev(d, cx0 + 14.7, pr1 - 0.6 - 1.5, "p", 1.5, 1.0, up=False)
+    d.rect("nwell", mcb["x"] - 0.7, mcb["yb"] - 0.5, mcb["x"] + mcb["L"] + 0.7, pr1)
+    d.rect("m1", mcb["s"].x1, mcb["s"].y1, mcb["s"].x2, pr1 + 0.3)        # source to the ring (vdd)
+    # MIM XCCP 16 x 16 (0.5 pF): holds vcp; its bottom plate (m3) runs into the vss strap
+    mx = vss_x[1] - 17.0
+    mim = d.mim(mx, 2.0, 16.0, 16.0)
+    d.rect("m3", vss_x[0], mim["bot"].y2 - 3.0, vss_x[1], ybd + 2.0)
+    # dp: strap to XMCP's source bar
+    d.rect("m3", dp_x[0], lines[0, "dp"] - 0.2, dp_x[1], lines[4, "dp"] + 0.2)
+    d.rect("m2", dp_x[0], dpy - 0.2, mcp["s"].x2, dpy + 0.2)
+    for fx in (0.3, 0.9, 1.5):
+        d.via1(mcp["x"] + fx, dpy)
+    # ref: strap down to 2.8 over the MIM (m3 keeps 1.2 from its plate), across on m2, down onto XMCP's drain
+    ry = mim["box"].y2 + 2.8
+    rdx = mcp["drn"][0]
+    d.rect("m3", ref_x[0], ry - 0.5, ref_x[1], pr1)
+    d.rect("m2", rdx - 0.25, ry - 0.5, ref_x[1], ry + 0.5)
+    dac_vias(d, 2, ref_x[0], ry - 0.5, ref_x[1], ry + 0.5)
+    d.via2(rdx, ry)
+    d.via2(rdx, mcp["mid"])
+    d.wire("m3", [(rdx, mcp["mid"]), (rdx, ry)], 0.5)
+    # vcp: a m2 line from XMCP's gate to the MIM's top plate, under the ref line
+    vy = ry - 1.5
+    d.rect("m2", mcp["x"] + 0.2, vy - 0.2, mx - 1.75, vy + 0.2)
+    gx = mcp["x"] + 0.4
+    d.via1(gx, mcp["g"].cy)
+    d.rect("m2", gx - 0.16, mcp["g"].cy, gx + 0.16, vy)
+    cdx = mcd["drn"][0]
+    d.via1(cdx, mcd["g"].cy)                       # XMCD's gate onto its drain
+    d.rect("m2", cdx - 0.16, mcd["mid"] - 0.16, cdx + 0.16, vy)
+    bdx = mcb["drn"][0]
+    d.via2(bdx, mcb["mid"])
+    d.via2(bdx, vy)
+    d.wire("m3", [(bdx, vy), (bdx, mcb["mid"])], 0.4)
+    d.rect("m2", mx - 2.2, mim["top"].y2 - 0.7, mx - 1.8, vy + 0.2)
+    d.stack(mx - 2.0, mim["top"].y2 - 0.5, 2, 4)     # up to m4 1.6 clear of the plate, then in on m4
+    d.rect("m4", mx - 2.25, mim["top"].y2 - 1.0, mim["top"].x1 + 0.5, mim["top"].y2)
+    # vss: XMCD's source and the ring's bottom bar out to the MIM's plate
+    d.rect("m1", nring[3].x1, mcd["s"].y1, mcd["s"].x2, mcd["s"].y2)
+    d.rect("m1", nring[0].x2 - 0.5, nring[0].y1, mx + 1.0, nring[0].y2)
+    d.rect("m3", mx, nring[0].y1, mx + 1.0, mim["bot"].y1 + 0.5)
+    d.stack(mx + 0.5, nring[0].cy, 1, 3)
+    # vbp: XMCB's gate, up to m3 and down to the bottom edge
+    vbx = mcb["g"].x1 - 0.4
+    d.rect("m1", vbx - 0.16, mcb["g"].y1, mcb["g"].x2, mcb["g"].y2)
+    d.stack(vbx, mcb["g"].cy, 1, 3)
+    d.rect("m3", vbx - 0.2, nring[0].y1, vbx + 0.2, mcb["g"].cy)
+    # vbr: its strap down to the bottom edge
+    d.rect("m3", vbr_x[0], nring[0].y1, vbr_x[1], vbr_y[-1] + 0.5)
+
+    # ---- ports ------------------------------------------------------------------------------------
+    d.label("m1", "vdd", pring[2].cx, pring[2].cy)
+    d.label("m1", "vss", nring[2].cx, nring[2].cy)
+    d.label("m3", "ref", sum(ref_x) / 2, ry + 2.0)
+    d.label("m3", "vbr", sum(vbr_x) / 2, nring[0].y1 + 0.3)
+    d.label("m3", "vbp", vbx, nring[0].y1 + 0.3)
+    return d.cell
 
 
 def main(argv):
