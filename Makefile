@@ -33,7 +33,7 @@ build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
 
 # the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
-LAYOUT_CELLS ?= figtoa_disc
+LAYOUT_CELLS ?= figtoa_disc,figtoa_dac
 layout:
 	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS)
 
