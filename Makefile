@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png logic-bench test sim check signoff clean
+.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean
 
 all: rtl
 
@@ -37,6 +37,14 @@ LAYOUT_CELLS ?= figtoa_disc,figtoa_dac
 layout:
 	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS)
 
+# their extraction (Magic, through signoff), less the dummy transistors, for the
+# whole-channel benches of signoff/figtoa.toml and figtoa_crossings.toml
+extracted: layout
+	signoff extract signoff/figtoa_disc.toml figtoa_disc
+	signoff extract signoff/figtoa_dac.toml figtoa_dac
+	$(PYTHON) layout/reduce_extracted.py build/extracted/figtoa_disc.spice build/extracted/figtoa_disc.reduced.spice
+	$(PYTHON) layout/reduce_extracted.py build/extracted/figtoa_dac.spice build/extracted/figtoa_dac.reduced.spice
+
 # the layouts' pictures in docs/ (committed)
 layout-png:
 	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS) --png docs
@@ -51,10 +59,10 @@ logic-bench: build/rtl/cal_tb
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim: rtl layout
+sim: rtl layout extracted
 	signoff sim signoff/figtoa.toml channel --corner tt
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: rtl test signoff

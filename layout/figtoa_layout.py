@@ -345,22 +345,26 @@ def save_png(gds, png, w=900, h=700):
 def draw_disc(layout):
     """The discriminator (cells/disc.spice, subckt figtoa_disc).
 
-    Floorplan, from the bottom: the p-tap rail (vss); the NMOS row, every diffusion's top edge at y = 0,
-    gates contacted above; the routing channel (second-metal tracks); the
-    PMOS row in one n-well, mirrored so that its gates face the channel; the
-    n-tap rail (vdd); the preamp's loads, the stage-2 loads and the MIM that
-    holds the tail's gate (XCT) side by side. Left to right
-    the signal goes preamp, stage 2, tail and its diode, OTA, inverters; the
-    hysteresis switches sit over stage 2, next to the preamp's outputs.
+    Floorplan, from the bottom: the p-tap rail (vss); the NMOS row, every
+    diffusion's top edge at y = 0, gates contacted above; the routing channel
+    (second-metal tracks); the PMOS row in one n-well, mirrored so that its
+    gates face the channel; the n-tap rail (vdd); above it the MIM that holds
+    the tail's gate (XCT), the preamp's loads and the stage-2 loads side by
+    side. Left to right: the tail and its diode, the input quad, stage 2,
+    stage 2's tail, the OTA with its bleeds beside its pair, the output
+    mirror and the inverters; the hysteresis switches sit over stage 2,
+    between the preamp's outputs and the inverters.
     Input pair XM1 / XM2: a cross-coupled quad of 2-finger lvt devices
     (A = XM1 upper left and lower right, B = XM2 upper right and lower
     left), the lower row mirrored so that both rows' sources meet in one
-    strap (tp) between them; a dummy at each end of both rows. Loads
-    XR1 / XR2 side by side between two dummy resistors. Stage-2 pair
-    XM21 / XM22 as single fingers in the order A B B A between dummies.
-    pa_n and pa_p run on tracks 3 and 5, with vbp between them; s2_n and
-    s2_p on tracks 6 and 8, with vbn between them; a vdd track shields them
-    from the output's cb and hit above.
+    strap (tp) between them; a dummy at each end of both rows. Each load is
+    two halves in series, the pair's halves interleaved A B B A between
+    dummy resistors. Stage-2 pair XM21 / XM22 as single fingers in the
+    order A B B A between dummies.
+    Channel: pa_n and pa_p run on tracks 3 and 5 with vbp between them;
+    s2_n and s2_p on 6 and 8 with vbn between them; the output's cb and hit
+    on 10 and 12, with a vdd track below cb and a vss track between cb and
+    hit (they swing in opposite directions); dp and dn on 2 and 0.
     """
     d = Drawer(layout, "figtoa_disc")
     used = []          # (layer, x1, y1, x2, y2, net) of the wiring, for the overlap check below
@@ -375,19 +379,20 @@ def draw_disc(layout):
     def TY(k):
         return T0 + 0.55 * k
 
-    track_of = {"inp": 0, "t2": 0, "tg": 0, "ts": 0, "nd": 0,
-                "inn": 1, "hs": 1,
-                "tp": 2, "co": 2,
-                "pa_n": 3, "dp": 3,
-                "vbp": 4, "dn": 4,
-                "pa_p": 5,
+    track_of = {"tg": 0, "t2": 0, "dn": 0,
+                "tp": 1, "hs": 1, "ts": 1,
+                "inp": 2, "inn": 2, "dp": 2,
+                "pa_n": 3, "co": 3,
+                "vbp": 4,
+                "pa_p": 5, "nd": 5,
                 "s2_n": 6,
                 "vbn": 7,
                 "s2_p": 8,
                 "vdd": 9,
                 "cb": 10,
-                "hit": 11}
-    NT = 12
+                "vss": 11,
+                "hit": 12}
+    NT = 13
     YP = TY(NT - 1) + 1.05          # PMOS diffusions' bottom edge
     span = {}                       # net -> [xmin, xmax] on its track
 
@@ -440,8 +445,18 @@ def draw_disc(layout):
     RAIL_Y = -12.55                 # p-tap rail (vss): its m1 from RAIL_Y - 0.3 to RAIL_Y + 0.3
     to_rail = []                    # source bars tied down to the vss rail
 
+    # tail XM3 (20 fingers of 10 um) and its diode XMT2 (2 of 10), gates joined
+    MT2 = nmos(0.0, 10, 0.5, 2)
+    M3 = nmos(2.5, 10, 0.5, 20)
+    bridge("m1", MT2["g"], M3["g"])
+    to_rail += [M3, MT2]
+    drain(MT2, MT2["drn"][0], "tg")
+    gate(M3, 5.0, "tg")
+    drain(M3, M3["drn"][-1], "tp")
+
     # input quad: 2 fingers of 5 um per quadrant, lvt; upper row at y = -5, lower row mirrored
-    qx = [0.0, 1.53, 3.70, 5.87]    # dummy, column 1, column 2, dummy
+    q0 = 19.2
+    qx = [q0, q0 + 1.53, q0 + 3.70, q0 + 5.87]    # dummy, column 1, column 2, dummy
     UL = d.mos(qx[1], -5.0, "n", 5, 0.35, 2, lvt=True)                 # A: XM1 (inp, pa_n)
     UR = d.mos(qx[2], -5.0, "n", 5, 0.35, 2, lvt=True)                 # B: XM2 (inn, pa_p)
     LL = d.mos(qx[1], -5.8, "n", 5, 0.35, 2, lvt=True, flip=True)      # B
@@ -463,34 +478,35 @@ def draw_disc(layout):
                 d.via1(xs + 0.275, dv["d"].cy)
         note(Box("m1", xs, RAIL_Y, xs + 0.55, dev_u["g"].y2), "vss")
     # upper gates to the channel; drains up on third metal (a, b, c, d); tp up between the columns
-    gate(UL, 2.0, "inp")
-    gate(UR, 4.6, "inn")
-    drain(UL, 1.8, "pa_n")
-    drain(LL, 2.6, "pa_p")
-    drain(UR, 4.15, "pa_p")
-    drain(LR, 4.95, "pa_n")
-    vert(3.4, UL["s"].cy, "tp", "m1")
+    gate(UL, q0 + 2.0, "inp")
+    gate(UR, q0 + 4.6, "inn")
+    drain(UL, q0 + 1.8, "pa_n")
+    drain(LL, q0 + 2.6, "pa_p")
+    drain(UR, q0 + 4.15, "pa_p")
+    drain(LR, q0 + 4.95, "pa_n")
+    vert(q0 + 3.4, UL["s"].cy, "tp", "m1")
     # lower gates: inp on a line through LR's bar, inn on a line below; both up at the sides
     yl1 = LR["g"].cy
     yl2 = LR["g"].y1 - 0.55
-    d.via1(4.5, yl1)
-    note(d.rect("m2", -0.8 - 0.15, yl1 - 0.15, 4.66, yl1 + 0.15), "inp")
-    d.rect("m1", 2.0 - 0.13, yl2, 2.0 + 0.13, LL["g"].y1 + 0.05)
-    d.via1(2.0, yl2)
-    note(d.rect("m2", 1.84, yl2 - 0.15, 7.6 + 0.15, yl2 + 0.15), "inn")
-    d.via2(-0.8, yl1)
-    d.via2(7.6, yl2)
-    note(d.rect("m3", -0.95, yl1, -0.65, TY(track_of["inp"])), "inp")
-    note(d.rect("m3", 7.45, yl2, 7.75, TY(track_of["inn"])), "inn")
-    d.via2(-0.8, TY(track_of["inp"]))
-    d.via2(7.6, TY(track_of["inn"]))
-    reach("inp", -0.8)
-    reach("inn", 7.6)
-    d.label("m3", "inp", -0.8, yl1 + 0.6)
-    d.label("m3", "inn", 7.6, yl2 + 0.6)
+    xi, xn = q0 - 0.8, q0 + 7.6
+    d.via1(q0 + 4.5, yl1)
+    note(d.rect("m2", xi - 0.15, yl1 - 0.15, q0 + 4.66, yl1 + 0.15), "inp")
+    d.rect("m1", q0 + 2.0 - 0.13, yl2, q0 + 2.0 + 0.13, LL["g"].y1 + 0.05)
+    d.via1(q0 + 2.0, yl2)
+    note(d.rect("m2", q0 + 1.84, yl2 - 0.15, xn + 0.15, yl2 + 0.15), "inn")
+    d.via2(xi, yl1)
+    d.via2(xn, yl2)
+    note(d.rect("m3", xi - 0.15, yl1, xi + 0.15, TY(track_of["inp"])), "inp")
+    note(d.rect("m3", xn - 0.15, yl2, xn + 0.15, TY(track_of["inn"])), "inn")
+    d.via2(xi, TY(track_of["inp"]))
+    d.via2(xn, TY(track_of["inn"]))
+    reach("inp", xi)
+    reach("inn", xn)
+    d.label("m3", "inp", xi, yl1 + 0.6)
+    d.label("m3", "inn", xn, yl2 + 0.6)
 
     # stage-2 pair, A B B A (A = XM21: pa_p -> s2_n, B = XM22: pa_n -> s2_p), dummies at the ends
-    sx = [8.5 + 1.43 * i for i in range(6)]
+    sx = [27.7 + 1.43 * i for i in range(6)]
     S2 = [nmos(x, 2, 0.25, 1) for x in sx]
     DS1, A1, B1, B2, A2, DS2 = S2
     for a, b in zip(S2[1:4], S2[2:5]):
@@ -510,57 +526,48 @@ def draw_disc(layout):
         d.rect("m2", dv["s"].x1, dv["d"].y1, dv["d"].x2, dv["d"].y2)
         d.via1(dv["s"].x1 + 0.16, dv["d"].cy)
         to_rail.append(dv)
-    M23 = nmos(17.1, 6, 1, 2)
+    M23 = nmos(36.3, 6, 1, 2)
     to_rail.append(M23)
     drain(M23, M23["drn"][0], "t2")
-    gate(M23, 18.4, "vbn")
+    gate(M23, 36.6, "vbn")
 
-    # tail XM3 (20 fingers of 10 um) and its diode XMT2 (2 of 10), gates joined
-    M3 = nmos(20.6, 10, 0.5, 20)
-    MT2 = nmos(37.3, 10, 0.5, 2)
-    bridge("m1", M3["g"], MT2["g"])
-    to_rail += [M3, MT2]
-    drain(M3, M3["drn"][0], "tp")
-    gate(M3, 24.0, "tg")
-    drain(MT2, MT2["drn"][0], "tg")
-
-    # OTA: pair XM5 (s2_p -> dp) / XM6 (s2_n -> dn) on ts, tail XM7, bleeds XB1 / XB2
-    M5 = nmos(40.1, 2, 0.15, 2)
-    M6 = nmos(41.9, 2, 0.15, 2)
+    # OTA: bleed XB1 (dp), pair XM5 (s2_p -> dp) / XM6 (s2_n -> dn) on ts, bleed XB2 (dn), tail XM7
+    B1_ = nmos(39.8, 2, 1, 1)
+    M5 = nmos(42.0, 2, 0.15, 2)
+    M6 = nmos(43.8, 2, 0.15, 2)
+    B2_ = nmos(45.6, 2, 1, 1)
+    M7 = nmos(47.8, 4, 1, 2)
     bridge("m1", M5["s"], M6["s"])
+    bridge("m1", B2_["g"], M7["g"])
     note(Box("m1", M5["s"].x1, M5["s"].y1, M6["s"].x2, M6["s"].y2), "ts")
-    gate(M5, 40.9, "s2_p")
-    gate(M6, 42.1, "s2_n")
-    drain(M5, 40.585, "dp")             # in line with XP5's drain
-    drain(M6, 43.385, "dn")             # in line with XP6x's drain
-    source(M5, 41.6, "ts")
-    M7 = nmos(43.7, 4, 1, 2)
-    B1_ = nmos(47.2, 2, 1, 1)
-    B2_ = nmos(49.4, 2, 1, 1)
-    bridge("m1", M7["g"], B1_["g"])
-    bridge("m1", B1_["g"], B2_["g"])
-    to_rail += [M7, B1_, B2_]
-    drain(M7, M7["drn"][0], "ts")
-    gate(M7, 45.1, "vbn")
-    drain(B1_, B1_["drn"][0], "dp")
+    to_rail += [B1_, B2_, M7]
+    gate(B1_, 41.1, "vbn")
+    drain(B1_, 40.885, "dp")              # in line with XP5x's drain
+    gate(M5, 42.9, "s2_p")
+    gate(M6, 44.7, "s2_n")
+    drain(M5, M5["drn"][0], "dp")
+    drain(M6, M6["drn"][0], "dn")
+    source(M5, 43.5, "ts")
     drain(B2_, B2_["drn"][0], "dn")
+    drain(M7, M7["drn"][0], "ts")
+    gate(M7, 50.3, "vbn")
     # output mirror XN9 (diode) / XN10, inverters XN14 / XN15
-    N9 = nmos(51.6, 1, 0.15, 1)
-    N10 = nmos(52.95, 2, 0.15, 1)
+    N9 = nmos(51.3, 1, 0.15, 1)
+    N10 = nmos(52.65, 2, 0.15, 1)
     bridge("m1", N9["g"], N10["g"])
-    N14 = nmos(54.3, 1.5, 0.15, 1)
-    N15 = nmos(55.65, 1.3, 0.15, 1)
+    N14 = nmos(54.0, 1.5, 0.15, 1)
+    N15 = nmos(55.35, 1.3, 0.15, 1)
     to_rail += [N9, N10, N14, N15]
-    gate(N9, 51.75, "nd")
+    gate(N9, 51.45, "nd")
     drain(N9, N9["drn"][0], "nd")
     drain(N10, N10["drn"][0], "co")
-    gate(N14, 54.45, "co")
+    gate(N14, 54.15, "co")
     drain(N14, N14["drn"][0], "cb")
-    gate(N15, 55.8, "cb")
+    gate(N15, 55.5, "cb")
     drain(N15, N15["drn"][0], "hit")
 
     # vss rail: p-tap under a wide first-metal strap; sources tied down to it
-    XR = 57.2
+    XR = 57.4
     d.tap("p", -1.4, RAIL_Y - 0.145, XR, RAIL_Y + 0.145)
     d.rect("m1", -1.4, RAIL_Y - 0.3, XR, RAIL_Y + 0.3)
     for dv in to_rail:
@@ -572,62 +579,63 @@ def draw_disc(layout):
     def pmos(x, w, l, nf=1, lvt=False):
         return d.mos(x, YP + w, "p", w, l, nf, lvt, flip=True)
 
+    MT1 = pmos(12.0, 6, 1, 2)
+    gate(MT1, 12.5, "vbp", up=False)
+    drain(MT1, MT1["drn"][0], "tg")
     # hysteresis: XP11 (Ih from vbp into hs), XP12 (hit: hs -> pa_n), XP13 (cb: hs -> pa_p)
-    P11 = pmos(15.5, 0.7, 1, 1)
-    P12 = pmos(17.6, 0.42, 0.15, 1)
-    P13 = pmos(19.0, 0.42, 0.15, 1)
-    gate(P11, 15.8, "vbp", up=False)
+    # their drain lines fall between stage 2's drain lines (29.8, 31.2, 32.7, 34.1)
+    P11 = pmos(27.465, 0.7, 1, 1)
+    P12 = pmos(29.945, 0.42, 0.15, 1)
+    P13 = pmos(31.375, 0.42, 0.15, 1)
+    gate(P11, 27.77, "vbp", up=False)
     drain(P11, P11["drn"][0], "hs")
-    gate(P12, 17.75, "hit", up=False)
-    gate(P13, 19.15, "cb", up=False)
+    gate(P12, 30.1, "hit", up=False)
+    gate(P13, 31.53, "cb", up=False)
     drain(P12, P12["drn"][0], "pa_n")
     drain(P13, P13["drn"][0], "pa_p")
     bridge("m1", P12["s"], P13["s"])
-    d.rect("m1", P13["s"].x1, P13["s"].y1, 20.76, P13["s"].y2)
-    source(dict(P13, s=Box("m1", 20.44, P13["s"].y1, 20.76, P13["s"].y2)), 20.6, "hs")
-    MT1 = pmos(22.0, 6, 1, 2)
-    gate(MT1, 22.5, "vbp", up=False)
-    drain(MT1, MT1["drn"][0], "tg")
-    P5 = pmos(40.0, 2, 0.15, 1)
-    P5x = pmos(41.4, 0.42, 0.15, 1)
-    P6x = pmos(42.8, 0.42, 0.15, 1)
-    P6 = pmos(44.2, 2, 0.15, 1)
-    P7 = pmos(45.6, 4, 0.15, 1)
-    P8 = pmos(47.0, 2, 0.15, 1)
-    P14 = pmos(50.0, 0.42, 0.15, 1)
-    P15 = pmos(51.4, 3.2, 0.15, 1)
-    gate(P5, 40.15, "dp", up=False)
-    drain(P5, P5["drn"][0], "dp")
-    gate(P5x, 41.55, "dn", up=False)
+    hx = 33.39
+    d.rect("m1", P13["s"].x1, P13["s"].y1, hx + 0.16, P13["s"].y2)
+    source(dict(P13, s=Box("m1", hx - 0.16, P13["s"].y1, hx + 0.16, P13["s"].y2)), hx, "hs")
+    # OTA loads over their pair: XP5x (dp), XP5 (dp diode), XP6 (dn diode), XP6x (dn); XP7, XP8
+    P5x = pmos(40.3, 0.42, 0.15, 1)
+    P5 = pmos(42.0, 2, 0.15, 1)
+    P6 = pmos(43.8, 2, 0.15, 1)
+    P6x = pmos(45.5, 0.42, 0.15, 1)
+    P7 = pmos(47.3, 4, 0.15, 1)
+    P8 = pmos(48.7, 2, 0.15, 1)
+    P14 = pmos(52.0, 0.42, 0.15, 1)
+    P15 = pmos(53.4, 3.2, 0.15, 1)
+    gate(P5x, 40.45, "dn", up=False)
     drain(P5x, P5x["drn"][0], "dp")
-    gate(P6x, 42.95, "dp", up=False)
-    drain(P6x, P6x["drn"][0], "dn")
-    gate(P6, 44.35, "dn", up=False)
+    gate(P5, 42.15, "dp", up=False)
+    drain(P5, P5["drn"][0], "dp")
+    gate(P6, 43.95, "dn", up=False)
     drain(P6, P6["drn"][0], "dn")
-    gate(P7, 45.75, "dp", up=False)
+    gate(P6x, 45.65, "dp", up=False)
+    drain(P6x, P6x["drn"][0], "dn")
+    gate(P7, 47.45, "dp", up=False)
     drain(P7, P7["drn"][0], "co")
-    gate(P8, 47.15, "dn", up=False)
+    gate(P8, 48.85, "dn", up=False)
     drain(P8, P8["drn"][0], "nd")
-    gate(P14, 50.15, "co", up=False)
+    gate(P14, 52.15, "co", up=False)
     drain(P14, P14["drn"][0], "cb")
-    gate(P15, 51.55, "cb", up=False)
+    gate(P15, 53.55, "cb", up=False)
     drain(P15, P15["drn"][0], "hit")
-    to_vdd = [MT1, P11, P5, P5x, P6x, P6, P7, P8, P14, P15]
+    to_vdd = [MT1, P11, P5x, P5, P6, P6x, P7, P8, P14, P15]
 
     # vdd rail: n-tap under a wide first-metal strap over the PMOS row
     VR = YP + 6.9
-    d.rect("nwell", 15.1, YP - NW, XR, VR + 0.6)
-    d.tap("n", 15.3, VR - 0.145, XR - 0.2, VR + 0.145)
+    d.rect("nwell", 11.6, YP - NW, XR, VR + 0.6)
+    d.tap("n", 11.8, VR - 0.145, XR - 0.2, VR + 0.145)
     d.rect("m1", -1.4, VR - 0.3, XR, VR + 0.3)
     for dv in to_vdd:
         d.rect("m1", dv["s"].x1, dv["s"].y1, dv["s"].x2, VR)
-    d.rect("psdm", 15.3, YP - IMP, XR - 0.5, YP + 6 + IMP)      # one p+ implant over the row
+    d.rect("psdm", 11.8, YP - IMP, XR - 0.5, YP + 6 + IMP)      # one p+ implant over the row
     d.label("m1", "vdd", 30.0, VR)
 
     # ---- loads above the vdd rail, each resistor as two halves in series, the halves of a
-    #      pair interleaved A B B A between dummy rows (both heads of a dummy on vdd).
-    #      Preamp: XR1a/b (pa_n) = A, XR2a/b (pa_p) = B; outputs at the left heads, over the
-    #      quad; vdd on a second-metal strap at the left; the halves joined at the right. ----
+    #      pair interleaved A B B A between dummy rows (both heads of a dummy on vdd) ----
     def load_group(x0, y0, w, l, pitch, out_x, outs, join_left, vdd_x):
         """Rows D A1 B1 B2 A2 D from y0 up. The A1 and B1 halves run from vdd, the A2 and
         B2 halves end at outs = (net of A, net of B); heads on the out side: vdd (A1, B1,
@@ -656,41 +664,50 @@ def draw_disc(layout):
                jx + (0.7 if not join_left else -0.3), A2[jn].cy)                 # A1-A2
         return rows
 
-    R = load_group(3.0, VR + 1.0, 1.41, 5.4, 2.2, (1.8, 2.6), ("pa_n", "pa_p"), False, 1.2)
-    #      Stage 2: XR21a/b (s2_n) = A, XR22a/b (s2_p) = B; outputs at the right heads, down
-    #      between XMT1 and the OTA; joined at the left.
-    Q = load_group(17.56, VR + 1.0, 0.69, 11.94, 1.75, (30.4, 31.25), ("s2_n", "s2_p"), True, 29.8)
+    #      Preamp: XR1a/b (pa_n) = A, XR2a/b (pa_p) = B; outputs at the left heads, in line
+    #      with the quad's drain lines; vdd on a strap at the left; halves joined at the right.
+    load_group(q0 + 3.0, VR + 1.0, 1.41, 5.4, 2.2, (q0 + 1.8, q0 + 2.6), ("pa_n", "pa_p"), False, q0 + 1.2)
+    #      Stage 2: XR21a/b (s2_n) = A, XR22a/b (s2_p) = B; outputs at the left heads, down
+    #      over stage 2's tail, between stage 2 and the OTA; joined at the right.
+    load_group(38.7, VR + 1.0, 0.69, 11.94, 1.75, (37.55, 38.35), ("s2_n", "s2_p"), False, 36.95)
 
-    # ---- XCT: 16 x 16 um MIM over the right end, above the rail; top plate (tg) on fourth
-    #      metal to the channel, bottom plate (vss) on third metal down the right edge ----
-    C = d.mim(40.2, VR + 0.9, 16, 16)
-    d.rect("m4", 36.25, C["top"].y1, C["top"].x1 + 0.5, C["top"].y1 + 0.5)
-    d.rect("m4", 36.25, TY(track_of["tg"]) - 0.25, 36.75, C["top"].y1 + 0.5)
-    d.via3(36.5, TY(track_of["tg"]))
-    d.via2(36.5, TY(track_of["tg"]))
-    reach("tg", 36.5)
-    d.rect("m3", C["bot"].x2 - 0.1, C["bot"].y1, 57.35, C["bot"].y1 + 0.6)
-    d.rect("m3", 56.85, RAIL_Y, 57.35, C["bot"].y1 + 0.6)
-    d.stack(57.0, RAIL_Y, 1, 3)
+    # ---- XCT: 16 x 16 um MIM over the tail, above the rail; top plate (tg) on fourth
+    #      metal down to the channel, bottom plate (vss) on third metal down the left edge ----
+    C = d.mim(0.6, VR + 0.9, 16, 16)
+    d.rect("m4", 7.75, TY(track_of["tg"]) - 0.25, 8.25, C["top"].y1 + 0.5)
+    d.via3(8.0, TY(track_of["tg"]))
+    d.via2(8.0, TY(track_of["tg"]))
+    reach("tg", 8.0)
+    d.rect("m3", -1.35, C["bot"].y1, C["bot"].x1 + 0.1, C["bot"].y1 + 0.6)
+    d.rect("m3", -1.35, RAIL_Y, -0.85, C["bot"].y1 + 0.6)
+    d.stack(-1.1, RAIL_Y, 1, 3)
 
-    # ---- shields: the bias tracks run on under the sensitive pairs of tracks (vbp between
-    #      pa_n and pa_p, vbn between s2_n and s2_p), and a vdd track keeps cb and hit off s2_p ----
-    reach("vbp", 1.4)
-    reach("vbn", 9.6)
-    reach("vdd", 9.6)
-    reach("vdd", 42.6)
-    vert(34.0, VR, "vdd", "m1")
+    # ---- shields: the bias tracks run on between the sensitive pairs of tracks (vbp
+    #      between pa_n and pa_p, vbn between s2_n and s2_p); a vdd track keeps cb off s2_p,
+    #      a vss track keeps cb and hit apart ----
+    reach("vbp", q0 + 1.0)
+    reach("vbp", 34.6)
+    reach("vbn", 28.6)
+    reach("vdd", 28.6)
+    reach("vdd", XR - 0.6)
+    vert(25.0, VR, "vdd", "m1")
+    reach("vss", 29.6)
+    reach("vss", XR - 0.1)
+    d.rect("m3", XR - 0.35, RAIL_Y, XR + 0.15, TY(track_of["vss"]) + 0.165)
+    d.stack(XR - 0.1, RAIL_Y, 1, 3)
+    d.via2(XR - 0.1, TY(track_of["vss"]), m3=0.33)
+    note(Box("m3", XR - 0.35, RAIL_Y, XR + 0.15, TY(track_of["vss"]) + 0.165), "vss")
 
     # ---- the channel's tracks ----
     for net, (x1, x2) in span.items():
         ty = TY(track_of[net])
         note(d.rect("m2", x1 - 0.2, ty - 0.185, x2 + 0.2, ty + 0.185), net)
-    d.label("m2", "pa_n", 6.0, TY(track_of["pa_n"]))
-    d.label("m2", "pa_p", 6.0, TY(track_of["pa_p"]))
-    d.label("m2", "tp", 6.0, TY(track_of["tp"]))
+    d.label("m2", "pa_n", q0 + 6.0, TY(track_of["pa_n"]))
+    d.label("m2", "pa_p", q0 + 6.0, TY(track_of["pa_p"]))
+    d.label("m2", "tp", q0, TY(track_of["tp"]))
     d.label("m2", "hit", span["hit"][1], TY(track_of["hit"]))
     d.label("m2", "vbn", span["vbn"][1], TY(track_of["vbn"]))
-    d.label("m2", "vbp", span["vbp"][1], TY(track_of["vbp"]))
+    d.label("m2", "vbp", span["vbp"][0], TY(track_of["vbp"]))
 
     check_overlaps(used)
     return d

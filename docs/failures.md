@@ -263,3 +263,48 @@ is named; those decks are not kept in the project.
   1.12 V at tt, which is no voltage across any resistor). Fix: the bench
   prints the cascode branch's room, vddf - o1 (v_mo_room_v, 0.92 V at tt,
   0.80 V at ss_hot) and o1 - a (v_casc_vds_v, 0.35 V).
+
+## Drawing the discriminator and the DAC (layout/figtoa_layout.py)
+
+- **The PMOS row of the first figtoa_disc sat in the substrate.** The MOS
+  template's mirrored form takes its base at the diffusion's top edge; the
+  PMOS row was placed with its base at the diffusion's bottom edge, so the
+  whole row hung into the channel and the NMOS row, out of its n-well.
+  Extraction found vdd, vss, hit and vbp shorted through the substrate, and
+  KLayout found licon and implant overlaps. Fix: the PMOS row's base is its
+  diffusion's top edge (YP + w).
+- **Implant and rpm spacing between neighbours.** Each device's nsdm or psdm
+  (0.125 round its diffusion) left 0.35 um between devices 0.6 um apart,
+  against nsdm.1's 0.38; each resistor's rpm left 0.7 um between rows and
+  groups, against rpm.2's 0.84. Fix: one implant over each device row, one
+  rpm, psdm and npc over each group of resistors, and 0.84 um or more
+  between groups. figtoa_dac met the same (implants 0.25 um apart): one
+  implant over each row there too, each tap row's running into its ring's.
+- **Notches on the channel's tracks.** 0.3 um second-metal tracks with 0.32
+  and 0.37 um via pads left 0.09 um notches between pads of one net (m2.2,
+  met2.2), and two via2 cuts 0.1 um apart merged into one 0.3 um cut
+  (via2.1a_b). Fix: 0.37 um tracks on a 0.55 um pitch, and a net's two
+  vertical lines that meet one track from above and below in line.
+- **The first extraction of figtoa_disc loaded the preamp and coupled the
+  output into stage 2.** `signoff extract` of the first draw gave 16 fF on
+  each of pa_p and pa_n (the schematic's estimate was 5 fF), 5.9 fF between
+  them from adjacent tracks over 32 um, and 2.4 fF from cb (the first
+  inverter's output) into s2_p on the next track: a kick from the output
+  into stage 2 that opposes a decision. Fix: stage 2 and the hysteresis
+  switches moved next to the preamp (pa tracks 18 um long), the loads above
+  the rail come down over the preamp, vbp runs on between the pa tracks, vbn
+  between the s2 tracks, and a vdd track between s2_p and cb. Extracted
+  again: pa_p 16.8 fF, pa_n 16.2 fF, pa_p to pa_n 3.6 fF (the quad's own
+  drain lines), cb to s2_p 0.05 fF. The jitter bench at tt on the first
+  draw read 20.08 ps extracted against 20.53 ps on the schematic.
+- **Single-body loads could not be interleaved.** Each load (XR1, XR2:
+  res_high_po 1.41 x 12; XR21, XR22: 0.69 x 25) was one body, so the pair
+  could only lie side by side between dummies. Fix: each load is two halves
+  in series, interleaved A B B A. Two 5.4 um halves give 3.04 kOhm as one
+  12 um body, two 11.94 um halves 12.3 kOhm as one 25 um body (a scratch DC
+  deck: 278 Ohm + 230 Ohm/um at w = 1.41, 526 Ohm + 471 Ohm/um at w = 0.69),
+  within 0.2 % at tt, ss and ff from -20 to 85 C.
+- **The block decks' ref carried 3 pF to ground.** The channel's ref has
+  the gain stage's Cref, 0.97 pF to vdd; the first block decks had 3 pF to
+  ground (a figure from an older gain stage). Fix: 0.97 pF to vdd in both
+  block decks.
