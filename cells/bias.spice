@@ -6,7 +6,7 @@
 *         vcn       NMOS cascode gate, about vbn + 0.3 V (an nfet_01v8 mirror under an
 *                   nfet_01v8 cascode of the same current density keeps about 0.2 V)
 *         vbr       gate of a diode of 8 nfet_01v8 2.88/8 units (the DAC's NMOS unit)
-*                   carrying Ir = (VDD/5) / Rx, Rx a res_high_po: ~20 uA at tt. A
+*                   carrying Ir = (VDD/5) / Rx, Rx a res_high_po: ~18 uA at tt. A
 *                   current through a res_high_po load from vbr gives a voltage that
 *                   follows VDD and not the resistor corner or the temperature.
 *
@@ -104,7 +104,7 @@ XOM2 og oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XCO  og vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF: dominant pole of the V-to-I loop (GBW ~15 MHz, follower pole ~0.5 GHz)
 * V-to-I: Mx follows og, vrx = vset, I = vset / Rx
 XMX  nx og vrx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt follower: Vgs ~0.45 V leaves og within the OTA's range at 1.71 V
-XRX  vrx vss vss sky130_fd_pr__res_high_po w=1 l=56.2  $ Rx ~18.3 kOhm (same material as R_D): Ir ~20 uA at tt; its length centres the threshold between the cold and hot corners
+XRX  vrx vss vss sky130_fd_pr__res_high_po w=1 l=61.8  $ Rx ~20.1 kOhm (same material as R_D): Ir ~18 uA at tt, step ~5.7 mV; its length centres the threshold at tt with the drawn discriminator: 2.95 fC at 61.8 um, 2.90 at 63.3, 3.25 at 56.2 (which centred the schematic's, whose comparator is faster; threshold bench, tt)
 XMD  nx nx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ diode, as M4 of the core
 XMR  vbr nx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:1 copy into the vbr diode
 XMB0 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ vbr diode: 8 units equal to the DAC's NMOS unit (2.88/8), each its own draw: I/8 per DAC unit by geometry

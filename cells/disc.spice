@@ -30,7 +30,7 @@
 *            set by the input alone, and a large input (inp near VDD) only saturates
 *            resistively loaded stages, which recover within a few RC.
 *
-* Budget (typical, plan row `disc`): 0.45 mA; hysteresis 0.3-0.5 of one 6.3 mV DAC step
+* Budget (typical, plan row `disc`): 0.45 mA; hysteresis 0.3-0.5 of one DAC step (5.7 mV at tt)
 *   (1.9-3.2 mV between the rising and falling trip points of inp); preamp bandwidth
 *   >= 1 GHz; input capacitance <= ~100 fF per side (inp behind 2 kOhm keeps >= 500 MHz);
 *   hit rise/fall < 200 ps into its load.
@@ -43,7 +43,7 @@
 *   1.1 V input common mode; a standard-Vt pair with its body effect left ~0.3 V.
 *   Pair W*L = 7 um2: 2.9 mV sigma of the pair's Vth difference (lvt A_VT ~5.5 mV um) at
 *   ~40 fF input capacitance; the whole cell reads ~4 mV sigma of offset, which the DAC
-*   trims (its range is +/-24 steps of 6.3 mV).
+*   trims (its range is +/-24 steps of ~5.7 mV).
 *   Stage 2, 2 x 30 uA into 12.3 kOhm: gain ~5, output common mode ~1.40 V for the OTA.
 *   Each load is two res_high_po halves in series, so that the pair's loads interleave
 *   A B B A when drawn. res_high_po is ~278 Ohm (two heads) + 230 Ohm/um at w = 1.41 and

@@ -21,7 +21,7 @@
 *   moves <= 3 mV for a 10 mV supply step with a 1 ns edge, TIA included (D4).
 *
 * How the sizes were chosen
-* - R_D comes first, from the DAC: one step is Ilsb*R_D = 6.3 mV and the DAC's 95 unit
+* - R_D comes first, from the DAC: one step is Ilsb*R_D = 6.3 mV (5.7 mV since Rx was re-centred) and the DAC's 95 unit
 *   currents (63 switched, 24 pedestal, 8 reference; steering keeps all on) must stay
 *   under 0.25 mA, so Ilsb <= 2.6 uA and R_D >= 2.4 kOhm. R_D = 2.52 kOhm (w=7,
 *   l=53: 371 um2, R10).
