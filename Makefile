@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean
+.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff signoff-main signoff-rest clean
 
 all: rtl
 
@@ -62,8 +62,17 @@ test:
 sim: rtl layout extracted
 	signoff sim signoff/figtoa.toml channel --corner tt
 
+# figtoa.toml (every core) beside the other configurations in turn (4 cores each), so
+# that the short runs fill the cores that figtoa.toml's last long runs leave idle;
+# each configuration's report is printed whole when it ends
 signoff: rtl layout extracted
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-main signoff-rest
+
+signoff-main:
+	@echo "== signoff run signoff/figtoa.toml"; signoff run signoff/figtoa.toml
+
+signoff-rest:
+	@set -e; for c in $(filter-out signoff/figtoa.toml,$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c -j 4; done
 
 check: rtl test signoff
 
