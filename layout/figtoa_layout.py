@@ -746,12 +746,15 @@ def check_overlaps(used):
 # ============================================================================
 # Floorplan (y up):
 #
-#   [inverters b5 b4 b3]                                    [inverters b2 b1 b0]
+#   drivers: the twelve inverters in one row over the middle of the switch
+#     strip, each output going down to its bus on third metal between two
+#     unit tracks
 #   switch strip: one dump switch XD over one steering switch XS on each unit's
 #     own third-metal track; the sd and sr buses (second metal) run between the
 #     two rows of switches, the ref strap below them, the vss strap above
-#   PMOS array: 12 x 6 units (63 switched, 8 of the diode, 1 dummy) in a ring of
-#     dummies; an n-tap row every two rows and an n-tap ring
+#   PMOS array: 24 x 3 units (63 switched, 8 of the diode, 1 dummy) in a ring of
+#     dummies, every unit and dummy one finger 8/4; an n-tap row in each channel
+#     where source bars face, an n-tap ring
 #   NMOS array: 8 x 4 units (8 reference, 24 pedestal) in a ring of dummies,
 #     a p-tap row every two rows, a p-tap ring  | cascode XMCP, XMCD, XMCB; MIM XCCP
 #
@@ -759,20 +762,32 @@ def check_overlaps(used):
 # pair of rows face each other across a gate channel (the gate line: vgp or
 # vbr on a second-metal strap) and their source bars face the next pair's
 # across a tap channel (the tap row and the supply on first metal).
+#
+# A PMOS unit is drawn as the schematic's one device, 8/4 in one finger
+# (4.58 x 8 of diffusion): Magic extracts one transistor per unit, and the
+# kit's bin for w = 8 is the one the schematic was simulated with. The dummies
+# have the same outline, so the edge units see the same neighbours as the
+# inner ones, and one net on all four terminals, so the simulated netlist
+# leaves them out (layout/reduce_extracted.py). Three rows of units put a
+# column's three drain tracks, and so its three switch pairs, on a 1.66 um
+# pitch (a switch's diffusion is 1.08 um at most).
 
 # The PMOS array's map, top row first: a unit's bit, R a unit of the vgp diode,
-# X a dummy. It is point-symmetric about the array's centre, so every bit and
-# the diode have their centroid there: bit 5 on a checkerboard, bit 4 on every
-# other diagonal of the other colour, bit 3 and the diode alternating on the
-# remaining diagonals, bit 2 a diamond round the centre, bit 1 the centre pair,
-# bit 0 the cell left of and above the centre (its mirror is the dummy X).
+# X a dummy. It is point-symmetric about the array's centre (every cell's
+# mirror holds the same symbol, but bit 0's, which is the dummy X), so every
+# bit and the diode have their centroid there and a linear gradient cancels in
+# each. The cells were dealt (a search over the left half, the right half its
+# mirror) so that each bit's and the diode's mean squared distance from the
+# centre along the rows is close to the array's, 1190 um^2: 1197 (bit 5), 1203
+# (bit 4), 1246 (bit 3), 1209 (diode), 1395 (bits 2 and 1). A bowl-shaped
+# gradient then moves every bit by about the same fraction as the whole, which
+# keeps the steps equal. Across the rows the array's is 57 um^2: bits 5, 4, 3
+# and the diode have 59, 54, 64 and 64. No two units of bit 5 sit side by side
+# in a row; bit 0 is next to the centre.
 DAC_PMAP = (
-    "R 5 4 5 3 2 4 5 R 5 4 5",
-    "5 4 5 3 5 4 5 R 5 4 5 3",
-    "2 5 3 5 4 0 1 5 4 5 R 5",
-    "5 R 5 4 5 1 X 4 5 3 5 2",
-    "3 5 4 5 R 5 4 5 3 5 4 5",
-    "5 4 5 R 5 4 2 3 5 4 5 R",
+    "4 5 R 5 3 5 4 5 3 5 R 5 X 2 5 4 5 4 5 4 5 R 5 3",
+    "5 2 4 5 1 5 4 5 R 4 5 3 3 5 4 R 5 4 5 1 5 4 2 5",
+    "3 5 R 5 4 5 4 5 4 5 2 0 5 R 5 3 5 4 5 3 5 R 5 4",
 )
 # The NMOS array's map, top row first: R a reference unit (drain vgp), P a
 # pedestal unit (drain dp). Point-symmetric; one R in every column, two in
@@ -784,33 +799,39 @@ DAC_NMAP = (
     "P P R P P P R P",
 )
 
-DAC_PU = (4.0, 4.0, 2)    # PMOS unit 8/4 as two 4/4 fingers sharing the drain: 8.87 x 4, half the drain junction
+DAC_PU = (8.0, 4.0, 1)    # PMOS unit 8/4 in one finger, as in the schematic: one extracted device per unit
 DAC_NU = (2.88, 8.0, 1)   # NMOS unit 2.88/8 in one finger (wn of the bias diode; L = 8 for matching)
-DAC_PPX = 9.27            # PMOS column pitch: 8.87 of diffusion and 0.4 between
+DAC_PCOLS, DAC_PROWS = 24, 3   # the PMOS units' grid, inside its ring of dummies
+DAC_NCOLS, DAC_NROWS = 8, 4    # the NMOS units' grid, inside its ring of dummies
+DAC_PPX = 4.98            # PMOS column pitch: 4.58 of diffusion and 0.4 between
 DAC_NPX = 8.98            # NMOS column pitch: 8.58 of diffusion and 0.4 between
 DAC_TAPCH = 1.2           # tap channel: 0.5 tap row, 0.35 from each diffusion
 DAC_GATECH = 1.3          # gate channel: the two gate bars' npc 0.28 apart
-DAC_SLOT0 = 0.85          # a unit's drain track: column x + DAC_SLOT0 + row * DAC_SLOT
-DAC_SLOT = 1.545          # = DAC_PPX / 6: the tracks, and so the switch pairs, on one even pitch
-DAC_INV = 1.9             # inverter pitch in the driver rows
+DAC_SLOT = 1.66           # = DAC_PPX / DAC_PROWS: the tracks, and so the switch pairs, on one even pitch
+DAC_SLOT0 = 0.65          # a unit's drain track: column x + DAC_SLOT0 + (row - 1) * DAC_SLOT, on its drain bar (0.3 to 4.28)
+DAC_INV = 2 * DAC_SLOT    # inverter pitch in the driver row: every output over a gap between two tracks
+DAC_INV_OUT = 0.585       # an inverter's output (its drain column) right of its diffusion's left edge
 DAC_TRACK = 0.4           # a unit's drain track (m3)
 
 
 def dac_check_maps():
     """The maps hold the netlist's units, symmetric about the arrays' centres."""
+    assert abs(DAC_SLOT * DAC_PROWS - DAC_PPX) < 1e-9, "a column's tracks on the slot pitch"
     rows = [r.split() for r in DAC_PMAP]
+    assert len(rows) == DAC_PROWS and all(len(r) == DAC_PCOLS for r in rows), "PMOS map shape"
     flat = "".join("".join(r) for r in rows)
     want = {"5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "R": 8, "X": 1}
-    assert all(flat.count(k) == n for k, n in want.items()) and len(flat) == 72, "PMOS map counts"
+    assert all(flat.count(k) == n for k, n in want.items()) and len(flat) == sum(want.values()), "PMOS map counts"
     for r, row in enumerate(rows):
         for c, s in enumerate(row):
-            m = rows[5 - r][11 - c]
+            m = rows[DAC_PROWS - 1 - r][DAC_PCOLS - 1 - c]
             assert m == s or {s, m} == {"0", "X"}, "PMOS map not point-symmetric at %d,%d" % (c, r)
     nrows = [r.split() for r in DAC_NMAP]
+    assert len(nrows) == DAC_NROWS and all(len(r) == DAC_NCOLS for r in nrows), "NMOS map shape"
     assert "".join("".join(r) for r in nrows).count("R") == 8
     for r, row in enumerate(nrows):
         for c, s in enumerate(row):
-            assert nrows[3 - r][7 - c] == s, "NMOS map not point-symmetric"
+            assert nrows[DAC_NROWS - 1 - r][DAC_NCOLS - 1 - c] == s, "NMOS map not point-symmetric"
 
 
 def dac_rows(n, y0, w):
@@ -934,6 +955,7 @@ def dac_inverter(d, x, yn):
     n = dac_dev(d, x, yn, "n", 0.84, 0.15, up=True)    # 0.84/1.68 at L 0.15: ~0.1 ns into 32 switch gates
     p = dac_dev(d, x, yn + 0.84 + 0.65, "p", 1.68, 0.15, up=False)
     ox = n["drn"][0]
+    assert abs(ox - x - DAC_INV_OUT) < 1e-6
     d.rect("m2", ox - 0.16, n["mid"] - 0.16, ox + 0.16, p["mid"] + 0.16)
     gb = n["g"]
     d.rect("m1", x - 0.61, gb.y1, gb.x2, gb.y2)
@@ -941,19 +963,22 @@ def dac_inverter(d, x, yn):
     return {"n": n, "p": p, "out": ox, "in": x - 0.45, "gy": gb.cy}
 
 
-def dac_drivers(d, bits, x0, ytap, vdd_x):
-    """The two inverters of each bit in `bits`, left to right from x0: a p-tap
-    row (vss) at ytap, the nfets above it, the pfets above them and an n-tap row
-    (vdd) on top, joined to a vdd strap (m3) at vdd_x. Returns the outputs'
-    x by net, the inputs' x by bit, the nfets' drain y and the gate y."""
+def dac_drivers(d, bits, x0, ytap, vdd_xs):
+    """The two inverters of each bit in `bits`, left to right from x0 on the
+    DAC_INV pitch: a p-tap row (vss) at ytap, the nfets above it, the pfets
+    above them and an n-tap row (vdd) on top, its m1 carried out to the vdd
+    straps (m3) at vdd_xs. Returns the outputs' x by net, the inputs' x by
+    bit, the nfets' drain y, the gate y and the two tap rows."""
     n_inv = 2 * len(bits)
     xs = [x0 + k * DAC_INV for k in range(n_inv)]
     yn = ytap + 0.85
     ptap = d.tap("p", xs[0] - 0.9, ytap, xs[-1] + 1.6, ytap + 0.5)
     ntap = d.tap("n", xs[0] - 0.9, yn + 3.52, xs[-1] + 1.6, yn + 4.02)
     d.rect("nwell", xs[0] - 1.1, yn + 1.31, xs[-1] + 1.8, yn + 4.2)
-    d.rect("m1", min(xs[0] - 0.9, vdd_x - 0.5), ntap.y1, max(xs[-1] + 1.6, vdd_x + 0.5), ntap.y2)
-    d.stack(vdd_x, ntap.cy, 1, 3)
+    d.rect("m1", min([xs[0] - 0.9] + [v - 0.5 for v in vdd_xs]), ntap.y1,
+           max([xs[-1] + 1.6] + [v + 0.5 for v in vdd_xs]), ntap.y2)
+    for vx in vdd_xs:
+        d.stack(vx, ntap.cy, 1, 3)
     outs, ins = {}, {}
     for i, b in enumerate(bits):
         a = dac_inverter(d, xs[2 * i], yn)        # first inverter: sr = not d
@@ -973,22 +998,24 @@ def draw_dac(layout):
     pw, nw = DAC_PU[0], DAC_NU[0]
 
     # ---- NMOS array: 10 x 6 with its dummies, p-tap ring -------------------------------
-    nsym = lambda g, r: DAC_NMAP[4 - r].split()[g - 1] if 1 <= g <= 8 and 1 <= r <= 4 else None
-    nun, nys = dac_array(d, "n", 10, 6, DAC_NPX, 0.0, 1.6, DAC_NU, nsym)
-    nx2 = 9 * DAC_NPX + nun[9, 0]["L"]
-    nring = dac_ring(d, "p", -0.9, nys[0] - 1.4, nx2 + 0.9, nys[5] + nw + 1.4)
-    dac_tap_channels(d, "p", nun, nys, 10, 6, nw, -0.86, nx2 + 0.86)
+    ncol, nrow = DAC_NCOLS + 2, DAC_NROWS + 2
+    nsym = lambda g, r: (DAC_NMAP[DAC_NROWS - r].split()[g - 1]
+                         if 1 <= g <= DAC_NCOLS and 1 <= r <= DAC_NROWS else None)
+    nun, nys = dac_array(d, "n", ncol, nrow, DAC_NPX, 0.0, 1.6, DAC_NU, nsym)
+    nx2 = (ncol - 1) * DAC_NPX + nun[ncol - 1, 0]["L"]
+    nring = dac_ring(d, "p", -0.9, nys[0] - 1.4, nx2 + 0.9, nys[-1] + nw + 1.4)
+    dac_tap_channels(d, "p", nun, nys, ncol, nrow, nw, -0.86, nx2 + 0.86)
     # drain lines in the tap channels: vgp 0.3 and dp 0.9 under the upper row
-    xd = nun[9, 0]["x"]           # the right dummy column
+    xd = nun[ncol - 1, 0]["x"]    # the right dummy column
     vgp_x = (1.0, 3.0)            # vgp strap (m3) over the left dummy columns, up into the PMOS array
     vbr_x = (xd + 1.2, xd + 2.7)  # vbr strap (m3) over the right dummy column
     dp_x = (xd + 4.7, xd + 6.2)   # dp strap (m3) beside it
     lines = {}
-    for k in range(0, 5, 2):
+    for k in range(0, nrow - 1, 2):
         ya = nys[k + 1]
         lines[k, "vgp"] = ya - 0.3
         lines[k, "dp"] = ya - 0.9
-        d.rect("m2", vgp_x[0], ya - 0.5, nun[8, 0]["x"] + nun[8, 0]["L"], ya - 0.1)
+        d.rect("m2", vgp_x[0], ya - 0.5, nun[ncol - 2, 0]["x"] + nun[ncol - 2, 0]["L"], ya - 0.1)
         d.rect("m2", nun[1, 0]["x"], ya - 1.1, dp_x[1], ya - 0.7)
         dac_vias(d, 2, vgp_x[0], ya - 0.5, vgp_x[1], ya - 0.1)
         dac_vias(d, 2, dp_x[0], ya - 1.1, dp_x[1], ya - 0.7)
@@ -1001,23 +1028,29 @@ def draw_dac(layout):
         d.via2(sx, u["mid"])
         d.via2(sx, ly)
         d.wire("m3", [(sx, u["mid"]), (sx, ly)], DAC_TRACK)
-    vbr_y = dac_gate_channels(d, nun, nys, 10, 6, nw, nun[1, 0]["x"], vbr_x[1])
+    vbr_y = dac_gate_channels(d, nun, nys, ncol, nrow, nw, nun[1, 0]["x"], vbr_x[1])
     for yc in vbr_y:
         dac_vias(d, 2, vbr_x[0], yc - 0.5, vbr_x[1], yc + 0.5)
-    ntop = nys[5] + nw + 1.4
+    ntop = nys[-1] + nw + 1.4
 
-    # ---- PMOS array: 14 x 8 with its dummies, n-tap ring, one n-well with the strip ----------
-    psym = lambda g, r: DAC_PMAP[6 - r].split()[g - 1] if 1 <= g <= 12 and 1 <= r <= 6 else None
+    # ---- PMOS array: 26 x 5 with its dummies, n-tap ring, one n-well with the strip ----------
+    pcol, prow = DAC_PCOLS + 2, DAC_PROWS + 2
+    psym = lambda g, r: (DAC_PMAP[DAC_PROWS - r].split()[g - 1]
+                         if 1 <= g <= DAC_PCOLS and 1 <= r <= DAC_PROWS else None)
     py0 = ntop + 1.2 + 0.18 + 1.4
-    pun, pys = dac_array(d, "p", 14, 8, DAC_PPX, 0.0, py0, DAC_PU, psym)
-    px2 = 13 * DAC_PPX + pun[13, 0]["L"]
-    pr1, pr2 = pys[0] - 1.4, pys[7] + pw + 1.4
+    pun, pys = dac_array(d, "p", pcol, prow, DAC_PPX, 0.0, py0, DAC_PU, psym)
+    px2 = (pcol - 1) * DAC_PPX + pun[pcol - 1, 0]["L"]
+    pr1, pr2 = pys[0] - 1.4, pys[-1] + pw + 1.4
     pring = dac_ring(d, "n", -0.9, pr1, px2 + 0.9, pr2)
-    dac_tap_channels(d, "n", pun, pys, 14, 8, pw, -0.86, px2 + 0.86)
-    xd = pun[13, 0]["x"]          # the right dummy column
-    ref_x = (xd + 1.0, xd + 3.0)  # ref strap (m3) from the switch strip down to the cascode
-    vgpr_x = (xd + 5.5, xd + 7.5) # the second vgp strap
-    vgp_y = dac_gate_channels(d, pun, pys, 14, 8, pw, vgp_x[0], vgpr_x[1])
+    dac_tap_channels(d, "n", pun, pys, pcol, prow, pw, -0.86, px2 + 0.86)
+    top = prow - 1
+    if top % 2 == 0:              # the top row is turned over: its source bars onto the ring's top bar (vdd)
+        d.rect("m1", 0.015, pys[top] + pw + 0.25, px2 - 0.015, pr2 - 0.25)
+    xd = pun[pcol - 1, 0]["x"]    # the right dummy column (4.58 wide)
+    ref_x = (xd + 0.2, xd + 1.9)  # ref strap (m3) from the switch strip down to the cascode
+    vgpr_x = (xd + 2.4, xd + 4.38)   # the second vgp strap (within the array)
+    vdd_xs = (2.29, xd + 3.1)     # the drivers' vdd straps (m3, above the array) over the dummy columns
+    vgp_y = dac_gate_channels(d, pun, pys, pcol, prow, pw, vgp_x[0], vgpr_x[1])
     for yc in vgp_y:
         for xa, xb in (vgp_x, vgpr_x):
             dac_vias(d, 2, xa, yc - 0.45, xb, yc + 0.45)
@@ -1037,7 +1070,7 @@ def draw_dac(layout):
             continue
         sx = u["x"] + DAC_SLOT0 + (r - 1) * DAC_SLOT
         d.via2(sx, u["mid"])
-        if s == "R":              # a diode unit: its drain straight onto the vgp strap beside it
+        if s == "R":              # a diode unit: its drain straight onto the vgp strap of its gate channel
             yc = vgp_y[(r - 1) // 2]
             d.wire("m3", [(sx, u["mid"]), (sx, yc)], DAC_TRACK)
             d.via2(sx, yc)
@@ -1052,19 +1085,20 @@ def draw_dac(layout):
         d.rect("m1", rx - 0.13, xs["g"].y1, rx + 0.13, sr_y[b] + 0.16)
         d.via1(rx, sr_y[b])
         # XD: dumps it to vss while sd is low (0.42/0.5: its Vsg holds the drain near ref's level)
-        xd = dac_dev(d, sx - 0.935, ybd, "p", 0.42, 0.5, up=False)
-        d.via2(sx, xd["mid"])
-        rx = xd["x"] + 0.25
-        d.rect("m1", rx - 0.13, sd_y[b] - 0.16, rx + 0.13, xd["g"].y2)
+        xd_ = dac_dev(d, sx - 0.935, ybd, "p", 0.42, 0.5, up=False)
+        d.via2(sx, xd_["mid"])
+        rx = xd_["x"] + 0.25
+        d.rect("m1", rx - 0.13, sd_y[b] - 0.16, rx + 0.13, xd_["g"].y2)
         d.via1(rx, sd_y[b])
         row_s.append(xs)
-        row_d.append(xd)
+        row_d.append(xd_)
     row_s.sort(key=lambda u: u["x"])
     row_d.sort(key=lambda u: u["x"])
     dac_implant(d, row_s)
     dac_implant(d, row_d)
-    sw_x1 = min(x for x, _ in switches) - 1.0
-    sw_x2 = max(x for x, _ in switches) + 0.5
+    sw_lo = min(x for x, _ in switches)
+    sw_hi = max(x for x, _ in switches)
+    sw_x1 = sw_lo - 1.0
     # ref strap under the XS row (their source bars sit on it), m1 and m2, out to the ref strap (m3)
     dac_vias(d, 1, sw_x1, ys0 - 1.5, ref_x[1], ys0 - 0.25)
     dac_vias(d, 2, ref_x[0], ys0 - 1.5, ref_x[1], ys0 - 0.25)
@@ -1072,33 +1106,34 @@ def draw_dac(layout):
     # n-well of the array, the ring and the switches
     d.rect("nwell", -1.08, pr1 - 0.18, px2 + 1.08, ybd + 0.72)
 
-    # ---- drivers: bits 5..3 above the strip's left end, 2..0 above its right end -------------
-    vdd_l, vdd_r = -2.6, px2 + 2.5
+    # ---- drivers: one row over the middle of the strip, bits 5 to 0 left to right --------------
+    # The outputs sit on every other gap between two tracks (gap j at the first
+    # track + (j + 0.5) * DAC_SLOT, 0.43 clear of the tracks' via pads), so each
+    # goes straight down on m3 to its bus between the switch pairs.
+    n_inv = 12
+    j0 = int(round((sw_hi - sw_lo) / 2 / DAC_SLOT - 0.5 - (n_inv - 1)))
+    x0 = sw_lo + (j0 + 0.5) * DAC_SLOT - DAC_INV_OUT
     ytap = ybd + 1.8
-    outs_l, ins_l, ydl, gyl, ptl, ntl = dac_drivers(d, (5, 4, 3), -0.9, ytap, vdd_l)
-    x0r = sw_x2 + 0.9 - 0.585
-    outs_r, ins_r, _, _, _, _ = dac_drivers(d, (2, 1, 0), x0r, ytap, vdd_r)
-    outs = dict(outs_l, **outs_r)
-    # vss strap over the XD row (their source bars sit on it), joined to the drivers' p-taps
-    vss_x = (px2 + 3.6, px2 + 5.6)   # vss strap (m3) down the right side to the MIM and the NMOS ring
-    dac_vias(d, 1, ptl.x1, ybd + 0.67, vss_x[1], ybd + 2.0)
+    outs, ins, ydl, gyl, ptl, ntl = dac_drivers(d, (5, 4, 3, 2, 1, 0), x0, ytap, vdd_xs)
+    # vss strap over the XD row (their source bars sit on it), under the drivers' p-tap row
+    vss_x = (px2 + 1.3, px2 + 3.3)   # vss strap (m3) down the right side to the MIM and the NMOS ring
+    dac_vias(d, 1, min(sw_x1, ptl.x1), ybd + 0.67, vss_x[1], ybd + 2.0)
     dac_vias(d, 2, vss_x[0], ybd + 0.67, vss_x[1], ybd + 2.0)
-    # buses: each bit's line from its driver to its last switch
+    # buses: each bit's line across its switches and its driver's output
     for b in range(6):
         xs_b = [x for x, bb in switches if bb == b]
         for net, y, off in (("sr%d" % b, sr_y[b], 0.535), ("sd%d" % b, sd_y[b], 0.685)):
             ox = outs[net]
             d.rect("m2", min(ox, min(xs_b) - off) - 0.16, y - 0.16, max(ox, max(xs_b) - off) + 0.16, y + 0.16)
-            d.via2(ox, y)
+            d.via2(ox, y, m3=0.33)
             d.wire("m3", [(ox, y), (ox, ydl)], 0.3)
-    # drivers' vdd: m3 straps down to the n-tap ring's top bar, extended out to them on m1
-    for vx in (vdd_l, vdd_r):
-        d.rect("m1", min(vx - 0.5, -0.86), pr2 - 0.395, max(vx + 0.5, px2 + 0.86), pr2 - 0.105)
+    # drivers' vdd: m3 straps from the n-tap ring's top bar up to their n-tap row
+    for vx in vdd_xs:
         d.stack(vx, pr2 - 0.25, 1, 3)
         d.rect("m3", vx - 0.5, pr2 - 0.5, vx + 0.5, ntl.cy + 0.25)
     # code inputs: m3 from each first inverter's gate up to the top edge
     ytop = ntl.y2 + 0.6
-    for b, x in list(ins_l.items()) + list(ins_r.items()):
+    for b, x in ins.items():
         d.wire("m3", [(x, gyl), (x, ytop)], 0.3)
         d.label("m3", "d%d" % b, x, ytop - 0.3)
 
@@ -1119,7 +1154,7 @@ def draw_dac(layout):
     mim = d.mim(mx, 2.0, 16.0, 16.0)
     d.rect("m3", vss_x[0], mim["bot"].y2 - 3.0, vss_x[1], ybd + 2.0)
     # dp: strap to XMCP's source bar
-    d.rect("m3", dp_x[0], lines[0, "dp"] - 0.2, dp_x[1], lines[4, "dp"] + 0.2)
+    d.rect("m3", dp_x[0], lines[0, "dp"] - 0.2, dp_x[1], lines[nrow - 2, "dp"] + 0.2)
     d.rect("m2", dp_x[0], dpy - 0.2, mcp["s"].x2, dpy + 0.2)
     for fx in (0.3, 0.9, 1.5):
         d.via1(mcp["x"] + fx, dpy)
