@@ -72,7 +72,7 @@ signoff-main:
 	@echo "== signoff run signoff/figtoa.toml"; signoff run signoff/figtoa.toml
 
 signoff-rest:
-	@set -e; for c in $(filter-out signoff/figtoa.toml,$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c -j 4; done
+	@rc=0; for c in $(filter-out signoff/figtoa.toml,$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c -j 4 || rc=1; done; exit $$rc
 
 check: rtl test signoff
 

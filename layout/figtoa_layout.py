@@ -452,7 +452,7 @@ def draw_disc(layout):
     to_rail += [M3, MT2]
     drain(MT2, MT2["drn"][0], "tg")
     gate(M3, 5.0, "tg")
-    drain(M3, M3["drn"][-1], "tp")
+    drain(M3, M3["drn"][-1], "tp")            # the quad's tp joins this drain bar
 
     # input quad: 2 fingers of 5 um per quadrant, lvt; upper row at y = -5, lower row mirrored
     q0 = 19.2
@@ -480,11 +480,15 @@ def draw_disc(layout):
     # upper gates to the channel; drains up on third metal (a, b, c, d); tp up between the columns
     gate(UL, q0 + 2.0, "inp")
     gate(UR, q0 + 4.6, "inn")
-    drain(UL, q0 + 1.8, "pa_n")
-    drain(LL, q0 + 2.6, "pa_p")
-    drain(UR, q0 + 4.15, "pa_p")
-    drain(LR, q0 + 4.95, "pa_n")
-    vert(q0 + 3.4, UL["s"].cy, "tp", "m1")
+    drain(UL, q0 + 1.7, "pa_n")
+    drain(LL, q0 + 2.95, "pa_p")
+    drain(UR, q0 + 3.85, "pa_p")
+    drain(LR, q0 + 5.1, "pa_n")
+    # tp leaves the strap on second metal to the left, into the tail's drain bar, so that
+    # no tp line runs between the pa lines
+    xt = M3["drn"][-1]
+    note(d.rect("m2", xt - 0.16, -5.16, q0 + 1.86, -4.84), "tp")
+    d.via1(q0 + 1.7, -5.3)
     # lower gates: inp on a line through LR's bar, inn on a line below; both up at the sides
     yl1 = LR["g"].cy
     yl2 = LR["g"].y1 - 0.55
@@ -637,7 +641,7 @@ def draw_disc(layout):
     # ---- loads above the vdd rail, each resistor as two halves in series, the halves of a
     #      pair interleaved A B B A between dummy rows (both heads of a dummy on vdd) ----
     def load_group(x0, y0, w, l, pitch, out_x, outs, join_left, vdd_x):
-        """Rows D A1 B1 B2 A2 D from y0 up. The A1 and B1 halves run from vdd, the A2 and
+        """Rows D A2 B2 B1 A1 D from y0 up (A B B A). The A1 and B1 halves run from vdd, the A2 and
         B2 halves end at outs = (net of A, net of B); heads on the out side: vdd (A1, B1,
         dummies) on a second-metal strap at vdd_x, outputs up on third metal at
         out_x = (x of A, x of B); heads on the other side: A1-A2 on second metal,
@@ -646,7 +650,7 @@ def draw_disc(layout):
         group_implants(d, rows)
         out = "lo" if not join_left else "hi"
         jn = "hi" if not join_left else "lo"
-        D1, A1, B1, B2, A2, D2 = rows
+        D1, A2, B2, B1, A1, D2 = rows              # the outputs' rows lowest, nearest the channel
         for r in (D1, D2):                          # dummies: heads joined along the body
             d.rect("m1", r["lo"].x2 - 0.1, r["lo"].cy - 0.15, r["hi"].x1 + 0.1, r["lo"].cy + 0.15)
         top = D2[out].cy
@@ -666,7 +670,7 @@ def draw_disc(layout):
 
     #      Preamp: XR1a/b (pa_n) = A, XR2a/b (pa_p) = B; outputs at the left heads, in line
     #      with the quad's drain lines; vdd on a strap at the left; halves joined at the right.
-    load_group(q0 + 3.0, VR + 1.0, 1.41, 5.4, 2.2, (q0 + 1.8, q0 + 2.6), ("pa_n", "pa_p"), False, q0 + 1.2)
+    load_group(q0 + 3.0, VR + 1.0, 1.41, 5.4, 2.2, (q0 + 1.7, q0 + 2.95), ("pa_n", "pa_p"), False, q0 + 1.1)
     #      Stage 2: XR21a/b (s2_n) = A, XR22a/b (s2_p) = B; outputs at the left heads, down
     #      over stage 2's tail, between stage 2 and the OTA; joined at the right.
     load_group(38.7, VR + 1.0, 0.69, 11.94, 1.75, (37.55, 38.35), ("s2_n", "s2_p"), False, 36.95)
