@@ -308,3 +308,72 @@ is named; those decks are not kept in the project.
   the gain stage's Cref, 0.97 pF to vdd; the first block decks had 3 pF to
   ground (a figure from an older gain stage). Fix: 0.97 pF to vdd in both
   block decks.
+- **The drawn discriminator decided later, and the threshold rose.** The
+  first `signoff run signoff/figtoa.toml` on both drawn cells (commit
+  b7eca93, the first drawings of both) gave the threshold 3.3 fC
+  at tt and 3.7 fC at ff_cold (the schematic: 2.95 and 3.35), and one of the
+  20 mismatch samples fired no pulse up to 3.6 fC (row threshold_mismatch,
+  at most 3.5 fC, failed). Cause: the discriminator's block deck gave a delay
+  of 983 ps at 20 mV of overdrive on the extraction against 475 ps on the
+  schematic; with Magic's wiring capacitors removed it gave 467 ps, so all
+  of it is wiring. Removing the wiring capacitors of one group of nets at a
+  time took off 225 ps (the OTA's dp, dn, nd, co, ts), 159 ps (s2_p, s2_n:
+  12.3 kOhm loads), 130 ps (cb, hit: 4.9 fF between them on adjacent
+  tracks, and they swing in opposite directions) and 76 ps (pa_p, pa_n).
+  A slower decision needs more overdrive from a short pulse, so the
+  threshold's dynamic term grew by about 0.35 fC. Fixes: the cell redrawn
+  compact (the tail left of the quad, stage 2 beside the OTA, the bleeds
+  beside their pair, a vss track between cb and hit: cb to hit 1.0 fF, s2
+  11.6 to 11.9 fF from 15 fF), which brought the delay to 925 ps; and Rx in
+  the bias lengthened from 56.2 to 61.8 um, which is the plan's own recipe
+  (R7: choose the step so that 15 steps, half a step, half the hysteresis
+  and the dynamic term centre on 3.0 fC): threshold bench at tt on the
+  drawn cells, 3.25 fC with 56.2 um, 2.95 fC with 61.8 um, 2.90 fC with
+  63.3 um. The step is now about 5.7 mV.
+- **Merging parallel fingers moved the DAC.** A first reduction of the
+  extracted netlists for speed merged parallel devices (two fingers of a
+  unit, and the DAC's 8 reference and 24 pedestal units into one device
+  each): the threshold bench at tt then read 3.9 fC against 3.3 fC on
+  Magic's netlist. The kit's models are binned by width, so a merged 64 um
+  or 69 um device is not the sum of its 4 um or 2.88 um fingers. Fix: the
+  reduction (layout/reduce_extracted.py) only drops dummies, whose four
+  terminals are one net and which take no part in the circuit.
+- **CI would have taken about 45 minutes on the drawn cells.** The spec
+  check of figtoa.toml took 2482 s on the first extractions against 1132 s
+  on the schematic: the DAC's extraction held 438 MOS against the
+  schematic's 256 (its PMOS units drawn as two fingers, 110 dummies), and
+  in the DAC's block deck the dummies alone cost 23 % of the run and the
+  wiring capacitors 11 %. Fixes: the DAC's PMOS units and dummies redrawn
+  as one finger each (the DAC's block run 89 s to 64 s), the dummies dropped
+  from the netlist the channel's benches simulate (make extracted), and
+  `make signoff` runs the short configurations beside figtoa.toml.
+- **The crossed large-charge row missed by 0.7 ps on the drawn
+  discriminator (open, three attempts).** `signoff run
+  signoff/figtoa_crossings.toml` on the drawn cells gave large_charge_crossed
+  30.7 ps at x_fs_hot_rl (limit 30 ps; 29.4 ps on the schematic in CI of
+  226736a, the margin that the review table's D3 row named). Runs of the
+  large bench at x_fs_hot_rl (`signoff sim` of scratch copies of the
+  configuration, not kept): schematic discriminator with the drawn DAC
+  29.2 ps, drawn discriminator with the schematic DAC 30.7 ps, so the DAC
+  plays no part; on the drawn discriminator's extraction with one group of
+  nets' wiring capacitors removed at a time: pa_p and pa_n 29.3 ps (the
+  schematic's figure), the bias nets (tp, tg, t2, hs, vbn, vbp) 29.6, inp
+  and inn 30.2, the OTA's nets 30.6, s2 30.8, cb and hit 30.8; of pa's, the
+  capacitors between pa_p and pa_n alone 30.2, between pa and tp alone 30.5.
+  The undershoot at the gain stage's output after 100 fC is the same in
+  every case (7.41 to 7.50 mV), so the preamp's output capacitance sets how
+  much of it reaches the ToA. Attempts:
+  1. the compact redraw above (OTA beside stage 2, cb and hit apart): 30.7 ps;
+  2. the OTA's currents doubled, in a scratch copy of the schematic and of
+     the extraction (all its devices twice as wide): 30.9 ps, the lone
+     pulse's ToA 0.1 ns earlier;
+  3. the preamp's outputs rewired: the quad's four drain lines spread
+     (0.5 to 0.95 um apart), tp taken off the quad's middle into the tail's
+     drain bar, the loads' output rows moved next to the rail: pa_p and pa_n
+     14.2 fF of wiring from 16.1 fF, pa_p to pa_n 2.8 fF from 3.9 fF, and
+     30.7 ps again.
+  The row stays on the pending list at 30.7 ps. What is left is the
+  preamp's own wiring (its fingers' strips and the lines to stage 2 and the
+  hysteresis switches) or the circuit: a preamp with more current into a
+  lower R_L, or less undershoot from the gain stage's gate element (D3).
+  The locked row large_charge is met at the four locked corners.
