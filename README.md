@@ -22,9 +22,9 @@ compensation. Main figure: ToA jitter <= 40 ps for 8 fC into 3.4 pF.
 | bias | cells/bias.spice `figtoa_bias` | beta multiplier (K = 4, res_high_po, 8/2 and 32/4 core) with its own vbn output diode and a start-up that acts only while the loop is off: Iref = 18.5 uA at tt; and vbr, a current VDD/5 over Rx (res_high_po, as R_D) for the DAC, so that the threshold's step follows neither the resistor corner nor the temperature |
 | TIA | cells/tia.spice `figtoa_tia` | shunt-feedback TIA (Rf 10.7 kOhm): 400/0.15 low-Vt input at 1.5 mA, NMOS cascode with split current from PMOS sources on a filtered rail (125 Ohm, 70 pF), R_L to a quiet node (29 pF), diode level shift, low-Vt follower |
 | gain | cells/gain.spice `figtoa_gain` | AC-coupled (3 pF MIM) degenerated cascode common source, gain about 5.7; gate biased from an Iref-tracking node through a bootstrapped weak-inversion element whose current saturates (large charges), with a restorer for start-up; identical replica drives `ref` (1 pF to vdd) |
-| DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal, units on vbr; step about 5.7 mV at the discriminator input (0.16 fC) |
-| disc | cells/disc.spice `figtoa_disc` | resistively loaded low-Vt NMOS preamp (200/0.5 tail on its own diode), second stage, push-pull comparator with hysteresis of 0.3 to 0.5 of a step, inverters to `hit` |
-| channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads; bias + one channel |
+| DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal, units on vbr; step about 5.7 mV at the discriminator input (0.16 fC). Drawn (layout/figtoa_layout.py) |
+| disc | cells/disc.spice `figtoa_disc` | resistively loaded low-Vt NMOS preamp (200/0.5 tail on its own diode), second stage, push-pull comparator with hysteresis of 0.3 to 0.5 of a step, inverters to `hit`. Drawn (layout/figtoa_layout.py) |
+| channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads between them; bias + one channel |
 | logic | rtl/figtoa_cal.sv | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 3, 0) and c0 + 2, result c0 + N3 (N3 = 15), err, override |
 
 ## Results
@@ -135,22 +135,37 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list, signoff/pending, which CI prints. The cells and benches that
 both configurations share are in signoff/blocks/figtoa_blocks.toml.
 
-Two configurations of kind analog hold one block each, alone with its block
-deck, at tt, ss_hot and ff_cold: signoff/figtoa_disc.toml (benches/disc_block.sp:
-hysteresis of the discriminator, row disc_hysteresis, 1.9 to 3.2 mV) and
-signoff/figtoa_dac.toml (benches/dac_block.sp: step, INL and DNL over the 64
-codes, row dac_inl, at most 0.5 LSB). Each deck biases its block from kit
-devices of its own, not from figtoa_bias. Until a block's layout key is set
-they simulate its schematic, and their row stands on the pending list;
+Two configurations of kind analog hold one drawn block each, alone with its
+block deck, at tt, ss_hot and ff_cold: signoff/figtoa_disc.toml
+(benches/disc_block.sp: hysteresis of the discriminator, row
+disc_hysteresis, 1.9 to 2.8 mV, half a step at most; the deck also prints
+the delay at 20 mV of overdrive) and signoff/figtoa_dac.toml
+(benches/dac_block.sp: step, INL and DNL over the 64 codes, row dac_inl, at
+most 0.5 LSB). signoff runs on each the kit's KLayout DRC deck and Magic's
+full rules, LVS against the schematic, and extraction (capacitance only),
+and the deck simulates the extraction. Each deck biases its block from kit
+devices of its own, not from figtoa_bias.
 `signoff sim signoff/figtoa_disc.toml disc_block --corner tt --out build/decks_disc`
-runs one corner (about 25 s each, either deck).
+runs one corner (about 25 to 40 s, either deck). signoff/figtoa_disc.toml
+also holds the planted faults (docs/review.md F1, F2): a circuit fault
+(tests/faults/disc_hysteresis_source.patch, XP11 four times too wide in the
+schematic and the layout alike, caught by the hysteresis row) and a layout
+fault (tests/faults/disc_quad_cross.patch, the input quad's cross-connection
+broken in the layout script, caught by LVS).
+
+signoff/figtoa.toml and figtoa_crossings.toml simulate the discriminator and
+the DAC from Magic's extraction of the drawn cells, less the dummy
+transistors (`make extracted`: `signoff extract`, then
+layout/reduce_extracted.py, which drops only MOS whose four terminals are
+one net); the bias, TIA and gain stage stay schematic. `make check` runs
+figtoa.toml beside the other three configurations in turn.
 
 ## Set-up and use
 
 Two set-up commands, from the project's root (Python with numpy and pytest
-for the measurement code and its tests):
+for the measurement code and its tests, klayout for the layout script):
 
-    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest
+    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
     export PATH=$PWD/build/venv/bin:$PATH
 
 Then:
@@ -167,6 +182,9 @@ cells/ (blocks), benches/ (ngspice decks; benches/lib holds the sensor model,
 the logic's d_cosim wrapper and the shared rig), rtl/ (the logic and its
 d_cosim wrapper), tb/ (the logic's Icarus bench), measure/ (jitter, threshold
 and hit extraction, Python), tests/ (pytest; bad inputs in tests/cases/),
-signoff/ (limits copied from the lock, the configurations, the shared blocks
-file, the 16-crossing scan configuration, pending list), docs/ (review table,
-design failures, the results-table script).
+layout/ (the klayout.db script that draws the discriminator and the DAC, and
+the extraction's dummy-dropping step), signoff/ (limits copied from the lock,
+the configurations, the shared blocks file, the 16-crossing scan
+configuration, pending list), tests/faults/ (the planted faults' patches),
+docs/ (review table, design failures, the layouts' pictures, the scripts
+that lay out the README's tables).
