@@ -1,20 +1,33 @@
-"""Drop the layout's dummy transistors from an extracted cell netlist.
+"""Reduce an extracted cell netlist for the whole-channel benches.
 
     python3 layout/reduce_extracted.py IN.spice OUT.spice
 
 IN is Magic's extraction as `signoff extract` writes it (build/extracted/CELL.spice).
-OUT is the same netlist less every MOS whose drain, gate, source and body are
-all one net. Such a device is a layout dummy (the rings round the DAC's
-arrays, the ends of the discriminator's input quad and stage-2 pair): no
-current flows in it and no charge moves between its terminals, so it takes
-no part in the circuit, and dropping it changes no node's equations. Every
-other line (transistors, resistors, MIMs, the wiring capacitors Cw..., the
-subcircuit lines) is copied unchanged, so the wiring capacitance is Magic's
-in full, and parallel fingers stay separate devices, as drawn (the kit's
-models are binned by finger width, so merging fingers would move them).
+OUT is the same circuit with two reductions that leave every node's equations
+as they are:
 
-The dummies go because the whole-channel benches run in CI: each is a
-transistor model evaluated at every time step of every bench.
+1. A MOS whose drain, gate, source and body are all one net is dropped. Such a
+   device is a layout dummy (the rings round the DAC's arrays, the ends of the
+   discriminator's input quad and stage-2 pair): no current flows in it and no
+   charge moves between its terminals, so it takes no part in the circuit.
+2. Identical MOS in parallel become one instance with the multiplier m = N:
+   the same model, width and length, the same gate and body, and the same pair
+   of source/drain nets (either way round). Each finger keeps its own width,
+   so the kit's binned models see the finger that was drawn; the instance's
+   junction areas and perimeters are the fingers' means on each side, so the
+   N copies hold the fingers' summed junctions. `mult = N` goes to the kit's
+   model, whose mismatch term is divided by sqrt(l * w * mult): one draw with
+   the spread of the N fingers' sum. (Summing widths instead would change the
+   bin: a first version that did so moved the threshold bench's figure at tt
+   from 3.3 to 3.9 fC.)
+
+Every other line (resistors, MIMs, the wiring capacitors Cw..., the subcircuit
+lines) is copied unchanged, so the wiring capacitance is Magic's in full.
+
+The reductions exist because the whole-channel benches run in CI: each device
+is a transistor model evaluated at every time step of every bench, and the
+extraction holds each finger of the 200 um tail, of the input quad and of
+the DAC's parallel reference and pedestal units as a device of its own.
 """
 import re
 import sys
@@ -22,19 +35,58 @@ import sys
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\S+")
 
 
+def value(v):
+    """A SPICE number with an optional scale letter (Magic writes 2.32456k)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", v.strip().lower())
+    if not m:
+        raise SystemExit("reduce_extracted: not a number: %r" % v)
+    return float(m.group(1)) * scale.get(m.group(2) or "", 1.0)
+
+
 def reduce_lines(lines):
-    """The netlist's lines less the dummies, and how many were dropped."""
-    out, dropped = [], 0
+    """The reduced netlist's lines, and the numbers of dummies dropped and fingers merged."""
+    out, groups = [], {}
+    dropped = 0
     for line in lines:
         if line.startswith("+"):
             raise SystemExit("reduce_extracted: continuation lines are not handled: %r" % line)
         toks = line.split()
-        if (toks and toks[0].upper().startswith("X") and len(toks) >= 6 and MOS.fullmatch(toks[5])
-                and toks[1] == toks[2] == toks[3] == toks[4]):
+        if not (toks and toks[0].upper().startswith("X") and len(toks) >= 6 and MOS.fullmatch(toks[5])):
+            out.append(line)
+            continue
+        name, d, g, s, b, model = toks[:6]
+        p = dict(t.split("=", 1) for t in toks[6:])
+        if set(p) - {"w", "l", "ad", "as", "pd", "ps"}:
+            raise SystemExit("reduce_extracted: unexpected parameters in %r" % line)
+        if d == g == s == b:
             dropped += 1
             continue
-        out.append(line)
-    return out, dropped
+        key = (model, g, b, value(p["w"]), value(p["l"]), frozenset((d, s)))
+        grp = groups.get(key)
+        if grp is None:
+            grp = groups[key] = {"name": name, "d": d, "s": s, "w": p["w"], "l": p["l"],
+                                 "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "n": 0}
+            out.append(key)                         # written in its first finger's place
+        flip = d != grp["d"]                        # this finger's drain is the group's source
+        grp["ad"] += value(p.get("as" if flip else "ad", "0"))
+        grp["as"] += value(p.get("ad" if flip else "as", "0"))
+        grp["pd"] += value(p.get("ps" if flip else "pd", "0"))
+        grp["ps"] += value(p.get("pd" if flip else "ps", "0"))
+        grp["n"] += 1
+    text, merged = [], 0
+    for item in out:
+        if not isinstance(item, tuple):
+            text.append(item)
+            continue
+        grp = groups[item]
+        n = grp["n"]
+        merged += n - 1
+        mult = " m=%d mult=%d" % (n, n) if n > 1 else ""
+        text.append("%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%s l=%s%s" % (
+            grp["name"], grp["d"], item[1], grp["s"], item[2], item[0],
+            grp["ad"] / n, grp["pd"] / n, grp["as"] / n, grp["ps"] / n, grp["w"], grp["l"], mult))
+    return text, dropped, merged
 
 
 def main(argv):
@@ -42,14 +94,15 @@ def main(argv):
         sys.exit(__doc__)
     with open(argv[1]) as fh:
         lines = fh.read().split("\n")
-    text, dropped = reduce_lines(lines)
+    text, dropped, merged = reduce_lines(lines)
     if not any(l.lower().startswith(".subckt") for l in text):
         raise SystemExit("reduce_extracted: no .subckt in %s" % argv[1])
     head = ["* GENERATED by layout/reduce_extracted.py from %s: %d dummy MOS (all four terminals "
-            "on one net) dropped; every other line is Magic's" % (argv[1], dropped)]
+            "on one net) dropped, %d identical parallel fingers folded into m; every other line is "
+            "Magic's" % (argv[1], dropped, merged)]
     with open(argv[2], "w") as fh:
         fh.write("\n".join(head + text))
-    print("%s: %d dummies dropped" % (argv[2], dropped))
+    print("%s: %d dummies dropped, %d parallel fingers folded" % (argv[2], dropped, merged))
 
 
 if __name__ == "__main__":

@@ -154,10 +154,11 @@ fault (tests/faults/disc_quad_cross.patch, the input quad's cross-connection
 broken in the layout script, caught by LVS).
 
 signoff/figtoa.toml and figtoa_crossings.toml simulate the discriminator and
-the DAC from Magic's extraction of the drawn cells, less the dummy
-transistors (`make extracted`: `signoff extract`, then
-layout/reduce_extracted.py, which drops only MOS whose four terminals are
-one net); the bias, TIA and gain stage stay schematic. `make check` runs
+the DAC from Magic's extraction of the drawn cells, reduced (`make
+extracted`: `signoff extract`, then layout/reduce_extracted.py, which drops
+the dummy transistors, whose four terminals are one net, and folds
+identical parallel fingers into one instance with m); the bias, TIA and
+gain stage stay schematic. `make check` runs
 figtoa.toml beside the other three configurations in turn.
 
 ## Set-up and use

@@ -336,8 +336,12 @@ is named; those decks are not kept in the project.
   each): the threshold bench at tt then read 3.9 fC against 3.3 fC on
   Magic's netlist. The kit's models are binned by width, so a merged 64 um
   or 69 um device is not the sum of its 4 um or 2.88 um fingers. Fix: the
-  reduction (layout/reduce_extracted.py) only drops dummies, whose four
-  terminals are one net and which take no part in the circuit.
+  reduction (layout/reduce_extracted.py) drops dummies, whose four
+  terminals are one net and which take no part in the circuit, and folds
+  only identical parallel fingers (same width, length and nets) into one
+  instance with m = N and the kit's mult = N, so the binned model sees the
+  drawn finger (m on a kit instance: 20 fingers of 10/0.5 gave exactly 20
+  times one finger's current in a scratch DC deck).
 - **CI would have taken about 45 minutes on the drawn cells.** The spec
   check of figtoa.toml took 2482 s on the first extractions against 1132 s
   on the schematic: the DAC's extraction held 438 MOS against the
