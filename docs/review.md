@@ -54,7 +54,7 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 | D8 | noise against 2.5 mV of hysteresis might double-fire a pulse | `noise` bench: seeded trrandom noise at the sensor sized so that gout - ref carries the circuit's own .noise figure; 12 pulses of 5 and 8 fC; rows noise_double_fire, noise_missed, noise_baseline_hits | no pulse fired twice, none missed, no hit on the baseline at the four corners (CI) and at the 16 crossings (crossed scan); the transient's noise 5.59 mV against 5.50 mV of .noise at tt |
 | L1 | the drawn discriminator decides later, and the threshold rose | discriminator's block deck (benches/disc_block.sp prints delay_ps: 20 mV of overdrive) on the schematic, the extraction, and the extraction with one group of nets' wiring capacitors removed (scratch copies, not kept); threshold bench at tt with Rx of 56.2, 61.8 and 63.3 um (`signoff sim signoff/figtoa.toml threshold --corner tt`, drawn cells) | delay 475 ps schematic, 983 ps first drawing, 467 ps with its wiring capacitors removed; the OTA's nets 225 ps of it, s2 159, cb and hit 130, pa 76. Redrawn compact: 925 ps. Threshold at tt on the drawn cells 3.25 fC with Rx 56.2 um (the schematic's centre), 2.95 fC with 61.8 um (kept, the R7 recipe), 2.90 with 63.3 um. docs/failures.md has the runs |
 | L2 | large_charge_crossed (D3 at the worst crossing) misses by 0.7 ps on the drawn discriminator | large bench at x_fs_hot_rl: drawn against schematic discriminator and DAC, and with groups of wiring capacitors removed (scratch copies of the configuration, not kept); three layout and circuit attempts | 30.7 ps against 30 (29.3 ps schematic discriminator, 29.2 ps with only the DAC drawn, 29.3 ps with pa_p/pa_n's wiring capacitors removed); attempts: compact redraw 30.7, OTA currents doubled 30.9, preamp outputs 16.1 to 14.2 fF 30.7. On the pending list (figtoa_crossings:spec:large_charge_crossed); the locked row large_charge is met at the four corners |
-| L3 | CI's budget with the drawn cells | `signoff run signoff/figtoa.toml` on the first drawings (spec check 2482 s against 1132 s on the schematic, 8 cores); the DAC's block deck with dummies or wiring capacitors removed (scratch copies) | the DAC's extraction had 438 MOS against 256 (two-finger PMOS units, 110 dummies); dummies 23 % and wiring capacitors 11 % of the DAC block's run. Fix: one-finger PMOS units and dummies, dummies dropped from the channel benches' netlist (layout/reduce_extracted.py: only MOS with all four terminals on one net; merging parallel fingers moved the threshold to 3.9 fC because the kit's models are binned, so it is not done), short configurations beside figtoa.toml in `make signoff`. CI's wall time is in the README |
+| L3 | CI's budget with the drawn cells | `signoff run signoff/figtoa.toml` on the first drawings (spec check 2482 s against 1132 s on the schematic, 8 cores); the DAC's block deck with dummies or wiring capacitors removed (scratch copies) | the DAC's extraction had 438 MOS against 256 (two-finger PMOS units, 110 dummies); dummies 23 % and wiring capacitors 11 % of the DAC block's run. Fix: one-finger PMOS units and dummies; in the channel benches' netlist (layout/reduce_extracted.py) the dummies (all four terminals on one net) dropped and identical parallel fingers folded into m = N with the kit's mult = N (summing their widths instead moved the threshold to 3.9 fC: the kit's models are binned by width); short configurations beside figtoa.toml in `make signoff`. A threshold and a jitter run at tt, side by side on an idle machine: 174 and 145 s reduced extraction, 165 and 122 s schematic. CI's wall time is in the README |
 | F1 | planted circuit fault: the hysteresis source XP11 sized four times (2.8 um for 0.7 um), in the schematic and the layout script alike | [[fault]] disc_hysteresis_source in signoff/figtoa_disc.toml: tests/faults/disc_hysteresis_source.patch, then `make layout`; row disc_hysteresis of the discriminator's block deck | caught: the copy's LVS still matches and the hysteresis row fails (CI) |
 | F2 | planted layout fault: the input quad's cross-connection broken (the lower-right A quadrant's drain routed to pa_p) in the layout script | [[fault]] disc_quad_cross in signoff/figtoa_disc.toml: tests/faults/disc_quad_cross.patch, then `make layout`; check lvs | caught: LVS of the copy fails (CI) |
 
