@@ -62,9 +62,9 @@ test:
 sim: rtl layout extracted
 	signoff sim signoff/figtoa.toml channel --corner tt
 
-# figtoa.toml (every core) beside the other configurations in turn (4 cores each), so
-# that the short runs fill the cores that figtoa.toml's last long runs leave idle;
-# each configuration's report is printed whole when it ends
+# figtoa.toml (every core) beside the other configurations in turn (4 cores each, at
+# the lowest priority), so that their runs fill the cores that figtoa.toml leaves idle
+# without slowing it; each configuration's report is printed whole when it ends
 signoff: rtl layout extracted
 	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-main signoff-rest
 
@@ -72,7 +72,7 @@ signoff-main:
 	@echo "== signoff run signoff/figtoa.toml"; signoff run signoff/figtoa.toml
 
 signoff-rest:
-	@rc=0; for c in $(filter-out signoff/figtoa.toml,$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c -j 4 || rc=1; done; exit $$rc
+	@rc=0; for c in $(filter-out signoff/figtoa.toml,$(CONFIGS)); do echo "== signoff run $$c"; nice -n 19 signoff run $$c -j 4 || rc=1; done; exit $$rc
 
 check: rtl test signoff
 
