@@ -19,6 +19,9 @@ Runs named below:
   ff_cold and 20 mismatch samples at tt) and `signoff run
   signoff/figtoa_crossings.toml` (fs, 85 C, 1.71 V, resistors and capacitors
   low: x_fs_hot_rl). The README holds the same run's tables.
+- **CI (drawn)**: one run of `.ci/run` in a fresh clone with an empty HOME of
+  commit c64f67d, on 2026-12-21, 27 min 56 s, with the discriminator and the
+  DAC drawn and extracted: the README's tables. Rows L1 to L3, F1 and F2.
 - **crossed scan**: `signoff sim signoff/scan/crossed16.toml BENCH --corner
   <the 16 crossings> -j 8` for each bench (ss, ff, sf, fs; 85 C with 1.71 V and
   -20 C with 1.89 V; resistors and capacitors low or high), on the cells of
@@ -55,8 +58,8 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 | L1 | the drawn discriminator decides later, and the threshold rose | discriminator's block deck (benches/disc_block.sp prints delay_ps: 20 mV of overdrive) on the schematic, the extraction, and the extraction with one group of nets' wiring capacitors removed (scratch copies, not kept); threshold bench at tt with Rx of 56.2, 61.8 and 63.3 um (`signoff sim signoff/figtoa.toml threshold --corner tt`, drawn cells) | delay 475 ps schematic, 983 ps first drawing, 467 ps with its wiring capacitors removed; the OTA's nets 225 ps of it, s2 159, cb and hit 130, pa 76. Redrawn compact: 925 ps. Threshold at tt on the drawn cells 3.25 fC with Rx 56.2 um (the schematic's centre), 2.95 fC with 61.8 um (kept, the R7 recipe), 2.90 with 63.3 um. docs/failures.md has the runs |
 | L2 | large_charge_crossed (D3 at the worst crossing) misses by 0.7 ps on the drawn discriminator | large bench at x_fs_hot_rl: drawn against schematic discriminator and DAC, and with groups of wiring capacitors removed (scratch copies of the configuration, not kept); three layout and circuit attempts | 30.7 ps against 30 (29.3 ps schematic discriminator, 29.2 ps with only the DAC drawn, 29.3 ps with pa_p/pa_n's wiring capacitors removed); attempts: compact redraw 30.7, OTA currents doubled 30.9, preamp outputs 16.1 to 14.2 fF 30.7. On the pending list (figtoa_crossings:spec:large_charge_crossed); the locked row large_charge is met at the four corners |
 | L3 | CI's budget with the drawn cells | `signoff run signoff/figtoa.toml` on the first drawings (spec check 2482 s against 1132 s on the schematic, 8 cores); the DAC's block deck with dummies or wiring capacitors removed (scratch copies) | the DAC's extraction had 438 MOS against 256 (two-finger PMOS units, 110 dummies); dummies 23 % and wiring capacitors 11 % of the DAC block's run. Fix: one-finger PMOS units and dummies; in the channel benches' netlist (layout/reduce_extracted.py) the dummies (all four terminals on one net) dropped and identical parallel fingers folded into m = N with the kit's mult = N (summing their widths instead moved the threshold to 3.9 fC: the kit's models are binned by width); short configurations beside figtoa.toml in `make signoff`. A threshold and a jitter run at tt, side by side on an idle machine: 174 and 145 s reduced extraction, 165 and 122 s schematic. CI's wall time is in the README |
-| F1 | planted circuit fault: the hysteresis source XP11 sized four times (2.8 um for 0.7 um), in the schematic and the layout script alike | [[fault]] disc_hysteresis_source in signoff/figtoa_disc.toml: tests/faults/disc_hysteresis_source.patch, then `make layout`; row disc_hysteresis of the discriminator's block deck | caught: the copy's LVS still matches and the hysteresis row fails (CI) |
-| F2 | planted layout fault: the input quad's cross-connection broken (the lower-right A quadrant's drain routed to pa_p) in the layout script | [[fault]] disc_quad_cross in signoff/figtoa_disc.toml: tests/faults/disc_quad_cross.patch, then `make layout`; check lvs | caught: LVS of the copy fails (CI) |
+| F1 | planted circuit fault: the hysteresis source XP11 sized four times (2.8 um for 0.7 um), in the schematic and the layout script alike | [[fault]] disc_hysteresis_source in signoff/figtoa_disc.toml: tests/faults/disc_hysteresis_source.patch, then `make layout`; row disc_hysteresis of the discriminator's block deck | caught: the copy's LVS still matches and the hysteresis row fails (CI (drawn): faults 2 of 2) |
+| F2 | planted layout fault: the input quad's cross-connection broken (the lower-right A quadrant's drain routed to pa_p) in the layout script | [[fault]] disc_quad_cross in signoff/figtoa_disc.toml: tests/faults/disc_quad_cross.patch, then `make layout`; check lvs | caught: LVS of the copy fails (CI (drawn)) |
 
 The transistor benches have no device noise in their transients except where
 the noise bench puts a seeded source in, so the search's behaviour under
