@@ -31,14 +31,16 @@
 *            resistively loaded stages, which recover within a few RC.
 *
 * Budget (typical, plan row `disc`): 0.45 mA; hysteresis 0.3-0.5 of one DAC step (5.7 mV at tt)
-*   (1.9-3.2 mV between the rising and falling trip points of inp); preamp bandwidth
+*   (1.7-2.8 mV between the rising and falling trip points of inp; row disc_hysteresis
+*   holds it at 1.9-2.8 mV); preamp bandwidth
 *   >= 1 GHz; input capacitance <= ~100 fF per side (inp behind 2 kOhm keeps >= 500 MHz);
 *   hit rise/fall < 200 ps into its load.
 *
 * How the sizes were chosen
 *   Preamp 2 x 100 uA: gm1 ~1.4 mS with R_L ~3.0 kOhm gives a gain of ~4.3 and a 0.30 V
 *   drop, so pa_p / pa_n sit near 1.48 V and the pair stays saturated over the 1.1-1.4 V
-*   input common mode. ~40 fF on each pa net (pair drain, stage-2 gate, switch, wire)
+*   input common mode. ~40 fF on each pa net (pair drain, stage-2 gate, switch, wire; the drawn cell's
+*   extraction adds ~14 fF of wiring, which slows the decision: docs/failures.md)
 *   puts the pole near 1.9 GHz. Low-Vt pair devices leave ~0.4 V on the tail mirror at
 *   1.1 V input common mode; a standard-Vt pair with its body effect left ~0.3 V.
 *   Pair W*L = 7 um2: 2.9 mV sigma of the pair's Vth difference (lvt A_VT ~5.5 mV um) at
@@ -115,7 +117,7 @@ XN15 hit cb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.
 XP15 hit cb vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=7.56 ps=7.56   $ rise ~100 ps into the same load
 
 * ---- hysteresis --------------------------------------------------------------------------
-XP11 hs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=2.56 ps=2.56   $ Ih ~1.2 uA: ~2.5 mV hysteresis at the input (0.4 step), centred in 1.9-3.2 mV
+XP11 hs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=2.56 ps=2.56   $ Ih ~1.2 uA: ~2.4 mV hysteresis at the input (0.4 of a 5.7 mV step), inside 1.9-2.8 mV
 XP12 pa_n hit hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ hit low: Ih into pa_n holds the low state; minimum size, least kick on pa_n
 XP13 pa_p cb hs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2   $ hit high: Ih into pa_p holds the high state
 
