@@ -33,7 +33,7 @@ Every row of the locked limits and the project's own rows, from one run of
 `.ci/run` (which calls `make check`: the logic, the tests, the layouts and
 their extraction, then `signoff run` on each configuration in signoff/) in a
 fresh clone of commit c64f67d, with an empty HOME, on 2026-12-21, on an 8-core
-machine (commits after it change documents only): CI's wall time was 27 min 56 s (R11), 1376 s of it in the spec
+machine (commits after it change documents, comments, the wording of one pending row and the context lines of the circuit fault's patch; `signoff run signoff/figtoa_disc.toml` on 8a0ccbe still catches both faults): CI's wall time was 27 min 56 s (R11), 1376 s of it in the spec
 check of figtoa.toml, which ran beside the other three configurations.
 
 The discriminator and the DAC are simulated from Magic's extraction of
