@@ -350,7 +350,13 @@ is named; those decks are not kept in the project.
   wiring capacitors 11 %. Fixes: the DAC's PMOS units and dummies redrawn
   as one finger each (the DAC's block run 89 s to 64 s), the dummies dropped
   from the netlist the channel's benches simulate (make extracted), and
-  `make signoff` runs the short configurations beside figtoa.toml.
+  `make signoff` runs the short configurations beside figtoa.toml. Two
+  scheduling tries did not help: the short configurations on 4 cores at
+  normal priority took cores from figtoa.toml's first runs (CI stopped at
+  about 20 minutes with half of figtoa.toml's runs left), and listing the
+  benches longest first changed nothing, as signoff orders its runs by the
+  rows that read them. At the lowest priority (nice 19) they fill the cores
+  that figtoa.toml leaves idle: CI of c64f67d, 27 min 56 s.
 - **The crossed large-charge row missed by 0.7 ps on the drawn
   discriminator (open, three attempts).** `signoff run
   signoff/figtoa_crossings.toml` on the drawn cells gave large_charge_crossed
