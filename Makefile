@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff signoff-main signoff-rest clean
+.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean
 
 all: rtl
 
@@ -30,7 +30,12 @@ build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s figtoa_cal_sweep_cosim -o $@ $^
 
-rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
+# the logic with the mismatch bench's sweep around its own toggle code and its fixed-code window
+build/rtl/cal_sweep_rel: $(RTL) benches/lib/sweep.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s figtoa_cal_sweep_rel_cosim -o $@ $^
+
+rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep build/rtl/cal_sweep_rel
 
 # the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
 LAYOUT_CELLS ?= figtoa_disc,figtoa_dac
@@ -62,17 +67,12 @@ test:
 sim: rtl layout extracted
 	signoff sim signoff/figtoa.toml channel --corner tt
 
-# figtoa.toml (every core) beside the other configurations in turn (4 cores each, at
-# the lowest priority), so that their runs fill the cores that figtoa.toml leaves idle
-# without slowing it; each configuration's report is printed whole when it ends
+# every configuration in signoff/, one after another, each with all the cores
+# (`nproc`, which follows taskset): a configuration started beside another at
+# a low priority got no CPU on a 2-core machine and its runs timed out
+JOBS ?= $(shell nproc)
 signoff: rtl layout extracted
-	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-main signoff-rest
-
-signoff-main:
-	@echo "== signoff run signoff/figtoa.toml"; signoff run signoff/figtoa.toml
-
-signoff-rest:
-	@rc=0; for c in $(filter-out signoff/figtoa.toml,$(CONFIGS)); do echo "== signoff run $$c"; nice -n 19 signoff run $$c -j 4 || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c -j $(JOBS)"; signoff run $$c -j $(JOBS) || rc=1; done; exit $$rc
 
 check: rtl test signoff
 

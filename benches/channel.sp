@@ -6,7 +6,10 @@ figtoa channel: supply ramp, settle, calibration search, one 8 fC pulse, quiet w
 * Prints: hits (rising edges of hit from 9.0 us to the end; must be 1),
 * toa_ns and tot_ns of the pulse, code and err of the logic, tdone_us, and
 * power_mw (supply power averaged over the idle window 9.0 to 9.2 us).
-* the clock runs throughout (1e6 cycles, 25 ms)
+* the clock runs throughout (1e6 cycles, 25 ms). Steps of at most 5 ns (1 ns
+* before): at tt the same figures to the last digit printed (code 39, ToA
+* 1.84383 ns, ToT 2.3515 ns, 5.75083 mW), in 58 s against 74 s: the clock's
+* edges, not the step limit, set most of the steps
 .param nclk=1000000
 .include $ROOT/benches/lib/rig.inc
 Xlogic clk rst_n start hitb ovr ci5 ci4 ci3 ci2 ci1 ci0 done err d5 d4 d3 d2 d1 d0 figtoa_logic
@@ -25,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(done) v(err) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(Vsup)
-tran 50p 9.45u 0 1n
+tran 50p 9.45u 0 5n
 meas tran tdone WHEN v(done)=0.9 RISE=1
 meas tran iavg AVG i(Vsup) FROM=9.0u TO=9.2u
 meas tran vb5 FIND v(d5) AT=9.1u

@@ -1,15 +1,16 @@
 figtoa large: ToA of an 8 fC pulse 25 ns after a large charge (finding D3)
 * The whole IP (bias + channel) with the code on d[5:0] from logic-level
 * sources through 1 kOhm, as benches/jitter.sp:
-*  1. c0, the toggle code, by the jitter bench's binary search of DC operating
-*     points (the lowest code at which the preamp's output is negative on the
-*     baseline); the DAC then gets c0 + N3 (N3 = 15), the logic's trim.
+*  1. c0, the toggle code, by the binary search of DC operating points in
+*     benches/lib/settled.inc (the lowest code at which the preamp's output is
+*     negative on the baseline); the DAC then gets c0 + N3 (N3 = 15), the
+*     logic's trim.
 *  2. Three short transients, each from its own operating point (a settled
 *     baseline): a lone 8 fC pulse at 30 ns; 100 fC at 5 ns and 8 fC at 30 ns;
 *     40 fC at 5 ns and 8 fC at 30 ns. All into 3.4 pF. ToA = the rising edge
 *     of hit through VDD/2 less the pulse's start.
 * Prints
-*   code_c0, code_trim    the toggle code and the code on the DAC
+*   toggle_code_dc, code_trim    the toggle code and the code on the DAC
 *   gout_base_v           the gain output's baseline before the first pulse (D7)
 *   toa_lone_ns           ToA of the lone 8 fC pulse
 *   toa_shift_100fc_ps    ToA of the 8 fC pulse 25 ns after 100 fC, less toa_lone
@@ -35,96 +36,29 @@ Xdut vdd 0 in hit d5 d4 d3 d2 d1 d0 figtoa
 * the control section moves and scales them with alter
 Xsen in 0 figtoa_sensor q=8 td=30n cdet=3.4p
 Xbig in 0 figtoa_charge q=0 td=5n
-* hit's next stage: a kit buffer input and ~100 um of wire
-Xnext hit 0 0 vdd vdd hitb sky130_fd_sc_hd__buf_1
-Cw_hit hit 0 10f
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* logic-level code sources, the drive of a small standard cell
-Vd5 s5 0 DC 0
-Vd4 s4 0 DC 0
-Vd3 s3 0 DC 0
-Vd2 s2 0 DC 0
-Vd1 s1 0 DC 0
-Vd0 s0 0 DC 0
-Rd5 s5 d5 1k
-Rd4 s4 d4 1k
-Rd3 s3 d3 1k
-Rd2 s2 d2 1k
-Rd1 s1 d1 1k
-Rd0 s0 d0 1k
-* on the baseline below the threshold the comparator's state is hit low; the
-* nodeset keeps each operating point off the metastable point of its feedback
-.nodeset v(hit)=0
+.include $ROOT/benches/lib/settled.inc
 
 .control
 set num_threads=1
-let n3 = 15
 * probe and large pulse start times (s); a pulse of q fC has a peak current of q uA
 let tprobe = 30e-9
 let tbig = 5e-9
 let tstop = 38e-9
 let half = 0.5*vnom
-* ---- 1. binary search of the toggle code on DC operating points (as benches/jitter.sp)
-let reg = 0
-let bitw = 32
-while bitw >= 1
-  let code = reg + bitw
-  let c = code
-  let v5 = floor(c/32)*vnom
-  let c = c - 32*floor(c/32)
-  let v4 = floor(c/16)*vnom
-  let c = c - 16*floor(c/16)
-  let v3 = floor(c/8)*vnom
-  let c = c - 8*floor(c/8)
-  let v2 = floor(c/4)*vnom
-  let c = c - 4*floor(c/4)
-  let v1 = floor(c/2)*vnom
-  let c = c - 2*floor(c/2)
-  let v0 = c*vnom
-  alter vd5 dc = $&v5
-  alter vd4 dc = $&v4
-  alter vd3 dc = $&v3
-  alter vd2 dc = $&v2
-  alter vd1 dc = $&v1
-  alter vd0 dc = $&v0
-  op
-  let pd = v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n)
-  set pds = "$&pd"
-  setplot const
-  destroy all
-  let pdc = $pds
-  if pdc > 0
-    let reg = code
-  end
-  let bitw = bitw / 2
-end
-let code_c0 = reg + 1
-echo "code_c0 = $&code_c0"
-if code_c0 + n3 > 63
-  echo "Error: large: toggle code $&code_c0 leaves no room for N3"
-  quit 1
-end
+* ---- 1. c0: the DC search of benches/lib/settled.inc, run before this section
 * ---- 2. the trim code c0 + N3 on the DAC
-let code_trim = code_c0 + n3
+let code_trim = c0 + n3
 echo "code_trim = $&code_trim"
 let c = code_trim
-let v5 = floor(c/32)*vnom
-let c = c - 32*floor(c/32)
-let v4 = floor(c/16)*vnom
-let c = c - 16*floor(c/16)
-let v3 = floor(c/8)*vnom
-let c = c - 8*floor(c/8)
-let v2 = floor(c/4)*vnom
-let c = c - 4*floor(c/4)
-let v1 = floor(c/2)*vnom
-let c = c - 2*floor(c/2)
-let v0 = c*vnom
-alter vd5 dc = $&v5
-alter vd4 dc = $&v4
-alter vd3 dc = $&v3
-alter vd2 dc = $&v2
-alter vd1 dc = $&v1
-alter vd0 dc = $&v0
+let k = 5
+while k >= 0
+  let bit = floor(c/2^k)
+  let c = c - bit*2^k
+  let lv = bit*vnom
+  set kk = "$&k"
+  alter vd$kk dc = $&lv
+  let k = k - 1
+end
 * ---- 3. transients: case 0 lone 8 fC, case 1 after 100 fC, case 2 after 40 fC
 save v(hit) v(xdut.xch.gout) v(xdut.xch.tout)
 let qbig = 0*vector(3)

@@ -1,12 +1,13 @@
 figtoa noise: hits per pulse with the circuit's own noise at the sensor (D8)
 * ngspice's transient has no device noise, so this bench puts a seeded one in:
 * the sensor pad's capacitance returns to ground through a voltage source Vn of
-* Gaussian samples held for ts = 200 ps (trrandom, seeded by the run's seed),
+* Gaussian samples held for ts = 400 ps (trrandom, seeded by the run's seed),
 * the way the TIA input device's voltage noise enters (it drives the pad's
 * capacitance). Its sigma is sized so that the noise of v(gout) - v(ref) in the
 * transient equals the circuit's own .noise figure of the same difference.
-*  1. c0 by the jitter bench's binary search of DC operating points; the code
-*     c0 + N3 goes on d[5:0] from logic-level sources through 1 kOhm.
+*  1. c0 by the binary search of DC operating points in
+*     benches/lib/settled.inc; the code c0 + N3 goes on d[5:0] from
+*     logic-level sources through 1 kOhm.
 *  2. .noise of v(gout, ref) with Vn as the input source, 10 kHz to 20 GHz:
 *     noise_circuit_mv (the circuit's own rms) and |H(f)| from Vn, whence
 *     sigma = noise_circuit / sqrt(integral of |H|^2 2 ts sinc^2(pi f ts) df),
@@ -20,10 +21,15 @@ figtoa noise: hits per pulse with the circuit's own noise at the sensor (D8)
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/figtoa.spice
 .include $ROOT/benches/lib/sensor.inc
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * vnom: the supply voltage as a vector of the control language
 .csparam vnom={vdd}
-.param sig=0 ts=200p
+.param sig=0 ts=400p
+* ts = 400 ps: the held samples' spectrum, sinc^2(pi f ts), is still 0.85 at
+* 560 MHz, the top of the band where gout - ref's noise lies, and the sizing
+* below takes it in. The transient takes steps of at most ts/2. With 200 ps
+* and 100 ps steps the same counts came at tt (0 twice, 0 missed, 0 outside;
+* noise_tran_mv 5.73 against 5.38 of .noise), in 1.4 to 1.9 times the time;
+* with 400 ps, noise_tran_mv 5.32.
 .csparam tsn={ts}
 
 Vsup vsup 0 {vdd}
@@ -43,89 +49,25 @@ Xq08 in nret figtoa_charge q=5 td=1300n
 Xq09 in nret figtoa_charge q=8 td=1450n
 Xq10 in nret figtoa_charge q=5 td=1600n
 Xq11 in nret figtoa_charge q=8 td=1750n
-* hit's next stage: a kit buffer input and ~100 um of wire
-Xnext hit 0 0 vdd vdd hitb sky130_fd_sc_hd__buf_1
-Cw_hit hit 0 10f
-* logic-level code sources, the drive of a small standard cell
-Vd5 s5 0 DC 0
-Vd4 s4 0 DC 0
-Vd3 s3 0 DC 0
-Vd2 s2 0 DC 0
-Vd1 s1 0 DC 0
-Vd0 s0 0 DC 0
-Rd5 s5 d5 1k
-Rd4 s4 d4 1k
-Rd3 s3 d3 1k
-Rd2 s2 d2 1k
-Rd1 s1 d1 1k
-Rd0 s0 d0 1k
-.nodeset v(hit)=0
+.include $ROOT/benches/lib/settled.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let n3 = 15
-* ---- 1. binary search of the toggle code on DC operating points
-let reg = 0
-let bitw = 32
-while bitw >= 1
-  let code = reg + bitw
-  let c = code
-  let v5 = floor(c/32)*vnom
-  let c = c - 32*floor(c/32)
-  let v4 = floor(c/16)*vnom
-  let c = c - 16*floor(c/16)
-  let v3 = floor(c/8)*vnom
-  let c = c - 8*floor(c/8)
-  let v2 = floor(c/4)*vnom
-  let c = c - 4*floor(c/4)
-  let v1 = floor(c/2)*vnom
-  let c = c - 2*floor(c/2)
-  let v0 = c*vnom
-  alter vd5 dc = $&v5
-  alter vd4 dc = $&v4
-  alter vd3 dc = $&v3
-  alter vd2 dc = $&v2
-  alter vd1 dc = $&v1
-  alter vd0 dc = $&v0
-  op
-  let pd = v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n)
-  set pds = "$&pd"
-  setplot const
-  destroy all
-  let pdc = $pds
-  if pdc > 0
-    let reg = code
-  end
-  let bitw = bitw / 2
-end
-let c0 = reg + 1
-echo "toggle_code_dc = $&c0"
-if c0 + n3 > 63
-  echo "Error: noise: toggle code $&c0 leaves no room for N3"
-  quit 1
-end
+* ---- 1. c0: the DC search of benches/lib/settled.inc, run before this section
 let code_run = c0 + n3
 echo "code_run = $&code_run"
 let c = code_run
-let v5 = floor(c/32)*vnom
-let c = c - 32*floor(c/32)
-let v4 = floor(c/16)*vnom
-let c = c - 16*floor(c/16)
-let v3 = floor(c/8)*vnom
-let c = c - 8*floor(c/8)
-let v2 = floor(c/4)*vnom
-let c = c - 4*floor(c/4)
-let v1 = floor(c/2)*vnom
-let c = c - 2*floor(c/2)
-let v0 = c*vnom
-alter vd5 dc = $&v5
-alter vd4 dc = $&v4
-alter vd3 dc = $&v3
-alter vd2 dc = $&v2
-alter vd1 dc = $&v1
-alter vd0 dc = $&v0
+let k = 5
+while k >= 0
+  let bit = floor(c/2^k)
+  let c = c - bit*2^k
+  let lv = bit*vnom
+  set kk = "$&k"
+  alter vd$kk dc = $&lv
+  let k = k - 1
+end
 * ---- 2. the circuit's noise of gout - ref, and the gain from Vn (the
 * sensor's signal source carries AC 1 for other benches: off here)
 alter i.xsen.isig acmag = 0
@@ -163,32 +105,24 @@ alterparam sig = $&sig_v
 reset
 * reset restores the code sources: put code c0 + N3 back
 let c = code_run
-let v5 = floor(c/32)*vnom
-let c = c - 32*floor(c/32)
-let v4 = floor(c/16)*vnom
-let c = c - 16*floor(c/16)
-let v3 = floor(c/8)*vnom
-let c = c - 8*floor(c/8)
-let v2 = floor(c/4)*vnom
-let c = c - 4*floor(c/4)
-let v1 = floor(c/2)*vnom
-let c = c - 2*floor(c/2)
-let v0 = c*vnom
-alter vd5 dc = $&v5
-alter vd4 dc = $&v4
-alter vd3 dc = $&v3
-alter vd2 dc = $&v2
-alter vd1 dc = $&v1
-alter vd0 dc = $&v0
+let k = 5
+while k >= 0
+  let bit = floor(c/2^k)
+  let c = c - bit*2^k
+  let lv = bit*vnom
+  set kk = "$&k"
+  alter vd$kk dc = $&lv
+  let k = k - 1
+end
 save v(hit) v(xdut.xch.gout) v(xdut.xch.ref)
-tran 10p 1850n 0 100p
+tran 20p 1850n 0 200p
 let vd = v(xdut.xch.gout) - v(xdut.xch.ref)
 meas tran vdm avg vd from=20n to=95n
 let vdz = vd - vdm
 meas tran vdr rms vdz from=20n to=95n
 let noise_tran_mv = 1e3 * vdr
 echo "noise_tran_mv = $&noise_tran_mv"
-* the source's breakpoints leave repeated time points: put hit on the 10 ps grid
+* the source's breakpoints leave repeated time points: put hit on the 20 ps grid
 linearize v(hit)
 let hit = v(hit)
 wrdata tran.txt hit

@@ -21,7 +21,6 @@ figtoa startup bench: the IP's bias from supply ramps of 100 ns and of 100 us
 .options klu
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/figtoa.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vlow low 0 0
 
 * ---- fast ramp: 0 -> vdd in 100 ns ----

@@ -2,8 +2,9 @@ figtoa supply: fast supply steps against the threshold (finding D4)
 * The whole IP (bias + channel) with the code on d[5:0] from logic-level
 * sources through 1 kOhm, fed from a supply source through 0.5 Ohm of package
 * and bond wire (as benches/lib/rig.inc):
-*  1. c0, the toggle code, by the jitter bench's binary search of DC operating
-*     points; the DAC then gets c0 + N3 (N3 = 15), the logic's trim.
+*  1. c0, the toggle code, by the binary search of DC operating points in
+*     benches/lib/settled.inc; the DAC then gets c0 + N3 (N3 = 15), the
+*     logic's trim.
 *  2. Short transients, each from its own operating point (a settled
 *     baseline); a step of the supply source starts at 5 ns with a 1 ns edge:
 *       -10 mV and +10 mV, no pulse, 60 ns: supply_peak_mv
@@ -13,7 +14,7 @@ figtoa supply: fast supply steps against the threshold (finding D4)
 *     All pulses into 3.4 pF. ToA = the rising edge of hit through VDD/2 less
 *     the pulse's start.
 * Prints
-*   code_c0, code_trim       the toggle code and the code on the DAC
+*   toggle_code_dc, code_trim   the toggle code and the code on the DAC
 *   supply_peak_mv           the largest |change of v(gout) - v(ref)| after the
 *                            -10 and +10 mV steps (from its value before the step)
 *   supply_peak_neg_mv, supply_peak_pos_mv   the same for each sign, signed (the
@@ -46,94 +47,27 @@ Xdut vdd 0 in hit d5 d4 d3 d2 d1 d0 figtoa
 * the 8 fC pulse (with the pad's 3.4 pF); alter moves it out of the record
 * (to 1 s) for the cases with no pulse
 Xsen in 0 figtoa_sensor q=8 td=10n cdet=3.4p
-* hit's next stage: a kit buffer input and ~100 um of wire
-Xnext hit 0 0 vdd vdd hitb sky130_fd_sc_hd__buf_1
-Cw_hit hit 0 10f
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* logic-level code sources, the drive of a small standard cell
-Vd5 s5 0 DC 0
-Vd4 s4 0 DC 0
-Vd3 s3 0 DC 0
-Vd2 s2 0 DC 0
-Vd1 s1 0 DC 0
-Vd0 s0 0 DC 0
-Rd5 s5 d5 1k
-Rd4 s4 d4 1k
-Rd3 s3 d3 1k
-Rd2 s2 d2 1k
-Rd1 s1 d1 1k
-Rd0 s0 d0 1k
-* on the baseline below the threshold the comparator's state is hit low; the
-* nodeset keeps each operating point off the metastable point of its feedback
-.nodeset v(hit)=0
+.include $ROOT/benches/lib/settled.inc
 
 .control
 set num_threads=1
-let n3 = 15
 let half = 0.5*vnom
 let tstep = 5e-9
 let tpulse = 10e-9
-* ---- 1. binary search of the toggle code on DC operating points (as benches/jitter.sp)
-let reg = 0
-let bitw = 32
-while bitw >= 1
-  let code = reg + bitw
-  let c = code
-  let v5 = floor(c/32)*vnom
-  let c = c - 32*floor(c/32)
-  let v4 = floor(c/16)*vnom
-  let c = c - 16*floor(c/16)
-  let v3 = floor(c/8)*vnom
-  let c = c - 8*floor(c/8)
-  let v2 = floor(c/4)*vnom
-  let c = c - 4*floor(c/4)
-  let v1 = floor(c/2)*vnom
-  let c = c - 2*floor(c/2)
-  let v0 = c*vnom
-  alter vd5 dc = $&v5
-  alter vd4 dc = $&v4
-  alter vd3 dc = $&v3
-  alter vd2 dc = $&v2
-  alter vd1 dc = $&v1
-  alter vd0 dc = $&v0
-  op
-  let pd = v(xdut.xch.xdisc.pa_p) - v(xdut.xch.xdisc.pa_n)
-  set pds = "$&pd"
-  setplot const
-  destroy all
-  let pdc = $pds
-  if pdc > 0
-    let reg = code
-  end
-  let bitw = bitw / 2
-end
-let code_c0 = reg + 1
-echo "code_c0 = $&code_c0"
-if code_c0 + n3 > 63
-  echo "Error: supply: toggle code $&code_c0 leaves no room for N3"
-  quit 1
-end
+* ---- 1. c0: the DC search of benches/lib/settled.inc, run before this section
 * ---- 2. the trim code c0 + N3 on the DAC
-let code_trim = code_c0 + n3
+let code_trim = c0 + n3
 echo "code_trim = $&code_trim"
 let c = code_trim
-let v5 = floor(c/32)*vnom
-let c = c - 32*floor(c/32)
-let v4 = floor(c/16)*vnom
-let c = c - 16*floor(c/16)
-let v3 = floor(c/8)*vnom
-let c = c - 8*floor(c/8)
-let v2 = floor(c/4)*vnom
-let c = c - 4*floor(c/4)
-let v1 = floor(c/2)*vnom
-let c = c - 2*floor(c/2)
-let v0 = c*vnom
-alter vd5 dc = $&v5
-alter vd4 dc = $&v4
-alter vd3 dc = $&v3
-alter vd2 dc = $&v2
-alter vd1 dc = $&v1
-alter vd0 dc = $&v0
+let k = 5
+while k >= 0
+  let bit = floor(c/2^k)
+  let c = c - bit*2^k
+  let lv = bit*vnom
+  set kk = "$&k"
+  alter vd$kk dc = $&lv
+  let k = k - 1
+end
 * ---- 3. transients. Case k: step height dv[k] (V), pulse or not, record length
 *   0: -10 mV, no pulse   1: +10 mV, no pulse
 *   2: -10 mV, pulse      3: +10 mV, pulse      4: no step, pulse (the lone pulse)

@@ -16,7 +16,9 @@ figtoa threshold: search, code sweep under override, staircase of lone charges
 * sp is a parameter: `signoff sim ... --at sp=400n` makes the run with double
 * spacing of design review R5.
 * the clock stops after 392 cycles (9.8 us), once the sweep has handed the DAC
-* back to the search's code
+* back to the search's code. Steps of at most 5 ns (1 ns before): at tt the
+* same search, sweep and threshold (code 39, target 24, 2.95 fC) and a gain
+* of 34.5811 against 34.5814 mV/fC, in 55 s against 126 s
 .param nclk=392
 .include $ROOT/benches/lib/rig.inc
 .param t1=10.0u sp=200n
@@ -76,7 +78,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(hit) v(done) v(err) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xch.gout)
-tran 50p $&tstop 0 1n
+tran 50p $&tstop 0 5n
 meas tran tdone WHEN v(done)=0.9 RISE=1
 meas tran vb5 FIND v(d5) AT=8.95u
 meas tran vb4 FIND v(d4) AT=8.95u

@@ -4,7 +4,9 @@
 * calibration logic through d_cosim (logic.inc) on a 40 MHz clock with 100 ps
 * edges through 50 Ohm, and a reset released at 1.2125 us through 1 kOhm; `hit`
 * loaded by its next stage, a kit buffer input (sky130_fd_sc_hd__buf_1) and
-* ~100 um of wire, whose output the logic reads.
+* ~100 um of wire, whose output the logic reads. The buffer's subcircuit
+* comes from the kit under $PDK_ROOT: signoff puts it into each run's cells,
+* so no deck names the kit's path.
 * The bench sets nclk (below) and adds the sensor on `in` and the logic
 * (figtoa_logic, or figtoa_logic_sweep for a code sweep) on clk, rst_n, hitb
 * and d5..d0.
@@ -20,7 +22,6 @@
 .include $ROOT/cells/figtoa.spice
 .include $ROOT/benches/lib/sensor.inc
 .include $ROOT/benches/lib/logic.inc
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * vnom: the supply voltage as a vector of the control language
 .csparam vnom={vdd}
 

@@ -2,20 +2,22 @@
 // top that runs it with the calibration logic in one Icarus image (ngspice
 // loads one Icarus design per process, so the two share one d_cosim instance).
 //
-// figtoa_sweep: on the first clock at which `go` is high it raises override
-// and puts code 0 on code_in for HOLD clocks, then codes FIRST, FIRST + 1, ...,
-// FIRST + COUNT - 1 for HOLD clocks each, then drops override for good.
+// figtoa_sweep: on the first clock at which `go` is high it takes `first`,
+// raises override and puts code 0 on code_in for HOLD clocks, then codes
+// first, first + 1, ..., first + COUNT - 1 for HOLD clocks each, then drops
+// override for good.
 `timescale 1ns/1ps
 module figtoa_sweep #(
-    parameter int FIRST = 18,
     parameter int COUNT = 13,
     parameter int HOLD  = 2
 ) (
     input  logic       clk,
     input  logic       go,
+    input  logic [5:0] first,
     output logic       override,
     output logic [5:0] code_in
 );
+    logic [5:0] first_q = 6'd0;
     logic ended = 1'b0;
     int   step = 0;      // codes of the sweep already put out
     int   held = 0;
@@ -31,6 +33,7 @@ module figtoa_sweep #(
                 override <= 1'b1;      // first clock: code 0 under override
                 held     <= 0;
                 code_in  <= 6'd0;
+                first_q  <= first;
             end else if (held == HOLD - 1) begin
                 held <= 0;
                 if (step == COUNT) begin
@@ -38,7 +41,7 @@ module figtoa_sweep #(
                     ended    <= 1'b1;
                     code_in  <= 6'd0;
                 end else begin
-                    code_in <= 6'(FIRST + step);
+                    code_in <= 6'(first_q + step);
                     step    <= step + 1;
                 end
             end else held <= held + 1;
@@ -47,7 +50,8 @@ module figtoa_sweep #(
 endmodule
 
 // figtoa_cal_sweep_cosim: the logic with its override and code_in driven by
-// figtoa_sweep. One vector in, one out, most significant bit first:
+// figtoa_sweep from code 18 (the threshold bench: 18 to 30). One vector in,
+// one out, most significant bit first:
 //   in_vec  = {clk, rst_n, start, hit, go}
 //   out_vec = {done, err, code[5:0], override}
 module figtoa_cal_sweep_cosim (
@@ -61,6 +65,7 @@ module figtoa_cal_sweep_cosim (
     figtoa_sweep u_sweep (
         .clk      (in_vec[4]),
         .go       (in_vec[0]),
+        .first    (6'd18),
         .override (override),
         .code_in  (code_in)
     );
@@ -70,6 +75,55 @@ module figtoa_cal_sweep_cosim (
         .rst_n    (in_vec[3]),
         .start    (in_vec[2]),
         .hit      (in_vec[1]),
+        .override (override),
+        .code_in  (code_in),
+        .code     (code),
+        .done     (done),
+        .err      (err)
+    );
+
+    assign out_vec = {done, err, code, override};
+endmodule
+
+// figtoa_cal_sweep_rel_cosim: the mismatch bench's stimulus around the logic.
+// When `go` rises after the search, figtoa_sweep (COUNT = 2*SPAN + 1) sweeps
+// from the search's own toggle code less SPAN, c0 - SPAN = code - N3 - SPAN
+// (floored at 1), so that each sample's sweep brackets its own toggle point.
+// While `fix` is high, override puts FIX on the DAC (the untrimmed staircase):
+// a multiplexer, so it holds with the clock stopped. One vector in, one out:
+//   in_vec  = {clk, rst_n, start, hit, go, fix}
+//   out_vec = {done, err, code[5:0], override}
+module figtoa_cal_sweep_rel_cosim #(
+    parameter int N3   = 15,
+    parameter int SPAN = 4,
+    parameter int FIX  = 39
+) (
+    input  logic [5:0] in_vec,
+    output logic [8:0] out_vec
+);
+    logic       sw_override, override;
+    logic [5:0] sw_code, code_in, code, first;
+    logic       done, err;
+
+    // the search's code, less N3 and SPAN, floored at 1 (code 0 is the sweep's start)
+    assign first = (code > 6'(N3 + SPAN)) ? 6'(code - N3 - SPAN) : 6'd1;
+
+    figtoa_sweep #(.COUNT(2 * SPAN + 1)) u_sweep (
+        .clk      (in_vec[5]),
+        .go       (in_vec[1]),
+        .first    (first),
+        .override (sw_override),
+        .code_in  (sw_code)
+    );
+
+    assign override = sw_override | in_vec[0];
+    assign code_in  = in_vec[0] ? 6'(FIX) : sw_code;
+
+    figtoa_cal u_cal (
+        .clk      (in_vec[5]),
+        .rst_n    (in_vec[4]),
+        .start    (in_vec[3]),
+        .hit      (in_vec[2]),
         .override (override),
         .code_in  (code_in),
         .code     (code),
