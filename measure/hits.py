@@ -7,13 +7,11 @@ pulses with t0, t1, ... their start times. For each pulse k:
     toa_k = first rising edge of hit in [t_k, t_k + window) - t_k
     tot_k = the falling edge after it - that rising edge
 
-    python3 -m measure.hits --schedule s.txt --tran t.txt --figures channel|burst|pair
+    python3 -m measure.hits --schedule s.txt --tran t.txt --figures channel|burst|noise
 prints the figures of that bench:
     channel: hits, toa_ns, tot_ns (pulse 0)
     burst:   fires (= hits), tot_ns_K for each pulse, tot_step_min_ns (least rise of ToT
              from one pulse to the next; the pulses come in rising charge)
-    pair:    hits, toa_lone_ns (pulse 0), toa_second_ns (pulse 2, 25 ns after pulse 1),
-             toa_shift_ps = toa_2 - toa_0
     noise:   hits, pulses_missed (no edge in a pulse's window), pulses_fired_twice
              (two or more edges in one window) and hits_outside (edges in the
              counting window that belong to no pulse)
@@ -62,12 +60,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--schedule", required=True)
     ap.add_argument("--tran", required=True, help="wrdata with column `hit`")
-    ap.add_argument("--figures", required=True, choices=["channel", "burst", "pair", "noise"])
+    ap.add_argument("--figures", required=True, choices=["channel", "burst", "noise"])
     args = ap.parse_args(argv)
     try:
         sch = read_schedule(args.schedule, ["vdd", "count_from", "count_to", "window", "pulses"])
         n = int(sch["pulses"])
-        need = {"channel": 1, "burst": 2, "pair": 3, "noise": 1}[args.figures]
+        need = {"channel": 1, "burst": 2, "noise": 1}[args.figures]
         if n < need:
             raise MeasureError(f"figures {args.figures} need at least {need} pulses, the schedule has {n}")
         starts = [read_schedule(args.schedule, [f"t{k}"])[f"t{k}"] for k in range(n)]
@@ -106,13 +104,6 @@ def main(argv=None):
                 print(f"tot_ns_{k} = {tm[1] * 1e9:.6g}")
             steps = np.diff(tots)
             print(f"tot_step_min_ns = {float(np.min(steps)) * 1e9:.6g}")
-        else:
-            print(f"hits = {hits}")
-            if timing[0] is None or timing[2] is None:
-                raise MeasureError("the lone pulse or the second of the pair did not fire")
-            print(f"toa_lone_ns = {timing[0][0] * 1e9:.6g}")
-            print(f"toa_second_ns = {timing[2][0] * 1e9:.6g}")
-            print(f"toa_shift_ps = {(timing[2][0] - timing[0][0]) * 1e12:.6g}")
     except MeasureError as exc:
         print(f"measure.hits: error: {exc}", file=sys.stderr)
         return 1

@@ -70,16 +70,6 @@ def test_burst_least_step_in_either_order(tmp_path, capsys, tots, step):
     assert out["tot_step_min_ns"] == pytest.approx(step, abs=5e-3)
 
 
-def test_pair_shift_sign(tmp_path, capsys):
-    # lone pulse fires 2.000 ns after its start, the second of the pair 2.020 ns: +20 ps
-    sched = "vdd 1.8\ncount_from 50e-9\ncount_to 950e-9\nwindow 20e-9\npulses 3\nt0 100e-9\nt1 500e-9\nt2 525e-9\n"
-    highs = [(102e-9, 106e-9), (502e-9, 506e-9), (527.02e-9, 531e-9)]
-    assert H.main(files(tmp_path, sched, highs) + ["--figures", "pair"]) == 0
-    out = parse(capsys.readouterr().out)
-    assert out["toa_shift_ps"] == pytest.approx(20.0, abs=1.0)
-    assert out["hits"] == 3
-
-
 def test_missing_pulse_fails(tmp_path, capsys):
     args = files(tmp_path, "vdd 1.8\ncount_from 100e-9\ncount_to 900e-9\nwindow 20e-9\npulses 1\nt0 500e-9\n", [])
     assert H.main(args + ["--figures", "channel"]) == 1
