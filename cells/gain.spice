@@ -79,8 +79,8 @@
 *   the current saturates at I_F, ~1.3 fC in 3 ns instead of ~15 fC. With the body
 *   at vss the bootstrap fails (the current grows as exp(dV*(1-1/n)/Vt), ~60x for
 *   0.46 V). No DC current flows, so XN1's mismatch adds no offset (R10). The
-*   p-well's junction to the deep n-well (~15 fF to vdd, the same on g and gr) is
-*   not in this netlist.
+*   p-well's junction to its deep n-well (on vdd, 12.4 fF at tt, the same on g and
+*   gr) is in this netlist (DPW1, DPW1R; below).
 * - XPN: pfet_01v8_lvt 0.42/8, gate at the tap (Vsg = vb - tap ~0.55 V), holds vn at
 *   vb in DC with a few nA. Its current into vn while vn is pulled low by a pulse
 *   also lands on g's side of XCN, so it must stay ~100x below I_F (a 2 MOhm poly
@@ -123,6 +123,26 @@
 *   and gr; vcl/vclr, Cs, the gates' caps and the tap's cap go to vss on both sides.
 *   What remains is the TIA's output, which follows vdd (see the supply bench).
 *
+* Parasitics that the kit's models leave out (design review E2), estimated and in the netlist
+* - MIM bottom plates (met3 to substrate, Magic's sky130A style ngspice: 12.37 aF/um2 and
+*   40.99 aF/um; plate = capm + 0.14 um a side). XCC is turned over: its bottom plate
+*   (25.2 fF, CBcc) sits on in, the TIA's follower output (~100-150 Ohm), not on g, so the gate
+*   keeps its pulse and the substrate off it; gr keeps XCCR (bottom plate on vss), the same
+*   3 pF. XCN and XCNR keep theirs on g and gr (1.85 fF each, CBcn, CBcnr): on vn and vnr they
+*   would take 2 % of the bootstrap. XCS, XCC2, XCC2R, XCCR, XCTP and XCB have theirs on vss;
+*   XCRF, XCQG and XCQR on vdd.
+* - The isolated p-wells' junctions to their deep n-wells (model pwdn: the kit's pw2dn less its
+*   series resistance): DPW1 (g), DPW1R (gr), DPWB (tap), 24.2 um2 and 20.4 um each (drawing
+*   as in figtoa_tia's header), 12.4 fF at tt. Their deep n-wells are on vdd: the cell has no
+*   filtered rail, and a bias node would take g's pulses into the bias (vb is common to both
+*   sides; vcl, M2's gate, is only ~0.4 V above g). The deep n-wells' own junctions to the
+*   substrate (~19 fF each, on vdd) are left out.
+* - What they move at tt (same decks without -> with): peak gain 5.55 -> 5.52, tau 298 -> 299 ns,
+*   bandwidth 628 MHz unchanged (scratch .ac of gout/tout, 120 fF on out; a deck other than
+*   the one below, hence other figures); supply bench 1.81 -> 2.11 mV of gout - ref, most of the
+*   rise from DPW1/DPW1R: g and gr see vdd alike, but the signal side's Cs and XCC to in give
+*   it another high-frequency gain than the replica's.
+*
 * Simulated with figtoa_bias, the TIA, DAC and disc of this tree (scratch .ac and
 *   start-up decks that the project does not keep, and benches/large.sp,
 *   benches/supply.sp, benches/pair.sp under signoff). tau is 1/(2 pi f) at the
@@ -138,13 +158,25 @@
 *   low-ohmic (was +65 ps at tt). Out - ref for a 10 mV supply
 *   step in 1 ns with a quiet input (this stage, DAC and disc): 0.7-1.1 mV. Mismatch
 *   (20 seeds, code 24, tt): sigma of out - ref 4.9 mV (5.2 mV with the linear 77 kOhm
-*   and the same decks); g - gr = 0 in every seed.
+*   and the same decks); g - gr = 0 in every seed. These figures predate E2's parasitics.
 *
 .subckt figtoa_gain vdd vss in out ref vbn vcn
+* Isolated p-well to deep n-well junction: the kit's sky130_fd_pr__model__parasitic__diode_pw2dn
+* (models_diodes.spice; area in um2, perimeter in um, as its cj and cjsw are written), less its
+* series resistance. Its rs = 900e-12 Ohm is divided by the area, ~4e-11 Ohm here: the 1e10 S
+* inside the matrix left a reverse-biased junction alone showing 30 uA (2^-15 A) at the operating
+* point, and the gain stage's tap 14 mV off (solver-dependent). Capacitance and leakage are the
+* kit's, with its corner factor (a scratch deck gave the same fF at -20, 27 and 85 C).
+.model pwdn d level=3 tlevc=1
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tnom=30
 * ---- signal side -----------------------------------------------------------------
-XCC  in   g   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF coupling: 90 % of the pulse reaches the gate past Cgg
+XCC  g    in  sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF coupling: 90 % of the pulse reaches the gate past Cgg; turned over, top plate (met4) on g, bottom plate (met3) on in
+CBcc in   vss 25.2f                                                                     $ XCC's bottom plate to the substrate: (38.7 + 2x0.14)^2 = 1519 um2 x 12.37 aF + 155.9 um x 40.99 aF = 18.8 + 6.4 fF; on in (the TIA's follower, ~100-150 Ohm) and not on g, where it took 0.7 % of the pulse and coupled the substrate into a 3.4 pF node
 XN1  tap  vn  g   g   sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gate bias element: ~80 kOhm at rest, <= ~0.43 uA for fast large dips; body = g (isolated p-well)
+DPW1 g vdd pwdn area=24.2 pj=20.4                                                       $ XN1's p-well to its deep n-well: 1 finger (1 + 2x0.58 = 2.16) x (4 + 0.83 of poly head and endcap), + 2x0.8 of tap ring and spacing: 3.76 x 6.43 um; 16.9 fF at 0 V, 12.4 fF at 1.09 V (tt); gr gets the same
 XCN  vn   g   sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF bootstrap: ~10x XN1's Cgd, holds Vgs while g moves
+CBcn g    vss 1.85f                                                                     $ XCN's bottom plate (on g): 7.28^2 = 53 um2 x 12.37 aF + 29.1 um x 40.99 aF = 0.66 + 1.19 fF; kept on g (on vn it would take 2 % of the bootstrap)
 XPN  vn   tap vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vn at vb in DC with nA: ~100x below I_F, so it stores little
 XM1  d1   g   s1  vss sky130_fd_pr__nfet_01v8 w=200 l=0.35 ad=58 as=58 pd=401.16 ps=401.16 $ 70 um2 (>= 60, R10); gm ~5.0 mS at 0.26 mA
 XRS  s1   vss vss sky130_fd_pr__res_high_po w=10 l=3.6                                  $ 160 Ohm: mid-band gain ~5.6 (<= 6 at 85 C); w=10 for 0.26 mA
@@ -156,7 +188,9 @@ XCC2 vcl  vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                          
 * ---- replica (no input) ----------------------------------------------------------
 XCCR gr   vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF in place of the coupling cap: same gate impedance and kT/C
 XN1R tap  vnr gr  gr  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1 (body = gr, its own isolated p-well)
+DPW1R gr vdd pwdn area=24.2 pj=20.4                                                     $ = DPW1
 XCNR vnr  gr  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ = XCN
+CBcnr gr  vss 1.85f                                                                     $ = CBcn (XCNR's bottom plate on gr)
 XPNR vnr  tap vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ = XPN
 XM1R d1r  gr  s1r vss sky130_fd_pr__nfet_01v8 w=200 l=0.35 ad=58 as=58 pd=401.16 ps=401.16 $ = XM1 (separate instance, own mismatch)
 XRSR s1r  vss vss sky130_fd_pr__res_high_po w=10 l=3.6                                  $ = XRS
@@ -176,6 +210,7 @@ XRDB tap  vss vss sky130_fd_pr__res_high_po w=0.35 l=290                        
 XCTP tap  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 0.97 pF on the tap: filters trk and the divider (~20 MHz)
 * ---- bias of the gate elements: vb = tap + Vgs(XN1 at I_F) -------------------------
 XNB  vb   vb  tap tap sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1, diode, body = tap (isolated p-well): XN1 and XN1R carry I_F when bootstrapped
+DPWB tap vdd pwdn area=24.2 pj=20.4                                                     $ XNB's p-well (as DPW1) on the tap, common to g and gr
 XPI  wa   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.54 uA from pm into the Widlar's diode
 XMWA wa   wa  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Widlar diode, weak inversion
 XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %

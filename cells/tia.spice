@@ -54,8 +54,19 @@
 * no current). Every source follows Iref (constant-gm), 0.7x at ss -20 C, 1.4x at 85 C with
 * low-ohmic resistors; margins were checked at those extremes.
 * Isolated p-wells (deep n-well, drawn later): Mf (body on out), Mls (body on o1), Mr2 (body on
-* r1). Tie their deep n-well to vddf, not vdd, or its junction brings vdd back onto o1; the
-* schematic does not model that junction.
+* r1). Their deep n-well is tied to vddf, not vdd, or its junction brings vdd back onto o1.
+* Parasitics that the kit's models leave out (design review E2), estimated and in the netlist:
+* - Each p-well's junction to its deep n-well: DPWf (out), DPWls (o1), DPWr2 (r1), model pwdn (the
+*   kit's pw2dn less its series resistance, see below); 78, 13 and 14 fF at tt. Area and perimeter
+*   come from a plausible drawing: contacted source/drain 0.58 um along L (as ad/as say), 0.83 um
+*   of poly head and endcap across W, 0.8 um a side for the p+ tap ring and its spacings (0.27 to
+*   diffusion, 0.41 of tap, 0.13 to the n-well ring), 0.95 um of tap strip between two rows.
+* - MIM bottom plates (met3 to substrate, Magic's sky130A style ngspice: 12.37 aF/um2 and
+*   40.99 aF/um; plate = capm + 0.14 um a side). Only Cls's sits on a signal node: 17.2 fF on o1
+*   (CBls), not turned over (see CBls). Cq, Ccc, Cf1, Cdf and Cn have theirs on vss, Cbo and Cb
+*   on vddf, Cbl on vdd.
+* - Left out: the deep n-wells' own junctions to the substrate (20 to 53 fF each, on vddf only,
+*   against Cf1's 70 pF), the n-well rings', the top plates' fringe, the wiring.
 *
 * How the sizes were chosen (scratch sweeps in ngspice, tt 27 C 1.8 V unless stated):
 * - Mc nfet_01v8 80/0.3 at 0.4 mA: gm 6.1 mS keeps the gain at a near 4 (Miller) and its
@@ -98,8 +109,22 @@
 *   loop bench gives 77.3 / 70.5 deg at tt, and the supply step 1.64 mV at gout - ref;
 *   the jitter bench 20.4 ps at tt and 16.7 to 24.9 ps over the locked and the 16 crossed
 *   corners, worst at ss_hot: `signoff sim signoff/scan/crossed16.toml jitter`.)
+*   With E2's parasitics (above), the same benches on this tree, without -> with: loop bench
+*   77.2 / 70.4 -> 75.1 / 67.2 deg at tt, 76.7 / 69.5 -> 74.3 / 65.9 at ss_hot, 75.9 / 68.3 ->
+*   73.5 / 64.5 at ss_cold, 78.3 / 72.3 -> 76.5 / 69.6 at ff_cold (6 / 3.4 pF); supply step
+*   0.32 -> 0.33 mV at out, 1.81 -> 2.11 mV at gout - ref; jitter 20.6 -> 20.5 ps; 8 fC 25 ns
+*   after 100 fC 16.6 -> 16.7 ps; 8 fC -> 53.1 -> 52.5 mV at out (scratch deck), all at tt.
 *
 .subckt figtoa_tia_amp vdd vss in out fb vbn vbp vcn
+* Isolated p-well to deep n-well junction: the kit's sky130_fd_pr__model__parasitic__diode_pw2dn
+* (models_diodes.spice; area in um2, perimeter in um, as its cj and cjsw are written), less its
+* series resistance. Its rs = 900e-12 Ohm is divided by the area, ~4e-11 Ohm here: the 1e10 S
+* inside the matrix left a reverse-biased junction alone showing 30 uA (2^-15 A) at the operating
+* point, and the gain stage's tap 14 mV off (solver-dependent). Capacitance and leakage are the
+* kit's, with its corner factor (a scratch deck gave the same fF at -20, 27 and 85 C).
+.model pwdn d level=3 tlevc=1
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tnom=30
 * ---- input device, cascode, load
 XMin a in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=80 mult=80 ad=1.45 as=1.45 pd=11.16 ps=11.16  $ 400/0.15 lvt: 29 mS at 1.5 mA, Cgg 0.25 pF (noise goes as en*Ctot)
 XMc  o1 ncc a vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=16 mult=16 ad=1.45 as=1.45 pd=11.16 ps=11.16      $ 80/0.3: 6.1 mS at 0.4 mA, gain ~4 at a (Miller); L = 0.3 keeps the gain flat over corners
@@ -109,6 +134,7 @@ XCq  q vss sky130_fd_pr__cap_mim_m3_1 w=121 l=121                               
 XMr  r gl osr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=9.16 ps=9.16      $ 2 units of Ml: 10 uA into the replica
 XRsr vdd osr vss sky130_fd_pr__res_high_po w=0.69 l=10                                           $ 5.3 kOhm: the units' degeneration (53 mV)
 XMr2 r r r1 r1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=2 mult=2 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Mf at half its current density, body on source
+DPWr2 r1 vddf pwdn area=28.5 pj=22.5                                                             $ Mr2's p-well to its deep n-well: 2 fingers (2x0.25 + 3x0.58 = 2.24) x (5 + 0.83 of poly head and endcap), + 2x0.8 of tap ring and spacing: 3.84 x 7.43 um; 19.3 fF at 0 V, 14.3 fF at 1.01 V (tt); r1 is a diode node, this only slows it
 XMr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16     $ copy of Min at half its current density
 XRcc r ncc vss sky130_fd_pr__res_high_po w=0.35 l=110                                            $ 100 kOhm: with Ccc 1.6 MHz
 XCcc ncc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF to vss: holds the cascode gate against a's kick
@@ -140,11 +166,14 @@ XRsdl vdd psdl vss sky130_fd_pr__res_high_po w=1.41 l=10                        
 XRbl pdl gl vss sky130_fd_pr__res_high_po w=0.35 l=110                                           $ 100 kOhm: with Cbl 1.6 MHz
 XCbl gl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                 $ 1 pF to vdd (Ml's source side)
 XMls gf gf o1 o1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=11.16 ps=11.16         $ lvt diode, body on source: 0.54 V at 5 uA, falls with temperature as a rises
+DPWls o1 vddf pwdn area=24.2 pj=21.4                                                             $ Mls's p-well to its deep n-well: 1 finger (0.5 + 2x0.58 = 1.66) x (5 + 0.83), + 2x0.8 of tap ring and spacing: 3.26 x 7.43 um; 17.3 fF at 0 V, 13.0 fF at 0.93 V (tt); on vddf so that vdd stays off o1
 XCls gf o1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31                                                  $ 2 pF: carries the signal past the diode's 10 kOhm above 8 MHz
+CBls o1 vss 17.2f                                                                                $ Cls's bottom plate (met3, on o1) to the substrate: (31 + 2x0.14)^2 = 978 um2 x 12.37 aF + 125.1 um x 40.99 aF = 12.1 + 5.1 fF. Not turned over: above 8 MHz gf is o1 through the 2 pF, so on gf it would load o1 the same and divide the follower's gate by 1 %
 * ---- follower and its sink
 XRdf vdd vdf vss sky130_fd_pr__res_high_po w=2.85 l=7.6                                          $ 1 kOhm: 0.32 V at tt
 XCdf vdf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70                                                $ 10 pF: 10 ns filter at the follower's drain
 XMf  vdf gf out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=32 mult=32 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ 160/0.25 lvt, body on source: Vgs 0.58 V, gm 6.2 mS, gds 2 % of gm
+DPWf out vddf pwdn area=219.7 pj=59.3                                                            $ Mf's p-well to its deep n-well: 2 rows of 16 fingers (16x0.25 + 17x0.58 = 13.86) x (2x(5 + 0.83) + 0.95 of tap strip = 12.61), + 2x0.8 of tap ring and spacing: 15.46 x 14.21 um; 106 fF at 0 V, 78 fF at 0.97 V (tt)
 XMs  out nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=9.16 ps=9.16        $ 16 x the vbn diode: 0.32 mA
 XRn  vbn nbl vss sky130_fd_pr__res_high_po w=0.35 l=110                                          $ 100 kOhm: with Cn 1.6 MHz on the local vbn
 XCn  nbl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                $ 1 pF
