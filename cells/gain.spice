@@ -48,18 +48,27 @@
 *   bias cell's vcn is a weak node, and M2's Cgs kick on it otherwise moved the gain
 *   of a second stage on the same line by ~2 %. The replica has its own filter so
 *   the signal's kick stays off ref.
-* - Gate bias (R6, R10): a local mirror from vbn (MN0 4/1 = Iref, into an lvt PMOS
-*   16/2 diode as in figtoa_bias) puts ~20 uA into the tracking node trk, where MT, a
-*   1/16 copy of M1 (12.5/0.35) with its own degeneration RT, is diode-connected. The
+* - Gate bias (R6, R10): a local mirror from vbn (MN0, four 4/1 units = 4 x Iref, into an
+*   lvt PMOS 64/2 diode at figtoa_bias's current density) puts ~80 uA into the tracking
+*   node trk, where MT, a 1/4 copy of M1 (50/0.35) with its own degeneration RT, is
+*   diode-connected. The
 *   divider RDT/RDB (3 k / 290 k) takes trk to the single tap. Its ratio is kept at
 *   0.99 on purpose: the divider passes a*dVgs(T) of the diode to the gate while M1
 *   needs all of it, and a ratio of 0.967 (first cut) left a +/-7 % drift of
-*   I(M1)/I(MT) from -20 to 85 C; at 0.99 it is +/-3.5 %. RT (2.4 kOhm) was trimmed in
-*   simulation for 0.258 mA at tt with the bias element's 0.43 uA flowing into the
+*   I(M1)/I(MT) from -20 to 85 C; at 0.99 it is +/-3.5 %. RT (~0.6 kOhm) was trimmed in
+*   simulation for 0.257 mA at tt with the bias element's 0.43 uA flowing into the
 *   tap (below). The stage current then follows Iref (-12 %/+13 % from -20 to 85 C
 *   in figtoa_bias) and not Vth or VDD. The divider draws ~2.5 uA.
+* - Matching of that chain (design review E1): it sets M1's current, and M1's current
+*   sets the stage's gain (d ln gain / d ln I = 0.43 at 100 MHz), which was the largest
+*   term of the trimmed threshold's spread. The first cut (MN0 one 4/1 unit, 16/2
+*   PMOS, MT 1/16 of M1 at 20 uA) gave M1 4.9 % sigma of current over 20 samples
+*   (gain 2.1 %); per mV of offset M1's current moved 1.0 % (MN0), 0.7 % (each PMOS),
+*   0.9 % (MT), 1.0 % (M1), and single-device sigmas were 2.2, 1.7, 1.95 and 0.48 mV
+*   (scratch decks at tt). Four times the area at four times the current (~0.2 mW
+*   more) gives 2.7 % and 1.2 %; what is left follows vbn, figtoa_bias's Iref.
 * - Ctap = 1 pF MIM on the tap: filters the diode's and divider's noise (tap
-*   impedance ~8 kOhm) and keeps the signal gate's pulse off the replica gate.
+*   impedance ~5 kOhm) and keeps the signal gate's pulse off the replica gate.
 * - Replica: M1R, M2R, RSR, RDR, the gate bias element, the vcn filter identical to
 *   the signal side; its gate gets a 3 pF MIM to vss in place of the coupling cap, so
 *   both gates see the same impedance and the same kT/C.
@@ -79,8 +88,8 @@
 *   the current saturates at I_F, ~1.3 fC in 3 ns instead of ~15 fC. With the body
 *   at vss the bootstrap fails (the current grows as exp(dV*(1-1/n)/Vt), ~60x for
 *   0.46 V). No DC current flows, so XN1's mismatch adds no offset (R10). The
-*   p-well's junction to its deep n-well (on vdd, 12.4 fF at tt, the same on g and
-*   gr) is in this netlist (DPW1, DPW1R; below).
+*   p-well's junction to its deep n-well (on vdnw, vdd filtered, 12.4 fF at tt, the
+*   same on g and gr) is in this netlist (DPW1, DPW1R; below).
 * - XPN: pfet_01v8_lvt 0.42/8, gate at the tap (Vsg = vb - tap ~0.55 V), holds vn at
 *   vb in DC with a few nA. Its current into vn while vn is pulled low by a pulse
 *   also lands on g's side of XCN, so it must stay ~100x below I_F (a 2 MOhm poly
@@ -133,15 +142,18 @@
 *   XCRF, XCQG and XCQR on vdd.
 * - The isolated p-wells' junctions to their deep n-wells (model pwdn: the kit's pw2dn less its
 *   series resistance): DPW1 (g), DPW1R (gr), DPWB (tap), 24.2 um2 and 20.4 um each (drawing
-*   as in figtoa_tia's header), 12.4 fF at tt. Their deep n-wells are on vdd: the cell has no
-*   filtered rail, and a bias node would take g's pulses into the bias (vb is common to both
-*   sides; vcl, M2's gate, is only ~0.4 V above g). The deep n-wells' own junctions to the
-*   substrate (~19 fF each, on vdd) are left out.
+*   as in figtoa_tia's header), 12.4 fF at tt. Their deep n-wells are on vdnw, vdd through
+*   ~100 kOhm (XRW) with 1 pF to vss (XCW): a bias node would take g's pulses into the bias
+*   (vb is common to both sides; vcl, M2's gate, is only ~0.4 V above g), and on vdd itself
+*   they brought supply steps onto g and gr: g and gr see vdd alike, but the signal side's
+*   Cs and XCC to in give it another high-frequency gain than the replica's (supply bench,
+*   gout - ref after a 10 mV step: 1.81 mV without the junctions, 2.11 mV with them on
+*   vdd, 1.84 mV on vdnw at tt; 2.15, 2.53 and 2.15 mV at ss_hot; 2.39, 2.80 and 2.48 mV at
+*   fs 85 C 1.71 V low-ohmic). The deep n-wells' own junctions to the substrate (~19 fF
+*   each, on vdnw) are left out.
 * - What they move at tt (same decks without -> with): peak gain 5.55 -> 5.52, tau 298 -> 299 ns,
 *   bandwidth 628 MHz unchanged (scratch .ac of gout/tout, 120 fF on out; a deck other than
-*   the one below, hence other figures); supply bench 1.81 -> 2.11 mV of gout - ref, most of the
-*   rise from DPW1/DPW1R: g and gr see vdd alike, but the signal side's Cs and XCC to in give
-*   it another high-frequency gain than the replica's.
+*   the one below, hence other figures).
 *
 * Simulated with figtoa_bias, the TIA, DAC and disc of this tree (scratch .ac and
 *   start-up decks that the project does not keep, and benches/large.sp,
@@ -174,7 +186,7 @@
 XCC  g    in  sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF coupling: 90 % of the pulse reaches the gate past Cgg; turned over, top plate (met4) on g, bottom plate (met3) on in
 CBcc in   vss 25.2f                                                                     $ XCC's bottom plate to the substrate: (38.7 + 2x0.14)^2 = 1519 um2 x 12.37 aF + 155.9 um x 40.99 aF = 18.8 + 6.4 fF; on in (the TIA's follower, ~100-150 Ohm) and not on g, where it took 0.7 % of the pulse and coupled the substrate into a 3.4 pF node
 XN1  tap  vn  g   g   sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gate bias element: ~80 kOhm at rest, <= ~0.43 uA for fast large dips; body = g (isolated p-well)
-DPW1 g vdd pwdn area=24.2 pj=20.4                                                       $ XN1's p-well to its deep n-well: 1 finger (1 + 2x0.58 = 2.16) x (4 + 0.83 of poly head and endcap), + 2x0.8 of tap ring and spacing: 3.76 x 6.43 um; 16.9 fF at 0 V, 12.4 fF at 1.09 V (tt); gr gets the same
+DPW1 g vdnw pwdn area=24.2 pj=20.4                                                       $ XN1's p-well to its deep n-well: 1 finger (1 + 2x0.58 = 2.16) x (4 + 0.83 of poly head and endcap), + 2x0.8 of tap ring and spacing: 3.76 x 6.43 um; 16.9 fF at 0 V, 12.4 fF at 1.09 V (tt); gr gets the same
 XCN  vn   g   sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF bootstrap: ~10x XN1's Cgd, holds Vgs while g moves
 CBcn g    vss 1.85f                                                                     $ XCN's bottom plate (on g): 7.28^2 = 53 um2 x 12.37 aF + 29.1 um x 40.99 aF = 0.66 + 1.19 fF; kept on g (on vn it would take 2 % of the bootstrap)
 XPN  vn   tap vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vn at vb in DC with nA: ~100x below I_F, so it stores little
@@ -188,7 +200,7 @@ XCC2 vcl  vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                          
 * ---- replica (no input) ----------------------------------------------------------
 XCCR gr   vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7                                  $ 3.0 pF in place of the coupling cap: same gate impedance and kT/C
 XN1R tap  vnr gr  gr  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1 (body = gr, its own isolated p-well)
-DPW1R gr vdd pwdn area=24.2 pj=20.4                                                     $ = DPW1
+DPW1R gr vdnw pwdn area=24.2 pj=20.4                                                     $ = DPW1
 XCNR vnr  gr  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ = XCN
 CBcnr gr  vss 1.85f                                                                     $ = CBcn (XCNR's bottom plate on gr)
 XPNR vnr  tap vb  vb  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ = XPN
@@ -200,17 +212,22 @@ XRCR vcn  vclr vss sky130_fd_pr__res_high_po w=0.35 l=18                        
 XCC2R vclr vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                                 $ = XCC2
 XCRF ref  vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ Cref 0.97 pF to vdd: ref follows a supply step as out does (D4); 3.3 ns with R_D, DAC settles fast
 * ---- tracking node, divider and tap (R6, R10) -------------------------------------
-XMN0 pm   vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ copy of the bias diode: Iref = 20 uA
-XMP0 pm   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ lvt diode (as in figtoa_bias): leaves MN0 ~0.8 V of Vds at 1.71 V
-XMP1 trk  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:1, ~20 uA into trk (L=2 for output resistance)
-XMT  trk  trk st  vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.35 ad=3.63 as=3.63 pd=26.16 ps=26.16 $ 1/16 copy of M1, diode-connected: the tracking node
-XRT  st   vss vss sky130_fd_pr__res_high_po w=1 l=6.3                                   $ ~2.4 kOhm: trims M1 to 0.258 mA at tt with XNB's 0.43 uA into the tap
+XMN0 pm   vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ copies of the bias diode (its 4/1 unit), Iref = 20 uA each; four units, each its own draw, so that
+XMN0b pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ their mean's error is half a unit's (one unit moved M1's current 1.0 %/mV, 2.2 mV sigma:
+XMN0c pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ the largest local term of the chain's gain spread, design review E1)
+XMN0d pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ = XMN0: 4 x Iref = 80 uA
+XMP0 pm   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=130.16 ps=130.16 $ lvt diode at 4 x 20 uA (the current density of figtoa_bias's): leaves MN0 ~0.8 V of Vds at 1.71 V; 128 um2, 0.85 mV sigma
+XMP1 trk  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=130.16 ps=130.16 $ 1:1, ~80 uA into trk (L=2 for output resistance); 128 um2
+XMT  trk  trk st  vss sky130_fd_pr__nfet_01v8 w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1/4 copy of M1, diode-connected: the tracking node; 17.5 um2 (12.5/0.35, 1/16, moved M1's current 0.9 %/mV at 1.95 mV sigma)
+XRT  st   vss vss sky130_fd_pr__res_high_po w=4 l=5.3                                   $ ~0.6 kOhm ~ 4 x Rs (as MT is M1/4): trims M1 to 0.257 mA at tt with XNB's 0.43 uA into the tap
 XRDT trk  tap vss sky130_fd_pr__res_high_po w=0.35 l=2                                  $ divider top, ~3 kOhm
 XRDB tap  vss vss sky130_fd_pr__res_high_po w=0.35 l=290                                $ divider bottom, ~290 kOhm: ratio 0.990, ~2.5 uA
 XCTP tap  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 0.97 pF on the tap: filters trk and the divider (~20 MHz)
 * ---- bias of the gate elements: vb = tap + Vgs(XN1 at I_F) -------------------------
+XRW  vdd  vdnw vss sky130_fd_pr__res_high_po w=0.35 l=100                               $ ~100 kOhm: the deep n-wells of XN1, XN1R and XNB draw only leakage (fA), so vdnw sits at vdd in DC
+XCW  vdnw vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 0.97 pF: with XRW ~100 ns, so a supply step reaches g, gr and the tap through their p-wells' junctions (12 fF each) only as a slow ramp
 XNB  vb   vb  tap tap sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ = XN1, diode, body = tap (isolated p-well): XN1 and XN1R carry I_F when bootstrapped
-DPWB tap vdd pwdn area=24.2 pj=20.4                                                     $ XNB's p-well (as DPW1) on the tap, common to g and gr
+DPWB tap vdnw pwdn area=24.2 pj=20.4                                                     $ XNB's p-well (as DPW1) on the tap, common to g and gr
 XPI  wa   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.54 uA from pm into the Widlar's diode
 XMWA wa   wa  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Widlar diode, weak inversion
 XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %

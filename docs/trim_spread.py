@@ -6,25 +6,25 @@ the spread's terms. Nothing is simulated here: the figures are the bench's,
 and the arithmetic below only splits them.
 
 A sample's threshold, in the bench's terms:
-    Q = [ (T - x_H) * step + D ] / gain
-  T       the trim code, c0 + 15 (code)
-  x_H     where the DC toggle point lies, in codes: the preamp's output
-          pa_p - pa_n read at the end of the sweep's holds falls by s per code
-          while hit is high, and x_H = (target - 1) + pd(target - 1) / s is
-          where it would cross zero (s from the two codes below the target,
-          else the two from the target up); the search target is the code
-          after it, so q = target - x_H, in (0, 1], is the quantization
+    Q = [ (T - target + 1/2) * step + D ] / gain
+  T       the trim code, c0 + 15; c0 = target + e, e the toggle error
+  target  the search target: the DC toggle point lies between target - 1 and
+          target, and the bench cannot say where (the preamp's output at the
+          sweep's codes is moved by the later stages' offsets by up to a code),
+          so the quantization q is taken as uniform over one code about
+          target - 1/2: sigma step / sqrt(12) / gain
   step    the mean DAC step from c0 to T at the discriminator's input (mV)
   gain    the chain's gain at 3.6 fC (mV/fC)
-  D       what a pulse needs beyond the DC gap: the hysteresis and the
-          comparator's dynamic term (mV), D = Q' * gain - (T - x_H) * step with
-          Q' = Q - 0.025 fC, the middle of the staircase's last step
-With T - x_H = 15 + e + q (e = c0 - target, the toggle error), each term's
-part of a sample's distance from the mean threshold is taken to first order
-about the means:
-    toggle error  e * step/gain        quantization  (q - mean q) * step/gain
-    step          (15 + e + q) * (step - mean step)/gain, at the mean e and q
-    D             (D - mean D)/gain    gain          -(mean Q') * (gain - mean gain)/gain
+  D       what a pulse needs beyond that DC gap: half a code of quantization
+          on average, the hysteresis and the comparator's dynamic term (mV),
+          D = Q' * gain - (T - target + 1/2) * step with Q' = Q - 0.025 fC, the
+          middle of the staircase's last step; its spread holds the
+          quantization's, which is taken out in quadrature
+Each term's part of a sample's distance from the mean threshold, to first
+order about the means:
+    toggle error  (e - mean e) * step/gain
+    step          (15 + mean e + 1/2) * (step - mean step)/gain
+    D             (D - mean D)/gain    gain    -(mean Q') * (gain - mean gain)/gain
 and the staircase's rounding is uniform over 0.05 fC (sigma 0.014 fC).
 
     python3 docs/trim_spread.py [SPEC_FOLDER]     (default build/signoff/figtoa/spec)
@@ -52,29 +52,11 @@ def figures(folder):
                 if m:
                     vals[m.group(1)] = float(m.group(2))
     need = ["code", "toggle_target", "toggle_error_lsb", "step_mv", "gain_mv_per_fc", "tia_mv_per_fc",
-            "threshold_fc", "threshold_untrimmed_fc", "pd_m2_mv", "pd_m1_mv", "pd_0_mv", "pd_p1_mv"]
+            "threshold_fc", "threshold_untrimmed_fc"]
     missing = [k for k in need if k not in vals]
     if missing:
         raise SystemExit(f"trim_spread: {folder} prints no {', '.join(missing)}")
     return vals
-
-
-def toggle_point(v):
-    """x_H in codes, or None where the sweep's four reads do not bracket it."""
-    c0 = int(round(v["code"])) - N3
-    target = int(round(v["toggle_target"]))
-    pd = {c0 - 2: v["pd_m2_mv"], c0 - 1: v["pd_m1_mv"], c0: v["pd_0_mv"], c0 + 1: v["pd_p1_mv"]}
-    if target - 1 not in pd:
-        return None
-    if target - 2 in pd:
-        s = pd[target - 2] - pd[target - 1]
-    elif target + 1 in pd and target in pd:
-        s = pd[target] - pd[target + 1]
-    else:
-        return None
-    if s <= 0:
-        return None
-    return (target - 1) + pd[target - 1] / s
 
 
 def mean(xs):
@@ -95,40 +77,37 @@ def main():
     rows = []
     for folder in folders:
         v = figures(folder)
-        x_h = toggle_point(v)
-        if x_h is None:
-            raise SystemExit(f"trim_spread: {folder}: the sweep's reads do not bracket the toggle point")
         t = v["code"]
         q_mid = v["threshold_fc"] - STAIR / 2
-        d = q_mid * v["gain_mv_per_fc"] - (t - x_h) * v["step_mv"]
+        d = q_mid * v["gain_mv_per_fc"] - (t - v["toggle_target"] + 0.5) * v["step_mv"]
         rows.append(dict(n=int(folder.rsplit("_", 1)[1]), code=int(t), target=int(v["toggle_target"]),
-                         e=int(v["toggle_error_lsb"]), q=v["toggle_target"] - x_h, step=v["step_mv"],
-                         gain=v["gain_mv_per_fc"], tia=v["tia_mv_per_fc"], d=d, thr=v["threshold_fc"],
-                         qmid=q_mid, unt=v["threshold_untrimmed_fc"]))
-    m = {k: mean([r[k] for r in rows]) for k in ("e", "q", "step", "gain", "d", "qmid")}
-    terms = {"toggle error": [], "quantization": [], "step": [], "D (hysteresis and dynamic)": [], "gain": []}
+                         e=int(v["toggle_error_lsb"]), step=v["step_mv"], gain=v["gain_mv_per_fc"],
+                         tia=v["tia_mv_per_fc"], d=d, thr=v["threshold_fc"], qmid=q_mid,
+                         unt=v["threshold_untrimmed_fc"]))
+    m = {k: mean([r[k] for r in rows]) for k in ("e", "step", "gain", "d", "qmid")}
+    terms = {"toggle error": [], "step": [], "D (with quantization)": [], "gain": []}
     for r in rows:
         g = r["gain"]
         terms["toggle error"].append((r["e"] - m["e"]) * m["step"] / g)
-        terms["quantization"].append((r["q"] - m["q"]) * m["step"] / g)
-        terms["step"].append((N3 + m["e"] + m["q"]) * (r["step"] - m["step"]) / g)
-        terms["D (hysteresis and dynamic)"].append((r["d"] - m["d"]) / g)
+        terms["step"].append((N3 + m["e"] + 0.5) * (r["step"] - m["step"]) / g)
+        terms["D (with quantization)"].append((r["d"] - m["d"]) / g)
         terms["gain"].append(-m["qmid"] * (g - m["gain"]) / g)
         r["parts"] = {k: terms[k][-1] for k in terms}
-    print("| sample | trim code | target | toggle error | q (codes) | step (mV) | gain (mV/fC) | TIA (mV/fC) "
+    print("| sample | trim code | target | toggle error | step (mV) | gain (mV/fC) | TIA (mV/fC) "
           "| gain stage (x) | D (mV) | threshold (fC) | untrimmed (fC) | largest term (fC) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for r in rows:
         big = max(r["parts"].items(), key=lambda kv: abs(kv[1]))
-        print(f"| {r['n']} | {r['code']} | {r['target']} | {r['e']:+d} | {r['q']:.2f} | {r['step']:.3f} "
+        print(f"| {r['n']} | {r['code']} | {r['target']} | {r['e']:+d} | {r['step']:.3f} "
               f"| {r['gain']:.2f} | {r['tia']:.3f} | {r['gain'] / r['tia']:.3f} | {r['d']:.1f} | {r['thr']:.2f} "
               f"| {r['unt']:.2f} | {big[0]} {big[1]:+.3f} |")
     thr = [r["thr"] for r in rows]
+    sq = m["step"] / math.sqrt(12) / m["gain"]
     print()
-    print(f"{len(rows)} samples: threshold {min(thr):.2f} to {max(thr):.2f} fC, sigma {sigma(thr):.3f} fC; "
-          f"untrimmed sigma {sigma([r['unt'] for r in rows]):.3f} fC")
+    print(f"{len(rows)} samples: threshold {min(thr):.2f} to {max(thr):.2f} fC, mean {mean(thr):.3f}, "
+          f"sigma {sigma(thr):.3f} fC; untrimmed sigma {sigma([r['unt'] for r in rows]):.3f} fC")
     print(f"means: step {m['step']:.3f} mV, gain {m['gain']:.2f} mV/fC, D {m['d']:.1f} mV "
-          f"({m['d'] / m['gain']:.3f} fC), q {m['q']:.2f}, toggle error {m['e']:+.2f}")
+          f"({m['d'] / m['gain']:.3f} fC), toggle error {m['e']:+.2f}")
     print(f"sigmas: step {sigma([r['step'] for r in rows]) / m['step'] * 100:.2f} %, "
           f"gain {sigma([r['gain'] for r in rows]) / m['gain'] * 100:.2f} % "
           f"(TIA {sigma([r['tia'] for r in rows]) / mean([r['tia'] for r in rows]) * 100:.2f} %, "
@@ -140,10 +119,13 @@ def main():
         s = sigma(xs)
         total += s * s
         print(f"  {k}: {s:.3f}")
+    sd = sigma(terms["D (with quantization)"])
+    print(f"    of which quantization (uniform over one step): {sq:.3f}; D less quantization: "
+          f"{math.sqrt(max(0.0, sd * sd - sq * sq)):.3f}")
     print(f"  staircase rounding: {STAIR / math.sqrt(12):.3f} (uniform over {STAIR} fC)")
     total += (STAIR / math.sqrt(12)) ** 2
     print(f"  root sum of squares {math.sqrt(total):.3f} against the samples' {sigma(thr):.3f} "
-          "(the terms are not independent: the sum need not match)")
+          "(the terms are taken as independent, which they need not be)")
     return 0
 
 
