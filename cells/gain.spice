@@ -81,8 +81,8 @@
 *   excursions, behaves as a resistor for small ones, and conducts hard for slow
 *   large ones (start-up):
 * - XN1: nfet_01v8 4/1 from tap (drain) to g (source, the lower side while a charge
-*   arrives), in weak inversion at I_F ~0.43 uA at tt. At Vds = 0 it is a resistor of
-*   ~n*Vt/I_F ~80 kOhm: with ~3.4 pF at the gate the high-pass tau is ~280 ns at tt.
+*   arrives), in weak inversion at I_F ~0.41 uA at tt. At Vds = 0 it is a resistor of
+*   ~n*Vt/I_F ~85 kOhm: with ~3.4 pF at the gate the high-pass tau is ~294 ns at tt.
 *   Its gate vn is bootstrapped to g by XCN (0.1 pF MIM), and its body is g (an
 *   isolated p-well in deep n-well when drawn), so Vgs and Vbs hold while g falls:
 *   the current saturates at I_F, ~1.3 fC in 3 ns instead of ~15 fC. With the body
@@ -102,6 +102,15 @@
 *   through the logarithm; from a plain Iref mirror tau spanned 198 to 382 ns over
 *   the 20 corners (Iref ~ 1/R^2 of the constant-gm bias), with the Widlar 217 to
 *   361 ns. XPD/XPB mirror I_F into vb.
+* - R_X was lengthened from 240 to 256 um (I_F ~5 % lower) for the large charge at the
+*   worst crossing (design review E4): the charge that XN1 stores while g swings after
+*   100 fC is ~I_F times the swing's duration, and it is that charge's undershoot that
+*   delays the next pulse. The 8 fC pulse 25 ns after 100 fC at fs, 85 C, 1.71 V,
+*   low-ohmic came 30.7 ps late with 240 um and 29.5 ps with 256 um (undershoot 7.40 ->
+*   7.10 mV; large bench on the drawn discriminator, `signoff sim
+*   signoff/figtoa_crossings.toml large`). tau rose with it: 282 -> 294 ns at tt and
+*   363 -> 379 ns at ss_cold, the slowest corner (8 tau = 3.03 us against the logic's
+*   3.2 us wait; scratch .ac of gout/tout inside the IP at code 39).
 * - Restorer (per gate): the supply ramp leaves g ~0.4-0.7 V below the tap at ~1.5 us
 *   (the TIA's output overshoots to ~1.3 V during the ramp and falls back), which a
 *   current of 0.43 uA would take ~4 us to undo. A PMOS pair (XMA on the tap, XMB on
@@ -159,7 +168,8 @@
 *   start-up decks that the project does not keep, and benches/large.sp,
 *   benches/supply.sp, benches/pair.sp under signoff). tau is 1/(2 pi f) at the
 *   -3 dB high-pass corner of gout/tout inside the IP, gain the peak of |gout/tout|,
-*   bandwidth its upper -3 dB point:
+*   bandwidth its upper -3 dB point (figures of the cell before R_X was lengthened and the
+*   tracking chain scaled, E1 and E4 above):
 *   tt 27 C 1.8 V: 0.258 mA in M1 and M1R, out = 1.148 V, gain 5.74, 1.01 GHz, tau
 *   280 ns; over ss/ff/sf/fs, -20..85 C, 1.71..1.89 V, res/cap low..high (20
 *   corners): gain 5.27-5.97, >= 803 MHz, tau 217 ns (fs -20 C 1.89 V low) to 361 ns
@@ -231,7 +241,7 @@ DPWB tap vdnw pwdn area=24.2 pj=20.4                                            
 XPI  wa   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.54 uA from pm into the Widlar's diode
 XMWA wa   wa  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Widlar diode, weak inversion
 XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %
-XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=240                                $ R_X ~0.22 MOhm: sets I_F ~0.43 uA, tau ~280 ns at tt
+XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=256                                $ R_X ~0.23 MOhm: sets I_F ~0.41 uA, tau ~294 ns at tt (379 ns at ss_cold); 240 um left the large charge 0.7 ps over at the worst crossing (E4)
 XPD  wd   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode of I_F
 XPB  vb   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, I_F into XNB; keeps ~0.5 V at vb ~1.25 V at 1.71 V
 XCB  vb   vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: holds vb against XSW's switching

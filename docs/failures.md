@@ -387,3 +387,65 @@ is named; those decks are not kept in the project.
   hysteresis switches) or the circuit: a preamp with more current into a
   lower R_L, or less undershoot from the gain stage's gate element (D3).
   The locked row large_charge is met at the four locked corners.
+  Fourth attempt, kept: less undershoot from the gain stage's gate element
+  (R_X 240 to 256 um, I_F ~5 % lower): 29.5 ps at x_fs_hot_rl (`signoff sim
+  signoff/figtoa_crossings.toml large --corner x_fs_hot_rl`, with the
+  parasitics and the tracking chain of the round below), undershoot 7.40 to
+  7.10 mV; the high-pass tau rose to 379 ns at ss_cold (8 tau = 3.03 us
+  against the logic's 3.2 us wait).
+
+## Benches for a 2-core machine; the trim's spread; the missing parasitics
+
+- **CI failed on a 2-core machine.** `taskset -c 0,1 bash .ci/run` of
+  265446f ended with exit 2 after 79 min: figtoa.toml's spec check took 76
+  min (8,900 single-thread seconds), and the configurations started at
+  nice 19 beside it got no CPU until it ended, so every run of the crossed
+  corner and of the DAC's block deck hit signoff's 30-minute time-out.
+  Causes: every whole-channel bench reran the 8.6 us search from the supply
+  ramp, transients stepped at most 1 ns through long quiet stretches, the
+  jitter bench stepped 2 ps for 40 ns where 5 ns hold the crossing, and
+  the noise bench's source was held 200 ps with 100 ps steps. Fixes: burst
+  and pair start settled at the trim code (the DC search of
+  benches/lib/settled.inc), steps of at most 5 ns where the search runs
+  (the same codes and thresholds), the jitter record 5 ns, the noise source
+  held 400 ps; `make signoff` runs the configurations one after another,
+  each with all the cores. At tt the benches of figtoa.toml took 404 s
+  against 749 s, a mismatch sample about 85 s against 110 s (`signoff sim
+  ... --corner tt` on an 8-core machine with other runs beside them).
+- **A settled burst bench in 1 ns steps put ToA 90 ps and ToT 0.5 ns off.**
+  With the search's clock gone, nothing forced small steps near the pulses
+  of a 660 ns record; the clock's edges had done that in the ramp benches
+  (the 20 fC ToT 3.55 ns against 3.05 ns in 50 ps steps). Fix: the burst
+  bench's one record at reltol 1e-4 (within 13 ps and 36 ps of the 50 ps
+  record, 15 s); the pair bench, whose figure is a few ps, in two 38 ns
+  records of 10 ps steps, as the large bench (4.5 ps at tt; the ramp bench's
+  6.4 ps came from ToAs about 10 ps off in its 1 ns steps).
+- **The trimmed threshold spread more than the search could see (design
+  review E1).** 20 samples at tt: 2.80 to 3.40 fC (sigma 0.139 fC). The
+  mismatch bench's new lines (step, gain, TIA gain, toggle target) and
+  docs/trim_spread.py split it: the chain's gain 0.092 fC (gain 3.05 %
+  sigma: gain stage 2.30 %, TIA 1.23 %), quantization 0.047, the
+  comparator's dynamic term 0.042, toggle error 0.038 (one sample one code
+  low), the step 0.035, the staircase 0.014. Cause of the largest: the gain
+  stage's current, 4.9 % sigma over the samples (scratch .op per sample:
+  its gain follows it at d ln gain / d ln I = 0.43), set by a tracking chain
+  of small devices: one 4/1 copy of vbn (1.0 %/mV, 2.2 mV sigma), two 16/2
+  PMOS (0.7 %/mV, 1.7 mV each) and MT at 1/16 of M1 (0.9 %/mV, 1.95 mV).
+  Fix: the chain at four times the area and current (four 4/1 units, 64/2,
+  MT 1/4 of M1; ~0.2 mW): the stage's current 2.7 %, its gain 1.2 %; the 20
+  samples 2.90 to 3.20 fC, sigma 0.091 fC (`signoff sim signoff/figtoa.toml
+  mismatch --corner tt --samples 20`; new device order, so new draws). What
+  is left of the current's spread follows vbn, that is Iref of
+  figtoa_bias's beta multiplier (corr 0.91).
+- **The kit's isolated p-well diode broke the operating point.** Its model
+  has rs = 900e-12 Ohm over the area: a single reverse-biased junction read
+  30 uA at the operating point, and the gain stage's tap moved 14 mV,
+  differently with each solver. Fix: a local model pwdn in figtoa_tia and
+  figtoa_gain with the kit's capacitance, leakage and temperature terms
+  and no series resistance (the same fF at -20, 27 and 85 C).
+- **The p-wells' junctions on vdd brought supply steps to the gain stage's
+  gates (design review E2).** With XN1's, XN1R's and XNB's deep n-wells on
+  vdd, gout - ref after a 10 mV step rose from 1.81 to 2.11 mV at tt and
+  from 2.39 to 2.80 mV at the worst crossing (limit 3). Fix: their deep
+  n-wells on vdnw, vdd through 100 kOhm with 1 pF: 1.84 and 2.48 mV
+  (`signoff sim ... supply`).
