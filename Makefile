@@ -25,17 +25,12 @@ build/rtl/cal_tb: $(RTL) tb/figtoa_cal_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-# the logic with the threshold bench's code sweep (bench stimulus) in one image
+# the logic with the threshold and mismatch benches' code sweep and fixed-code window (bench stimulus) in one image
 build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s figtoa_cal_sweep_cosim -o $@ $^
 
-# the logic with the mismatch bench's sweep around its own toggle code and its fixed-code window
-build/rtl/cal_sweep_rel: $(RTL) benches/lib/sweep.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s figtoa_cal_sweep_rel_cosim -o $@ $^
-
-rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep build/rtl/cal_sweep_rel
+rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
 
 # the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
 LAYOUT_CELLS ?= figtoa_disc,figtoa_dac

@@ -1,7 +1,8 @@
 figtoa threshold: search, code sweep under override, staircase of lone charges
 * The whole IP with the calibration logic, from a supply ramp (R3):
 *  1. the search (done at about 8.6 us) sets the trim code c0 + N3;
-*  2. from 9.0 us, under override, code 0 then codes 18 to 30 for 50 ns each
+*  2. from 9.0 us, under override, code 0 then the 13 codes c0 - 6 ... c0 + 6
+*     around the search's own toggle code (18 to 30 for c0 = 24), 50 ns each
 *     (R5): the search target is the lowest code at which hit is low at the
 *     end of its hold; toggle_error_lsb = c0 - target;
 *  3. override drops at 9.7 us and the search's code is back on the DAC; from
@@ -67,10 +68,12 @@ Xq33 in 0 figtoa_charge q={q33} td={t1+33*sp}
 Xq34 in 0 figtoa_charge q={q34} td={t1+34*sp}
 Xq35 in 0 figtoa_charge q={q35} td={t1+35*sp}
 Xq36 in 0 figtoa_charge q={q36} td={t1+36*sp}
-* the logic with the code sweep (bench stimulus, benches/lib/sweep.sv); go at 8.99 us
-Xlogic clk rst_n start hitb go done err d5 d4 d3 d2 d1 d0 ovr figtoa_logic_sweep
+* the logic with the code sweep (bench stimulus, benches/lib/sweep.sv); go at 8.99 us;
+* fix, the fixed-code window of the mismatch bench, stays low
+Xlogic clk rst_n start hitb go fix done err d5 d4 d3 d2 d1 d0 ovr figtoa_logic_sweep
 Vgo go_s 0 PWL(0 0 8.99u 0 8.9905u {vdd})
 Rgo go_s go 1k
+Rfix fix low 1k
 Rst start low 1k
 
 .control
@@ -95,6 +98,11 @@ let half = 0.5 * vnom
 let code = 32*(vb5 gt half) + 16*(vb4 gt half) + 8*(vb3 gt half) + 4*(vb2 gt half) + 2*(vb1 gt half) + (vb0 gt half)
 let err = verr gt half
 let tdone_us = tdone * 1e6
+* the sweep's first code: c0 - 6, as benches/lib/sweep.sv takes it (floored at 1)
+let first = code - 21
+if first < 1
+  let first = 1
+end
 let gain_mv_per_fc = 1e3 * (gpeak - gbase) / 3.60
 echo "code = $&code"
 echo "err = $&err"
@@ -146,7 +154,7 @@ echo "q_35 4.10" >> schedule.txt
 echo "q_36 4.20" >> schedule.txt
 echo "sweep_t0 9.0e-6" >> schedule.txt
 echo "sweep_hold 50e-9" >> schedule.txt
-echo "sweep_first 18" >> schedule.txt
+echo "sweep_first $&first" >> schedule.txt
 echo "sweep_count 13" >> schedule.txt
 echo "code $&code" >> schedule.txt
 echo "n3 15" >> schedule.txt

@@ -9,10 +9,10 @@ A sample's threshold, in the bench's terms:
     Q = [ (T - target + 1/2) * step + D ] / gain
   T       the trim code, c0 + 15; c0 = target + e, e the toggle error
   target  the search target: the DC toggle point lies between target - 1 and
-          target, and the bench cannot say where (the preamp's output at the
-          sweep's codes is moved by the later stages' offsets by up to a code),
-          so the quantization q is taken as uniform over one code about
-          target - 1/2: sigma step / sqrt(12) / gain
+          target, and the bench cannot say where (the preamp's output, read
+          at the sweep's codes in a scratch form of the bench, is moved by the
+          later stages' offsets by up to a code), so the quantization is taken
+          as uniform over one code about target - 1/2: sigma step/sqrt(12)/gain
   step    the mean DAC step from c0 to T at the discriminator's input (mV)
   gain    the chain's gain at 3.6 fC (mV/fC)
   D       what a pulse needs beyond that DC gap: half a code of quantization

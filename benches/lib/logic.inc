@@ -24,12 +24,14 @@ Rd0 od0 d0 1k
 .model logic_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal"]
 .ends figtoa_logic
 
-* figtoa_logic_sweep: the same logic with the threshold bench's code sweep
-* (benches/lib/sweep.sv) driving its override and code_in inside the Icarus
-* image; `go` starts the sweep. `ovr` shows the override for probing.
-.subckt figtoa_logic_sweep clk rst_n start hit go done err d5 d4 d3 d2 d1 d0 ovr
-Abin [clk rst_n start hit go] [dclk drst dstart dhit dgo] logic_in
-Acal [dclk drst dstart dhit dgo] [ddone derr dd5 dd4 dd3 dd2 dd1 dd0 dovr] logic_cal_sweep
+* figtoa_logic_sweep: the same logic with the threshold and mismatch benches'
+* stimulus (benches/lib/sweep.sv) in its Icarus image: `go` starts a sweep of
+* codes c0 - 6 ... c0 + 6 around the search's own toggle code c0, 50 ns each
+* after 50 ns at code 0; while `fix` is high the DAC holds code 39. `ovr`
+* shows the override for probing.
+.subckt figtoa_logic_sweep clk rst_n start hit go fix done err d5 d4 d3 d2 d1 d0 ovr
+Abin [clk rst_n start hit go fix] [dclk drst dstart dhit dgo dfix] logic_in
+Acal [dclk drst dstart dhit dgo dfix] [ddone derr dd5 dd4 dd3 dd2 dd1 dd0 dovr] logic_cal_sweep
 About [ddone derr dd5 dd4 dd3 dd2 dd1 dd0 dovr] [done err od5 od4 od3 od2 od1 od0 ovr] logic_out
 Rd5 od5 d5 1k
 Rd4 od4 d4 1k
@@ -41,22 +43,3 @@ Rd0 od0 d0 1k
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model logic_cal_sweep d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sweep"]
 .ends figtoa_logic_sweep
-
-* figtoa_logic_sweep_rel: the same logic with the mismatch bench's stimulus
-* (benches/lib/sweep.sv, figtoa_cal_sweep_rel_cosim): `go` starts a sweep of
-* codes c0 - 4 ... c0 + 4 around the search's own toggle code c0, 50 ns each
-* after 50 ns at code 0; while `fix` is high the DAC holds code 39.
-.subckt figtoa_logic_sweep_rel clk rst_n start hit go fix done err d5 d4 d3 d2 d1 d0 ovr
-Abin [clk rst_n start hit go fix] [dclk drst dstart dhit dgo dfix] logic_in
-Acal [dclk drst dstart dhit dgo dfix] [ddone derr dd5 dd4 dd3 dd2 dd1 dd0 dovr] logic_cal_rel
-About [ddone derr dd5 dd4 dd3 dd2 dd1 dd0 dovr] [done err od5 od4 od3 od2 od1 od0 ovr] logic_out
-Rd5 od5 d5 1k
-Rd4 od4 d4 1k
-Rd3 od3 d3 1k
-Rd2 od2 d2 1k
-Rd1 od1 d1 1k
-Rd0 od0 d0 1k
-.model logic_in  adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-.model logic_cal_rel d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sweep_rel"]
-.ends figtoa_logic_sweep_rel

@@ -49,53 +49,19 @@ module figtoa_sweep #(
     end
 endmodule
 
-// figtoa_cal_sweep_cosim: the logic with its override and code_in driven by
-// figtoa_sweep from code 18 (the threshold bench: 18 to 30). One vector in,
-// one out, most significant bit first:
-//   in_vec  = {clk, rst_n, start, hit, go}
-//   out_vec = {done, err, code[5:0], override}
-module figtoa_cal_sweep_cosim (
-    input  logic [4:0] in_vec,
-    output logic [8:0] out_vec
-);
-    logic       override;
-    logic [5:0] code_in, code;
-    logic       done, err;
-
-    figtoa_sweep u_sweep (
-        .clk      (in_vec[4]),
-        .go       (in_vec[0]),
-        .first    (6'd18),
-        .override (override),
-        .code_in  (code_in)
-    );
-
-    figtoa_cal u_cal (
-        .clk      (in_vec[4]),
-        .rst_n    (in_vec[3]),
-        .start    (in_vec[2]),
-        .hit      (in_vec[1]),
-        .override (override),
-        .code_in  (code_in),
-        .code     (code),
-        .done     (done),
-        .err      (err)
-    );
-
-    assign out_vec = {done, err, code, override};
-endmodule
-
-// figtoa_cal_sweep_rel_cosim: the mismatch bench's stimulus around the logic.
-// When `go` rises after the search, figtoa_sweep (COUNT = 2*SPAN + 1) sweeps
-// from the search's own toggle code less SPAN, c0 - SPAN = code - N3 - SPAN
-// (floored at 1), so that each sample's sweep brackets its own toggle point.
-// While `fix` is high, override puts FIX on the DAC (the untrimmed staircase):
-// a multiplexer, so it holds with the clock stopped. One vector in, one out:
+// figtoa_cal_sweep_cosim: the logic with the benches' stimulus around it (the
+// threshold and mismatch benches). When `go` rises after the search,
+// figtoa_sweep (COUNT = 2*SPAN + 1) sweeps from the search's own toggle code
+// less SPAN, c0 - SPAN = code - N3 - SPAN (floored at 1), so that the sweep
+// brackets the toggle point wherever the search put it (c0 = 24 at every
+// corner gives 18 to 30). While `fix` is high, override puts FIX on the DAC
+// (the mismatch bench's untrimmed staircase): a multiplexer, so it holds with
+// the clock stopped. One vector in, one out, most significant bit first:
 //   in_vec  = {clk, rst_n, start, hit, go, fix}
 //   out_vec = {done, err, code[5:0], override}
-module figtoa_cal_sweep_rel_cosim #(
+module figtoa_cal_sweep_cosim #(
     parameter int N3   = 15,
-    parameter int SPAN = 4,
+    parameter int SPAN = 6,
     parameter int FIX  = 39
 ) (
     input  logic [5:0] in_vec,
