@@ -226,9 +226,9 @@ XMN0 pm   vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps
 XMN0b pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ their mean's error is half a unit's (one unit moved M1's current 1.0 %/mV, 2.2 mV sigma:
 XMN0c pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ the largest local term of the chain's gain spread, design review E1)
 XMN0d pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ = XMN0: 4 x Iref = 80 uA
-XMP0 pm   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=130.16 ps=130.16 $ lvt diode at 4 x 20 uA (the current density of figtoa_bias's): leaves MN0 ~0.8 V of Vds at 1.71 V; 128 um2, 0.85 mV sigma
-XMP1 trk  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=130.16 ps=130.16 $ 1:1, ~80 uA into trk (L=2 for output resistance); 128 um2
-XMT  trk  trk st  vss sky130_fd_pr__nfet_01v8 w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 1/4 copy of M1, diode-connected: the tracking node; 17.5 um2 (12.5/0.35, 1/16, moved M1's current 0.9 %/mV at 1.95 mV sigma)
+XMP0 pm   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ lvt diode at 4 x 20 uA (the current density of figtoa_bias's): leaves MN0 ~0.8 V of Vds at 1.71 V; 128 um2, 0.85 mV sigma
+XMP1 trk  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ 1:1, ~80 uA into trk (L=2 for output resistance); 128 um2
+XMT  trk  trk st  vss sky130_fd_pr__nfet_01v8 w=50 l=0.35 ad=14.5 as=14.5 pd=101.16 ps=101.16 $ 1/4 copy of M1, diode-connected: the tracking node; 17.5 um2 (12.5/0.35, 1/16, moved M1's current 0.9 %/mV at 1.95 mV sigma)
 XRT  st   vss vss sky130_fd_pr__res_high_po w=4 l=5.3                                   $ ~0.6 kOhm ~ 4 x Rs (as MT is M1/4): trims M1 to 0.257 mA at tt with XNB's 0.43 uA into the tap
 XRDT trk  tap vss sky130_fd_pr__res_high_po w=0.35 l=2                                  $ divider top, ~3 kOhm
 XRDB tap  vss vss sky130_fd_pr__res_high_po w=0.35 l=290                                $ divider bottom, ~290 kOhm: ratio 0.990, ~2.5 uA
