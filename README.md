@@ -33,14 +33,16 @@ Every row of the locked limits and the project's own rows, from one run of
 `taskset -c 0,1 bash .ci/run` (which calls `make check`: the logic, the
 tests, the layouts and their extraction, then `signoff run` on each
 configuration in signoff/, one after another) in a fresh clone of commit
-8d17a2a, with an empty HOME, on 2026-12-21, on two cores of an 8-core
-machine whose other cores were idle: exit 0, wall time 29 min 47 s. Its
-simulations took 3,197 single-thread seconds (.ci/sim_seconds.py, from each
-run's deck and log): figtoa.toml 2,670 (mismatch 1,259, noise 327,
-threshold 245), figtoa_crossings.toml 163, figtoa_dac.toml 77,
-figtoa_disc.toml 288 (its block deck and the circuit fault's reruns).
-figtoa.toml's spec check took 1,424 s of the wall time. Commits after it
-change documents only.
+1b1a2c6, with an empty HOME, on 2026-12-21, on two cores of an 8-core
+machine whose other cores were idle: exit 0, wall time 28 min 13 s. Its
+simulations took 3,067 single-thread seconds (.ci/sim_seconds.py, from each
+run's deck and log): figtoa.toml 2,580 (mismatch 1,373, noise 281,
+threshold 210), figtoa_crossings.toml 187, figtoa_dac.toml 62,
+figtoa_disc.toml 238 (its block deck and the circuit fault's reruns).
+figtoa.toml's spec check took 1,364 s of the wall time. An earlier run of
+the same command on 8d17a2a (the same cells but for two junction
+perimeters in figtoa_gain) took 29 min 47 s and 3,197 s, with the same
+figures to the fifth digit. Commits after 1b1a2c6 change documents only.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
@@ -89,7 +91,7 @@ words are signoff's.
 | noise_missed | <= 0 pulses | tt, ss_hot, ss_cold, ff_cold | 0 pulses (at most 0) at tt; 4 values from 0 to 0 | met |
 | noise_baseline_hits | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
 | large_charge | >= -30 and <= 30 ps | tt, ss_hot, ss_cold, ff_cold | 17.6 ps (at least -30, at most 30) at ff_cold; 4 values from 11 to 17.6 | met |
-| supply_peak | <= 3 mV | tt, ss_hot, ss_cold, ff_cold | 2.15227 mV (at most 3) at ss_hot; 4 values from 1.5826 to 2.1523 | met |
+| supply_peak | <= 3 mV | tt, ss_hot, ss_cold, ff_cold | 2.15226 mV (at most 3) at ss_hot; 4 values from 1.5826 to 2.1523 | met |
 | supply_toa | >= -10 and <= 10 ps | tt, ss_hot, ss_cold, ff_cold | 3.15 ps (at least -10, at most 10) at ss_cold; 4 values from -0.27 to 3.15 | met |
 | supply_hits | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
 | toggle_mismatch | >= -1 and <= 1 LSB | tt, 20 mismatch samples | 0 LSB (at least -1, at most 1) at tt sample 1; 20 values from 0 to 0 | met |
@@ -113,7 +115,7 @@ stores less charge (design review E4; docs/failures.md).
 | threshold_crossed | >= 2.3 and <= 3.7 fC | x_fs_hot_rl | 3.05 fC (at least 2.3, at most 3.7) at x_fs_hot_rl | met |
 | toggle_crossed | >= -1 and <= 1 LSB | x_fs_hot_rl | 0 LSB (at least -1, at most 1) at x_fs_hot_rl | met |
 | large_charge_crossed | >= -30 and <= 30 ps | x_fs_hot_rl | 29.5 ps (at least -30, at most 30) at x_fs_hot_rl | met |
-| supply_peak_crossed | <= 3 mV | x_fs_hot_rl | 2.47562 mV (at most 3) at x_fs_hot_rl | met |
+| supply_peak_crossed | <= 3 mV | x_fs_hot_rl | 2.47561 mV (at most 3) at x_fs_hot_rl | met |
 | supply_toa_crossed | >= -10 and <= 10 ps | x_fs_hot_rl | -3.5 ps (at least -10, at most 10) at x_fs_hot_rl | met |
 | supply_hits_crossed | <= 0 hits | x_fs_hot_rl | 0 hits (at most 0) at x_fs_hot_rl | met |
 | jitter_crossed | <= 40 ps | x_fs_hot_rl | 16.767 ps (at most 40) at x_fs_hot_rl | met |
@@ -308,7 +310,7 @@ CI's (above); the schematic's comes from `signoff sim signoff/figtoa.toml
 channel jitter threshold burst pair large supply noise startup loop --corner
 tt,ss_hot,ss_cold,ff_cold --schematic -j 8` and `signoff sim
 signoff/figtoa.toml mismatch --corner tt --samples 20 --schematic -j 8` on
-the cells and benches of the CI run's commit, on an 8-core machine, laid out
+the cells and benches of 8d17a2a, on an 8-core machine, laid out
 by `python3 docs/drawn_vs_schematic.py` (the two runs' values.csv joined).
 The mismatch samples are different draws in the two views (the drawn cells
 have more, smaller devices), so those rows give each view's range. The rows
@@ -345,7 +347,7 @@ moves (its threshold sits 0.3 fC low, so the schematic's samples, 2.55 to
 | fires | >= 4 and <= 4 hits | ss_hot | 4 | 4 | +0 | 0 |
 | fires | >= 4 and <= 4 hits | tt | 4 | 4 | +0 | 0 |
 | tot_monotonic | >= 0.01 ns | ff_cold | 0.308588 | 0.298339 | +0.01025 | 0.2986 |
-| tot_monotonic | >= 0.01 ns | ss_cold | 0.313867 | 0.334774 | -0.02091 | 0.3039 |
+| tot_monotonic | >= 0.01 ns | ss_cold | 0.313868 | 0.334774 | -0.02091 | 0.3039 |
 | tot_monotonic | >= 0.01 ns | ss_hot | 0.358179 | 0.338355 | +0.01982 | 0.3482 |
 | tot_monotonic | >= 0.01 ns | tt | 0.287438 | 0.309391 | -0.02195 | 0.2774 |
 | pair | >= -30 and <= 30 ps | ff_cold | 4.5 | 4.4 | +0.1 | 25.5 |
@@ -390,10 +392,10 @@ moves (its threshold sits 0.3 fC low, so the schematic's samples, 2.55 to
 | large_charge | >= -30 and <= 30 ps | ss_cold | 11 | 11 | +0 | 19 |
 | large_charge | >= -30 and <= 30 ps | ss_hot | 15.9 | 15.6 | +0.3 | 14.1 |
 | large_charge | >= -30 and <= 30 ps | tt | 16 | 15.9 | +0.1 | 14 |
-| supply_peak | <= 3 mV | ff_cold | 1.58265 | 1.65816 | -0.07551 | 1.417 |
+| supply_peak | <= 3 mV | ff_cold | 1.58264 | 1.65816 | -0.07552 | 1.417 |
 | supply_peak | <= 3 mV | ss_cold | 1.80848 | 1.84832 | -0.03984 | 1.192 |
-| supply_peak | <= 3 mV | ss_hot | 2.15227 | 2.14676 | +0.00551 | 0.8477 |
-| supply_peak | <= 3 mV | tt | 1.83663 | 1.87242 | -0.03579 | 1.163 |
+| supply_peak | <= 3 mV | ss_hot | 2.15226 | 2.14676 | +0.0055 | 0.8477 |
+| supply_peak | <= 3 mV | tt | 1.83662 | 1.87242 | -0.0358 | 1.163 |
 | supply_toa | >= -10 and <= 10 ps | ff_cold | -0.27 | -1.22 | +0.95 | 9.73 |
 | supply_toa | >= -10 and <= 10 ps | ss_cold | 3.15 | -0.47 | +3.62 | 6.85 |
 | supply_toa | >= -10 and <= 10 ps | ss_hot | -0.02 | -1.44 | +1.42 | 9.98 |

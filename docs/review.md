@@ -24,11 +24,13 @@ Runs named below:
   commit c64f67d, on 2026-12-21, 27 min 56 s, with the discriminator and the
   DAC drawn and extracted: the README's tables. Rows L1 to L3, F1 and F2.
 - **CI (2 cores)**: one run of `taskset -c 0,1 bash .ci/run` in a fresh
-  clone with an empty HOME of commit 8d17a2a, on 2026-12-21, on two cores of
-  an 8-core machine with its other cores idle: exit 0 in 29 min 47 s, 3,197
-  single-thread seconds of simulation (figtoa.toml 2,670, figtoa_crossings
-  163, figtoa_dac 77, figtoa_disc 288). Rows E1 to E4 and the README's
-  tables.
+  clone with an empty HOME of commit 1b1a2c6, on 2026-12-21, on two cores of
+  an 8-core machine with its other cores idle: exit 0 in 28 min 13 s, 3,067
+  single-thread seconds of simulation (figtoa.toml 2,580, figtoa_crossings
+  187, figtoa_dac 62, figtoa_disc 238). Rows E1 to E4 and the README's
+  tables. The same command on 8d17a2a (two junction perimeters of
+  figtoa_gain apart) gave the same figures to the fifth digit in 29 min
+  47 s.
 - **tt before and after**: `signoff sim signoff/figtoa.toml BENCH --corner
   tt` (and `mismatch --samples 20`) of every bench on the cells of 265446f,
   with the benches of 265446f and with those of 93ef7f2 (scratch copies of a
@@ -57,7 +59,7 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 | R8 | the TIA's cascode branch must keep its headroom at ss_cold | low-Vt input and follower (bodies on their sources), cascode biased from a replica, PMOS sources on a filtered rail; loop bench prints both phase margins and the cascode branch's room (`signoff sim signoff/figtoa.toml loop --corner tt,ss_hot,ss_cold,ff_cold`, this release) | phase margin 77.2 deg at 6 pF and 70.4 deg at 3.4 pF at tt; least 75.9 and 68.3 deg at ss_cold (CI); room from the filtered rail to o1 0.92 V at tt, 0.80 V at ss_hot, 0.82 V at ss_cold; 0.34 to 0.36 V across the cascode (loop run) |
 | R9 | the pair budget: undershoot <= 2 mV, tail <= 0.5 mV | pair bench prints toa_shift_ps, undershoot_mv and tia_tail_mv | toa_shift 4.7 ps, undershoot 1.05 mV, TIA tail 0.007 mV at tt; toa_shift -1.8 to 5.4 ps, undershoot at most 1.14 mV (ff_cold) over the corners. CI (2 cores), the pair bench settled at the trim code in two 38 ns records of 10 ps steps (E3): toa_shift 3.5 to 4.6 ps, undershoot at most 1.17 mV (ff_cold), TIA tail at most 0.009 mV |
 | R10 | the untrimmed offset comes from the replica's resistors | one divider tap feeding both gates through their own resistors, 1 pF MIM on the tap, R_D 371 um2, input device 70 um2 | mismatch bench's threshold_untrimmed_fc: sigma 0.193 fC over 20 samples (stretch row threshold_sigma_untrimmed, 0.3 fC) |
-| R11 | the benches' budgets and CI's 30 minutes | .ci/run prints its wall time; the staircase benches stop the clock after the search, the transient decks use KLU, the start-up bench takes steps of up to 500 ns (docs/failures.md, Benches) | CI 21 min 53 s on an 8-core machine: 1132 s in the spec check of figtoa.toml, 148 s in that of figtoa_crossings.toml. The CI of the release before took 1839 s where CI runs. CI (2 cores): 29 min 47 s on two cores, 3,197 single-thread seconds (E3) |
+| R11 | the benches' budgets and CI's 30 minutes | .ci/run prints its wall time; the staircase benches stop the clock after the search, the transient decks use KLU, the start-up bench takes steps of up to 500 ns (docs/failures.md, Benches) | CI 21 min 53 s on an 8-core machine: 1132 s in the spec check of figtoa.toml, 148 s in that of figtoa_crossings.toml. The CI of the release before took 1839 s where CI runs. CI (2 cores): 28 min 13 s on two cores, 3,067 single-thread seconds (E3) |
 | C1 | single-sample decisions under baseline noise give false err | logic bench: 1000 searches at random baseline positions with noise band-limited as the circuit's; row `search_noise` (at most 10 of 1000) | with the plan's logic (one sample, confirmation at c0 - 1 and c0) 77 of 200 searches raised a false err at 3 mV (first run, copies outside the project); now 5 of 1000 end more than one step off and none raises a false err at 9.6 mV |
 | D1 | the search was tested against a third of the circuit's noise | logic bench at 9.6 mV rms, the first-cut circuit's worst .noise of gout - ref over 20 corners (9.54 mV), band-limited as that circuit's (150 to 560 MHz), 6.3 mV step, 2.5 mV hysteresis, row search_noise; the noise bench prints this release's own figure, noise_circuit_mv | confirmations moved two steps out, max(c0 - 3, 0) and c0 + 2: 0 false err and 5 searches more than one step off in 1000 (search_noise_misses = 5); the old codes gave 54 in 2000. This release's circuit noise: 5.50 mV at tt, 4.57 to 6.26 mV over the corners (CI), 6.26 mV worst of the 20 (crossed scan, ss_hot), so the logic bench's case is the harsher |
 | D2 | at crossed corners the threshold neared its upper limit | row threshold_margin (2.3 to 3.7 fC) at the four corners; row threshold_crossed at x_fs_hot_rl; the crossed scan of the threshold bench | cause: the DAC's step Ilsb x R_D followed Iref x R_D of the constant-gm core; fix: the DAC's units hang from vbr, VDD/5 over Rx (res_high_po, as R_D), so the step is VDD/5 x R_D/(8 Rx). Threshold 2.70 to 3.35 fC over the four corners, 3.20 fC at x_fs_hot_rl (CI); 2.70 (ss_hot, fs 85 C high-ohmic) to 3.35 fC (ff_cold, sf -20 C low-ohmic) over the 16 crossings (crossed scan), against 2.9 to 4.1 fC before; 2.85 to 3.30 fC over 20 mismatch samples |
@@ -75,7 +77,7 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 
 | E1 | the trim leaves a threshold spread that the search cannot see | mismatch bench: after the search, a sweep of 13 codes around each sample's own toggle code (toggle target and error, row toggle_mismatch), the DAC's step over the trim's 15 codes, the chain's gain at 3.6 fC and the TIA's part of it; docs/trim_spread.py splits the spread into toggle error, step, gain, the comparator's term D (hysteresis and dynamic, with the quantization, which is uniform over one step) and the staircase's rounding; scratch .op of the gain stage per sample and per-device offsets at tt (docs/failures.md) | before (tt before and after, the 20 CI samples of 265446f): 2.80 to 3.40 fC, sigma 0.139 fC; gain 0.092 fC (gain 3.05 % sigma: gain stage 2.30 %, TIA 1.23 %), quantization 0.047, D 0.042, toggle error 0.038 (one sample one code low), step 0.035, staircase 0.014. Largest term fixed: the gain stage's current (4.9 % sigma, d ln gain / d ln I = 0.43) from its tracking chain's small devices; four times their area and current. CI (2 cores): 2.80 to 3.25 fC, sigma 0.121 fC; toggle error 0 in all 20; gain 0.073 fC (2.42 %: gain stage 1.36 %, TIA 1.23 %), quantization 0.047, D 0.033, step 0.037, staircase 0.014; D is 16.4 mV (0.48 fC) on average. Row threshold_mismatch_margin (2.7 to 3.3 fC) met; a second seed set (`--seed 2`): 2.85 to 3.20 fC, sigma 0.092. What is left of the gain stage's current follows Iref of figtoa_bias (corr 0.91), the next term to take |
 | E2 | parasitics that the schematics leave out | estimated elements in figtoa_tia and figtoa_gain: MIM bottom plates on signal nodes (Magic's met3 figures; XCC turned over, its 25 fF on the TIA's output; Cls's 17 fF on o1; XCN's 1.9 fF on g and gr alike) and the isolated p-wells' junctions (a local model of the kit's pw2dn without its series resistance: 78 fF on out, 13 on o1, 14 on r1, 12 each on g, gr and the tap); the gain stage's deep n-wells on a filtered vdd; rows rerun | `signoff sim signoff/figtoa.toml loop supply large jitter --corner tt` on the cells before and after: phase margin 77.2 -> 75.1 deg (6 pF), 70.4 -> 67.2 (3.4 pF); supply_peak 1.81 -> 2.11 mV with the deep n-wells on vdd, 1.84 mV on the filtered rail; large_charge 16.6 -> 16.7 ps; jitter 20.6 -> 20.5 ps. CI (2 cores): phase margin >= 73.5 deg (ss_cold; 64.5 deg at 3.4 pF), supply_peak <= 2.15 mV (2.48 mV at x_fs_hot_rl), jitter 16.3 to 25.4 ps, large_charge 11.0 to 17.6 ps |
-| E3 | CI fits an 8-core machine only | burst and pair start settled at the trim code (benches/lib/settled.inc), records as long as the rows need, steps of at most 5 ns where the search runs, the noise source held 400 ps; configurations one after another with all cores; .ci/run prints the simulations' single-thread seconds (.ci/sim_seconds.py); each bench's figure at tt before and after (README, "Benches before and after") | tt before and after: every figure the same except burst's ToT (tot_step_min 0.351 -> 0.319 ns) and pair's shift (6.4 -> 4.5 ps), where the ramp benches' 1 ns steps had put ToAs about 10 ps and ToTs up to 40 ps off records in 50 and 10 ps steps; benches at tt 749 -> 404 s. CI (2 cores): exit 0 in 29 min 47 s, 3,197 single-thread seconds |
+| E3 | CI fits an 8-core machine only | burst and pair start settled at the trim code (benches/lib/settled.inc), records as long as the rows need, steps of at most 5 ns where the search runs, the noise source held 400 ps; configurations one after another with all cores; .ci/run prints the simulations' single-thread seconds (.ci/sim_seconds.py); each bench's figure at tt before and after (README, "Benches before and after") | tt before and after: every figure the same except burst's ToT (tot_step_min 0.351 -> 0.319 ns) and pair's shift (6.4 -> 4.5 ps), where the ramp benches' 1 ns steps had put ToAs about 10 ps and ToTs up to 40 ps off records in 50 and 10 ps steps; benches at tt 749 -> 404 s. CI (2 cores): exit 0 in 28 min 13 s, 3,067 single-thread seconds |
 | E4 | a large charge at the worst crossing missed by 0.7 ps | fourth attempt, a circuit change: R_X of the gain stage's Widlar 240 -> 256 um (I_F ~5 % lower, less charge stored on the coupling while g swings); row large_charge_crossed | CI (2 cores): 29.5 ps at x_fs_hot_rl (limit 30), off the pending list; large_charge 11.0 to 17.6 ps at the locked corners; the high-pass tau 379 ns at ss_cold (8 tau 3.03 us against the logic's 3.2 us), scratch .ac |
 | E5 | the layout is one script for every cell | not done in this round: it belongs with the next drawn blocks (the bias, TIA and gain stage), when layout/figtoa_layout.py is split into a file of primitives and one file per cell and the split is shown to give the same GDS (LVS, DRC, extraction unchanged) | open, with the drawing of the next blocks |
 | E6 | the input quad has no guard ring and shares its vss tap rail with the output inverters | not done in this round: it belongs with the next drawn blocks and the two-channel crosstalk bench, which is what would show it (a capacitance-only extraction cannot) | open, with the drawing of the next blocks and the second channel |
