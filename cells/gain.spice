@@ -13,7 +13,7 @@
 *             20 uA), vcn NMOS cascode gate (~vbn + 0.3 V)
 *
 * Budget (typical): gain 4-6 at every corner, ~35 mV/fC at 7 mV/fC from the TIA
-*   (8 fC -> ~280 mV); 0.3 mA + 0.3 mA replica; high-pass tau >= 200 ns (and
+*   (8 fC -> ~280 mV); 0.3 mA + 0.3 mA replica (+ 0.16 mA of tracking chain, E1); high-pass tau >= 200 ns (and
 *   <= 400 ns at every corner, so 8 tau fit in the logic's 3.2 us wait); bandwidth
 *   >= 500 MHz into ~120 fF; undershoot after 8 fC <= 2 mV at out (R9); input device
 *   >= 60 um2 and R_D >= 350 um2 (R10); stage current set by Iref, not Vth or VDD (R6);
@@ -56,7 +56,8 @@
 *   0.99 on purpose: the divider passes a*dVgs(T) of the diode to the gate while M1
 *   needs all of it, and a ratio of 0.967 (first cut) left a +/-7 % drift of
 *   I(M1)/I(MT) from -20 to 85 C; at 0.99 it is +/-3.5 %. RT (~0.6 kOhm) was trimmed in
-*   simulation for 0.257 mA at tt with the bias element's 0.43 uA flowing into the
+*   simulation for 0.257 mA at tt with the bias element's 0.43 uA (0.41 uA since R_X
+*   was lengthened, below: M1 256.8 -> 256.6 uA, scratch .op) flowing into the
 *   tap (below). The stage current then follows Iref (-12 %/+13 % from -20 to 85 C
 *   in figtoa_bias) and not Vth or VDD. The divider draws ~2.5 uA.
 * - Matching of that chain (design review E1): it sets M1's current, and M1's current
@@ -229,7 +230,7 @@ XMN0d pm  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps
 XMP0 pm   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ lvt diode at 4 x 20 uA (the current density of figtoa_bias's): leaves MN0 ~0.8 V of Vds at 1.71 V; 128 um2, 0.85 mV sigma
 XMP1 trk  pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=129.16 ps=129.16 $ 1:1, ~80 uA into trk (L=2 for output resistance); 128 um2
 XMT  trk  trk st  vss sky130_fd_pr__nfet_01v8 w=50 l=0.35 ad=14.5 as=14.5 pd=101.16 ps=101.16 $ 1/4 copy of M1, diode-connected: the tracking node; 17.5 um2 (12.5/0.35, 1/16, moved M1's current 0.9 %/mV at 1.95 mV sigma)
-XRT  st   vss vss sky130_fd_pr__res_high_po w=4 l=5.3                                   $ ~0.6 kOhm ~ 4 x Rs (as MT is M1/4): trims M1 to 0.257 mA at tt with XNB's 0.43 uA into the tap
+XRT  st   vss vss sky130_fd_pr__res_high_po w=4 l=5.3                                   $ ~0.6 kOhm ~ 4 x Rs (as MT is M1/4): trims M1 to 0.257 mA at tt with XNB's 0.43 uA (now 0.41) into the tap
 XRDT trk  tap vss sky130_fd_pr__res_high_po w=0.35 l=2                                  $ divider top, ~3 kOhm
 XRDB tap  vss vss sky130_fd_pr__res_high_po w=0.35 l=290                                $ divider bottom, ~290 kOhm: ratio 0.990, ~2.5 uA
 XCTP tap  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                      $ 0.97 pF on the tap: filters trk and the divider (~20 MHz)
@@ -241,7 +242,7 @@ DPWB tap vdnw pwdn area=24.2 pj=20.4                                            
 XPI  wa   pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~0.54 uA from pm into the Widlar's diode
 XMWA wa   wa  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Widlar diode, weak inversion
 XMWB wd   wa  ws  vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16x: I_F*R_X = n*Vt*ln(16*I/I_F) ~0.1 V, so I_F moves ~16 % for Iref's 60 %
-XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=256                                $ R_X ~0.23 MOhm: sets I_F ~0.41 uA, tau ~294 ns at tt (379 ns at ss_cold); 240 um left the large charge 0.7 ps over at the worst crossing (E4)
+XRX  ws   vss vss sky130_fd_pr__res_high_po w=0.35 l=256                                $ R_X ~0.23 MOhm: sets I_F ~0.41 uA (scratch .op: 0.410 uA), tau ~294 ns at tt (379 ns at ss_cold); 240 um left the large charge 0.7 ps over at the worst crossing (E4)
 XPD  wd   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode of I_F
 XPB  vb   wd  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, I_F into XNB; keeps ~0.5 V at vb ~1.25 V at 1.71 V
 XCB  vb   vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                        $ 0.1 pF: holds vb against XSW's switching

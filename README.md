@@ -245,7 +245,12 @@ steps: the same burst in steps of at most 50 ps gives 0.345 ns (its 20 fC
 ToT 3.047 ns; 3.087 ns before, 3.051 after), and the pair's lone pulse came
 at 1.8438 ns in the ramp bench against 1.8333 ns in 10 ps steps (the large
 bench's lone pulse, the same figure). The start-up and loop benches lost
-only the kit's path (startup) or nothing (loop).
+only the kit's path (startup) or nothing (loop). The after-figures are those
+of the benches of 93ef7f2 (burst, pair, jitter, large, supply, noise,
+mismatch) and of copies of the channel and threshold decks with only the
+step limit changed; the threshold and mismatch decks then took the 13-code
+sweep around the search's own code (18 to 30 at tt, the codes swept before)
+and were not rerun on the old cells.
 
 ### What this round's circuit changes moved
 

@@ -409,9 +409,11 @@ is named; those decks are not kept in the project.
   benches/lib/settled.inc), steps of at most 5 ns where the search runs
   (the same codes and thresholds), the jitter record 5 ns, the noise source
   held 400 ps; `make signoff` runs the configurations one after another,
-  each with all the cores. At tt the benches of figtoa.toml took 404 s
-  against 749 s, a mismatch sample about 85 s against 110 s (`signoff sim
-  ... --corner tt` on an 8-core machine with other runs beside them).
+  each with all the cores. At tt the ten corner benches of figtoa.toml took
+  404 s against 749 s (one `signoff sim signoff/figtoa.toml ... --corner tt
+  -j 8` each, of 265446f and of this round's cells and benches), a mismatch
+  sample about 85 s against 110 s (`signoff sim ... mismatch --samples 20`),
+  on an 8-core machine with other runs beside them.
 - **A settled burst bench in 1 ns steps put ToA 90 ps and ToT 0.5 ns off.**
   With the search's clock gone, nothing forced small steps near the pulses
   of a 660 ns record; the clock's edges had done that in the ramp benches

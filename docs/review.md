@@ -77,7 +77,7 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 
 | E1 | the trim leaves a threshold spread that the search cannot see | mismatch bench: after the search, a sweep of 13 codes around each sample's own toggle code (toggle target and error, row toggle_mismatch), the DAC's step over the trim's 15 codes, the chain's gain at 3.6 fC and the TIA's part of it; docs/trim_spread.py splits the spread into toggle error, step, gain, the comparator's term D (hysteresis and dynamic, with the quantization, which is uniform over one step) and the staircase's rounding; scratch .op of the gain stage per sample and per-device offsets at tt (docs/failures.md) | before (tt before and after, the 20 CI samples of 265446f): 2.80 to 3.40 fC, sigma 0.139 fC; gain 0.092 fC (gain 3.05 % sigma: gain stage 2.30 %, TIA 1.23 %), quantization 0.047, D 0.042, toggle error 0.038 (one sample one code low), step 0.035, staircase 0.014. Largest term fixed: the gain stage's current (4.9 % sigma, d ln gain / d ln I = 0.43) from its tracking chain's small devices; four times their area and current. CI (2 cores): 2.80 to 3.25 fC, sigma 0.121 fC; toggle error 0 in all 20; gain 0.073 fC (2.42 %: gain stage 1.36 %, TIA 1.23 %), quantization 0.047, D 0.033, step 0.037, staircase 0.014; D is 16.4 mV (0.48 fC) on average. Row threshold_mismatch_margin (2.7 to 3.3 fC) met; a second seed set (`--seed 2`): 2.85 to 3.20 fC, sigma 0.092. What is left of the gain stage's current follows Iref of figtoa_bias (corr 0.91), the next term to take |
 | E2 | parasitics that the schematics leave out | estimated elements in figtoa_tia and figtoa_gain: MIM bottom plates on signal nodes (Magic's met3 figures; XCC turned over, its 25 fF on the TIA's output; Cls's 17 fF on o1; XCN's 1.9 fF on g and gr alike) and the isolated p-wells' junctions (a local model of the kit's pw2dn without its series resistance: 78 fF on out, 13 on o1, 14 on r1, 12 each on g, gr and the tap); the gain stage's deep n-wells on a filtered vdd; rows rerun | `signoff sim signoff/figtoa.toml loop supply large jitter --corner tt` on the cells before and after: phase margin 77.2 -> 75.1 deg (6 pF), 70.4 -> 67.2 (3.4 pF); supply_peak 1.81 -> 2.11 mV with the deep n-wells on vdd, 1.84 mV on the filtered rail; large_charge 16.6 -> 16.7 ps; jitter 20.6 -> 20.5 ps. CI (2 cores): phase margin >= 73.5 deg (ss_cold; 64.5 deg at 3.4 pF), supply_peak <= 2.15 mV (2.48 mV at x_fs_hot_rl), jitter 16.3 to 25.4 ps, large_charge 11.0 to 17.6 ps |
-| E3 | CI fits an 8-core machine only | burst and pair start settled at the trim code (benches/lib/settled.inc), records as long as the rows need, steps of at most 5 ns where the search runs, the noise source held 400 ps; configurations one after another with all cores; .ci/run prints the simulations' single-thread seconds (.ci/sim_seconds.py); each bench's figure at tt before and after (README, "Benches before and after") | tt before and after: every figure the same except burst's ToT (tot_step_min 0.351 -> 0.319 ns) and pair's shift (6.4 -> 4.5 ps), where the ramp benches' 1 ns steps had put ToAs about 10 ps and ToTs up to 40 ps off records in 50 and 10 ps steps; benches at tt 749 -> 404 s. CI (2 cores): exit 0 in 28 min 13 s, 3,067 single-thread seconds |
+| E3 | CI fits an 8-core machine only | burst and pair start settled at the trim code (benches/lib/settled.inc), records as long as the rows need, steps of at most 5 ns where the search runs, the noise source held 400 ps; configurations one after another with all cores; .ci/run prints the simulations' single-thread seconds (.ci/sim_seconds.py); each bench's figure at tt before and after (README, "Benches before and after") | tt before and after: every figure the same except burst's ToT (tot_step_min 0.351 -> 0.319 ns) and pair's shift (6.4 -> 4.5 ps), where the ramp benches' 1 ns steps had put ToAs about 10 ps and ToTs up to 40 ps off records in 50 and 10 ps steps; benches at tt 749 -> 404 s (all ten in one `signoff sim signoff/figtoa.toml ... --corner tt -j 8`, 265446f's against this round's cells and benches). CI (2 cores): exit 0 in 28 min 13 s, 3,067 single-thread seconds |
 | E4 | a large charge at the worst crossing missed by 0.7 ps | fourth attempt, a circuit change: R_X of the gain stage's Widlar 240 -> 256 um (I_F ~5 % lower, less charge stored on the coupling while g swings); row large_charge_crossed | CI (2 cores): 29.5 ps at x_fs_hot_rl (limit 30), off the pending list; large_charge 11.0 to 17.6 ps at the locked corners; the high-pass tau 379 ns at ss_cold (8 tau 3.03 us against the logic's 3.2 us), scratch .ac |
 | E5 | the layout is one script for every cell | not done in this round: it belongs with the next drawn blocks (the bias, TIA and gain stage), when layout/figtoa_layout.py is split into a file of primitives and one file per cell and the split is shown to give the same GDS (LVS, DRC, extraction unchanged) | open, with the drawing of the next blocks |
 | E6 | the input quad has no guard ring and shares its vss tap rail with the output inverters | not done in this round: it belongs with the next drawn blocks and the two-channel crosstalk bench, which is what would show it (a capacitance-only extraction cannot) | open, with the drawing of the next blocks and the second channel |
