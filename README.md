@@ -42,7 +42,7 @@ figtoa_disc.toml 238 (its block deck and the circuit fault's reruns).
 figtoa.toml's spec check took 1,364 s of the wall time. An earlier run of
 the same command on 8d17a2a (the same cells but for two junction
 perimeters in figtoa_gain) took 29 min 47 s and 3,197 s, with the same
-figures to the fifth digit. Commits after 1b1a2c6 change documents only.
+figures to the fifth digit. Commits after 1b1a2c6 change documents and comments only.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
