@@ -3,7 +3,9 @@
 // With no sensor signal, a binary search over the 6-bit threshold DAC finds the
 // toggle code c0: the lowest code at which the discriminator stops firing on
 // the baseline when the code steps up from 0. The channel is then set to
-// c0 + N3, N3 being the code count for 3 fC at the typical corner.
+// c0 + n3, n3 being the code count above the toggle point: 15 for 3 fC at the
+// typical corner, the default that the IP's top ties (figtoa_cal_cosim); a
+// chip's register bank above the IP may set it, and so step the threshold.
 //
 // Ports
 //   clk       40 MHz logic clock
@@ -12,11 +14,16 @@
 //   hit       discriminator output, asynchronous: two flip-flops bring it in
 //   override  puts code_in on the DAC (code sweeps, manual trim)
 //   code_in   DAC code while override is high
+//   n3        codes above the toggle code c0 for the threshold (15: 3 fC at typical).
+//             Read during the search (its range check) and at every clock once
+//             done: a new n3 moves the code without a new search
 //   code      DAC code d[5:0] (code_in under override, else the search's code)
 //   done      the search has ended (with or without err)
 //   err       the search failed: code 0 did not fire, code 63 still fired,
-//             c0 + N3 > 63, or a confirmation disagreed; code is then 63
-//             (highest threshold: the channel stays quiet)
+//             c0 + n3 > 63 when the register was final, or a confirmation
+//             disagreed; code is then 63 (highest threshold: the channel stays
+//             quiet) until the next start. Once done, an n3 with c0 + n3 > 63
+//             also gives err and code 63, for as long as it is set
 //
 // Sequence (each step is counted in clocks, never in time):
 //   1. SETTLE: wait T_SETTLE clocks after reset or start so the AC coupling of
@@ -34,8 +41,8 @@
 //      toggle point when noise has put c0 itself one code off; nearer codes
 //      (c0 - 2 and c0 + 1) raised a false err in 2 to 3% of searches at the
 //      circuit's baseline noise (design review D1). c0 + 2 saturates at 63,
-//      which only an N3 below 2 can reach.
-//   4. DONE: code = c0 + N3, done = 1.
+//      which only an n3 below 2 can reach.
+//   4. DONE: code = c0 + n3, done = 1; c0 is kept, and code follows n3.
 //
 // Majority over N_VOTE samples: the circuit's baseline noise at the
 // discriminator's input (.noise of gout - ref at the toggle code, noise bench)
@@ -50,7 +57,6 @@
 // two steps out, rarely disagree (logic bench: search_noise).
 `timescale 1ns/1ps
 module figtoa_cal #(
-    parameter int N3       = 15,   // codes for 3 fC at typical (15 steps of 0.18 fC + offsets, see the datasheet)
     parameter int T_SETTLE = 128,  // clocks after reset: 3.2 us at 40 MHz
     parameter int T_ZERO   = 2,    // clocks at code 0 before each trial
     parameter int T_HOLD   = 4,    // clocks for the DAC and the comparator to settle on the trial code
@@ -62,6 +68,7 @@ module figtoa_cal #(
     input  logic       hit,
     input  logic       override,
     input  logic [5:0] code_in,
+    input  logic [5:0] n3,
     output logic [5:0] code,
     output logic       done,
     output logic       err
@@ -80,7 +87,8 @@ module figtoa_cal #(
     logic [5:0]      trial;       // code applied during HOLD and VOTE
     logic [5:0]      cal_code;    // code the search puts on the DAC
     logic            hit_m, hit_s;  // two-flip-flop synchroniser of hit
-    logic            failed;
+    logic            failed;      // a confirmation disagreed
+    logic            search_err;  // the search ended with err: code 63 until start
 
     // c0 = register + 1, one bit wider so that 63 + 1 is seen
     logic [6:0] c0;
@@ -90,7 +98,7 @@ module figtoa_cal #(
     always_comb begin
         case (bit_i)
             3'd6:    trial = (c0 >= 7'd3) ? 6'(c0 - 7'd3) : 6'd0;   // confirm low: must fire
-            3'd7:    trial = (c0 <= 7'd61) ? 6'(c0 + 7'd2) : 6'd63; // confirm high: must not fire (saturates for N3 < 2)
+            3'd7:    trial = (c0 <= 7'd61) ? 6'(c0 + 7'd2) : 6'd63; // confirm high: must not fire (saturates for n3 < 2)
             default: trial = reg_q | (6'd1 << bit_i);                // search trial
         endcase
     end
@@ -118,6 +126,7 @@ module figtoa_cal #(
             bit_i    <= 3'd5;
             cal_code <= 6'd0;
             failed   <= 1'b0;
+            search_err <= 1'b0;
             done     <= 1'b0;
             err      <= 1'b0;
         end else if (start) begin
@@ -127,6 +136,7 @@ module figtoa_cal #(
             bit_i    <= 3'd5;
             cal_code <= 6'd0;
             failed   <= 1'b0;
+            search_err <= 1'b0;
             done     <= 1'b0;
             err      <= 1'b0;
         end else begin
@@ -171,10 +181,14 @@ module figtoa_cal #(
                                 state <= DONE;
                                 done  <= 1'b1;
                                 if (majority || failed) begin
+                                    err        <= 1'b1;
+                                    search_err <= 1'b1;
+                                    cal_code   <= 6'd63;
+                                end else if (c0 + 7'(n3) > 7'd63) begin
                                     err      <= 1'b1;
                                     cal_code <= 6'd63;
                                 end else begin
-                                    cal_code <= 6'(c0 + 7'(N3));
+                                    cal_code <= 6'(c0 + 7'(n3));
                                 end
                             end
                             default: begin
@@ -183,18 +197,30 @@ module figtoa_cal #(
                                     // register final: check the range before confirming
                                     // (c0 uses the register as it is after this clock)
                                     bit_i <= 3'd6;
-                                    if (( {1'b0, (majority ? trial : reg_q)} + 7'd1 + 7'(N3)) > 7'd63) begin
-                                        state    <= DONE;
-                                        done     <= 1'b1;
-                                        err      <= 1'b1;
-                                        cal_code <= 6'd63;
+                                    if (( {1'b0, (majority ? trial : reg_q)} + 7'd1 + 7'(n3)) > 7'd63) begin
+                                        state      <= DONE;
+                                        done       <= 1'b1;
+                                        err        <= 1'b1;
+                                        search_err <= 1'b1;
+                                        cal_code   <= 6'd63;
                                     end
                                 end else bit_i <= bit_i - 1'b1;
                             end
                         endcase
                     end
                 end
-                DONE: ;
+                DONE: begin
+                    // the threshold follows n3 (the register bank may step it)
+                    if (!search_err) begin
+                        if (c0 + 7'(n3) > 7'd63) begin
+                            err      <= 1'b1;
+                            cal_code <= 6'd63;
+                        end else begin
+                            err      <= 1'b0;
+                            cal_code <= 6'(c0 + 7'(n3));
+                        end
+                    end
+                end
                 default: state <= SETTLE;
             endcase
         end

@@ -76,7 +76,8 @@ module figtoa_cal_tb;
     logic [5:0] code;
     logic done, err;
 
-    figtoa_cal #(.N3(N3)) dut (.*);
+    logic [5:0] n3 = 6'(N3);           // the IP's default
+    figtoa_cal dut (.*);
 
     always #12.5 clk = ~clk;           // 40 MHz
 

@@ -60,7 +60,8 @@ endmodule
 //   in_vec  = {clk, rst_n, start, hit, go, fix}
 //   out_vec = {done, err, code[5:0], override}
 module figtoa_cal_sweep_cosim #(
-    parameter int N3   = 15,
+    parameter int N3   = 15,     // the IP's default n3
+
     parameter int SPAN = 6,
     parameter int FIX  = 39
 ) (
@@ -92,6 +93,7 @@ module figtoa_cal_sweep_cosim #(
         .hit      (in_vec[2]),
         .override (override),
         .code_in  (code_in),
+        .n3       (6'(N3)),
         .code     (code),
         .done     (done),
         .err      (err)
