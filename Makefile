@@ -1,7 +1,8 @@
 # figtoa: build, simulate and sign off.
 #   make sim     the whole channel at typical: hits, ToA, ToT, trim code, power
 #   make check   everything from source: logic, tests, then `signoff run` on each configuration
-#   make logic-bench   the calibration logic's self-checking Icarus bench and reset test
+#   make logic-bench   the calibration logic's self-checking Icarus benches (alone, and on the model's channel) and reset test
+#   make model-params  the real-number model's parameters at each corner (model/params/, committed)
 #   make layout  the drawn cells' GDS (klayout.db script layout/figtoa_layout.py) into build/layout
 SHELL    := /bin/bash
 PYTHON   ?= python3
@@ -12,7 +13,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean
+.PHONY: all rtl layout extracted layout-png logic-bench model-params test sim check signoff clean
 
 all: rtl
 
@@ -30,7 +31,7 @@ build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s figtoa_cal_sweep_cosim -o $@ $^
 
-rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep
+rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep build/rtl/logic_tb
 
 # the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
 LAYOUT_CELLS ?= figtoa_disc,figtoa_dac
@@ -49,15 +50,41 @@ extracted: layout
 layout-png:
 	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS) --png docs
 
-# prints rtl_failures, reset_unknown_outputs and search_noise_misses; fails if the bench did not finish
-logic-bench: build/rtl/cal_tb
+build/rtl/logic_tb: $(RTL) model/figtoa_model.sv tb/figtoa_logic_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+# the parameter set with the largest noise of model/params/ (the worst corner
+# for the search): the set that the bench around the model reads
+WORST_PARAMS = $(shell awk '$$1 == "noise_mv" {print $$2, FILENAME}' model/params/*.txt 2>/dev/null | sort -g | tail -1 | cut -d' ' -f2)
+
+# the logic's two Icarus benches: figtoa_cal_tb (behavioural comparator; prints
+# rtl_failures, reset_unknown_outputs, search_noise_misses) and figtoa_logic_tb
+# (the logic on the real-number model's channel; prints failures); fails if
+# either did not finish or printed less
+logic-bench: build/rtl/cal_tb build/rtl/logic_tb
+	@test -n "$(WORST_PARAMS)" || { echo "logic-bench: no parameter set in model/params (make model-params)" >&2; exit 1; }
 	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log; rc=$$?; \
+	  $(VVP) -n build/rtl/logic_tb +params=$(WORST_PARAMS) > build/rtl/logic_tb.log; rc2=$$?; \
 	  grep -E '^(ok|FAIL|miss|noise|reset test)' build/rtl/cal_tb.log >&2; \
+	  grep -E '^(parameters|FAIL|miss|noise)' build/rtl/logic_tb.log >&2; \
 	  grep -E '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log; \
-	  test $$rc -eq 0 && test $$(grep -cE '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log) -eq 3
+	  grep -E '^failures = ' build/rtl/logic_tb.log; \
+	  test $$rc -eq 0 && test $$rc2 -eq 0 && \
+	  test $$(grep -cE '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log) -eq 3 && \
+	  test $$(grep -cE '^failures = ' build/rtl/logic_tb.log) -eq 1
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the model's parameter sets at the specification's corners, committed in
+# model/params/ for the logic's bench around the model (which has no corner);
+# the model bench's params_drift_pct shows a set older than the circuit
+MODEL_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+model-params: rtl layout extracted
+	rm -rf build/model_params
+	signoff sim signoff/figtoa.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model_params
+	$(PYTHON) model/collect_params.py build/model_params model/params
 
 sim: rtl layout extracted
 	signoff sim signoff/figtoa.toml channel --corner tt
