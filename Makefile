@@ -3,6 +3,7 @@
 #   make check   everything from source: logic, tests, then `signoff run` on each configuration
 #   make logic-bench   the calibration logic's self-checking Icarus bench and reset test
 #   make layout  the drawn cells' GDS (klayout.db script layout/figtoa_layout.py) into build/layout
+#   make flow    the calibration logic through the stock OpenROAD flow (sky130hd, 40 MHz) into build/flow
 SHELL    := /bin/bash
 PYTHON   ?= python3
 IVERILOG ?= iverilog
@@ -12,7 +13,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean
+.PHONY: all rtl layout extracted layout-png logic-bench flow test sim check signoff clean
 
 all: rtl
 
@@ -55,6 +56,11 @@ logic-bench: build/rtl/cal_tb
 	  grep -E '^(ok|FAIL|miss|noise|reset test)' build/rtl/cal_tb.log >&2; \
 	  grep -E '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log; \
 	  test $$rc -eq 0 && test $$(grep -cE '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log) -eq 3
+
+# prints route_drc_violations, antenna_violations and the derated setup and hold
+# slack at the slow and the fast corner; fails if any step or figure fails
+flow:
+	bash flow/run.sh build/flow
 
 test:
 	$(PYTHON) -m pytest -q tests
