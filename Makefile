@@ -4,6 +4,7 @@
 #   make logic-bench   the calibration logic's self-checking Icarus benches (alone, and on the model's channel) and reset test
 #   make model-params  the real-number model's parameters at each corner (model/params/, committed)
 #   make layout  the drawn cells' GDS (klayout.db script layout/figtoa_layout.py) into build/layout
+#   make flow    the calibration logic through the stock OpenROAD flow (sky130hd, 40 MHz) into build/flow
 SHELL    := /bin/bash
 PYTHON   ?= python3
 IVERILOG ?= iverilog
@@ -13,7 +14,7 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench model-params test sim check signoff clean
+.PHONY: all rtl layout extracted layout-png logic-bench model-params flow test sim check signoff clean
 
 all: rtl
 
@@ -73,6 +74,11 @@ logic-bench: build/rtl/cal_tb build/rtl/logic_tb
 	  test $$rc -eq 0 && test $$rc2 -eq 0 && \
 	  test $$(grep -cE '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log) -eq 3 && \
 	  test $$(grep -cE '^failures = ' build/rtl/logic_tb.log) -eq 1
+
+# prints route_drc_violations, antenna_violations and the derated setup and hold
+# slack at the slow and the fast corner; fails if any step or figure fails
+flow:
+	bash flow/run.sh build/flow
 
 test:
 	$(PYTHON) -m pytest -q tests
