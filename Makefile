@@ -6,7 +6,12 @@
 #   make layout  the drawn cells' GDS (klayout.db script layout/figtoa_layout.py) into build/layout
 #   make flow    the calibration logic through the stock OpenROAD flow (sky130hd, 40 MHz) into build/flow
 SHELL    := /bin/bash
-PYTHON   ?= python3
+# Python's tools (numpy, pytest, klayout, matplotlib) in a venv inside build/,
+# made by the first target that needs it, so that an empty HOME serves; every
+# recipe, and every bench's post script under signoff, finds it first on PATH
+VENV     := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON   := python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
 export TMPDIR ?= /tmp
@@ -14,9 +19,15 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench model-params flow test sim check signoff clean
+.PHONY: all venv rtl layout extracted layout-png logic-bench model-params flow test sim check signoff clean
 
 all: rtl
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest klayout matplotlib
+	touch $@
+venv: $(VENV)/.done
 
 # d_cosim image of the logic (Icarus, loaded by ngspice's ivlng)
 build/rtl/cal: $(RTL) rtl/figtoa_cal_cosim.sv
@@ -36,7 +47,7 @@ rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep build/rtl/logic_tb
 
 # the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
 LAYOUT_CELLS ?= figtoa_disc,figtoa_dac
-layout:
+layout: venv
 	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS)
 
 # their extraction (Magic, through signoff), less the dummy transistors, for the
@@ -48,7 +59,7 @@ extracted: layout
 	$(PYTHON) layout/reduce_extracted.py build/extracted/figtoa_dac.spice build/extracted/figtoa_dac.reduced.spice
 
 # the layouts' pictures in docs/ (committed)
-layout-png:
+layout-png: venv
 	$(PYTHON) layout/figtoa_layout.py build/layout --only $(LAYOUT_CELLS) --png docs
 
 build/rtl/logic_tb: $(RTL) model/figtoa_model.sv tb/figtoa_logic_tb.sv
@@ -65,8 +76,9 @@ WORST_PARAMS = $(shell awk '$$1 == "noise_mv" {print $$2, FILENAME}' model/param
 # either did not finish or printed less
 logic-bench: build/rtl/cal_tb build/rtl/logic_tb
 	@test -n "$(WORST_PARAMS)" || { echo "logic-bench: no parameter set in model/params (make model-params)" >&2; exit 1; }
-	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log; rc=$$?; \
+	@$(VVP) -n build/rtl/cal_tb > build/rtl/cal_tb.log & p1=$$!; \
 	  $(VVP) -n build/rtl/logic_tb +params=$(WORST_PARAMS) > build/rtl/logic_tb.log; rc2=$$?; \
+	  wait $$p1; rc=$$?; \
 	  grep -E '^(ok|FAIL|miss|noise|reset test)' build/rtl/cal_tb.log >&2; \
 	  grep -E '^(parameters|FAIL|miss|noise)' build/rtl/logic_tb.log >&2; \
 	  grep -E '^(rtl_failures|reset_unknown_outputs|search_noise_misses) = ' build/rtl/cal_tb.log; \
@@ -80,7 +92,7 @@ logic-bench: build/rtl/cal_tb build/rtl/logic_tb
 flow:
 	bash flow/run.sh build/flow
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 # the model's parameter sets at the specification's corners, committed in
@@ -89,7 +101,10 @@ test:
 MODEL_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 model-params: rtl layout extracted
 	rm -rf build/model_params
-	signoff sim signoff/figtoa.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model_params
+	@# the row model_params_current can't be measured before the sets exist, so the
+	@# sim's verdict is not the test: collect_params.py fails on any corner that
+	@# wrote no parameter set
+	-signoff sim signoff/figtoa.toml model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model_params
 	$(PYTHON) model/collect_params.py build/model_params model/params
 
 sim: rtl layout extracted

@@ -12,15 +12,20 @@ netlist:
             code, and the .noise of gout - ref at the toggle code
   disc.sp   figtoa_bias and copies of figtoa_disc, inputs as the channel
             presents them: trip points on a slow triangle, and the delay
-            against overdrive on the model chain's own pulses for six charges
+            against overdrive on the model chain's own pulses for six charges,
+            chosen so that their peaks stand 30 to 480 mV above the trim
+            code's threshold (so a chain of other gain still gets them)
   toa.sp    the whole IP at the trim code: the transistors' ToA and ToT at 6,
             8, 10, 12, 15 and 20 fC, the figures the model is compared with
 Fits (each against one block simulation, none against toa.sp):
   chain  gain, TAU_A, TAU_B, T_D: least squares of the model's response to
          1 fC against the transistors', up to just past the peak; V_C: the
-         same on the 30 fC response's leading edge (up to half its peak)
+         same on the 30 fC response's leading edge (up to half its peak);
+         the peaking time from the pulse's start, the transistors' and the
+         model's, is printed (peaking_time_ns, model_peaking_time_ns)
   DAC    PEDESTAL, STEP: a straight line through gout - ref over codes 0..63
-  disc   V_UP, V_DN: the triangle's trip points; K_ON, T_ON: least squares of
+  disc   V_UP, V_DN: the triangle's trip points (offset_mv, their mean, and
+         hysteresis_mv are printed); K_ON, T_ON: least squares of
          the model's decision rule on the pulses at the discriminator's pins
          against its measured delays; T_OFF: the mean falling delay
   noise  NOISE_MV: .noise of gout - ref at the toggle code, 10 kHz to 20 GHz
@@ -49,7 +54,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DT = 0.002                      # ns: the model's fine step (figtoa_model.sv DT_FINE)
 TOA_CHARGES = [6, 8, 10, 12, 15, 20]       # toa.sp's charges, fC
-DISC_CHARGES = [4, 6, 9, 13, 20, 30]       # the disc bench's pulses, fC
+DISC_OVERDRIVES = [30, 80, 150, 240, 350, 480]   # mV: the disc bench's pulses, their peaks above the baseline's distance to ref
 N3 = 15                         # the logic's trim, codes above the toggle code
 
 
@@ -151,6 +156,22 @@ def decide(t, u, v_up, k_on):
             if area >= k_on:
                 return t[i]
     return None
+
+
+def charge_for_peak(peak_mv, p):
+    """The charge (fC) whose model pulse peaks at peak_mv, by bisection from
+    0.1 to 100 fC (100 if even that falls short: a compressed chain)."""
+    t = np.arange(0.0, 8.0, DT)
+    lo, hi = 0.1, 100.0
+    if chain(hi, p, t).max() <= peak_mv:
+        return hi
+    for _ in range(30):
+        mid = 0.5 * (lo + hi)
+        if chain(mid, p, t).max() < peak_mv:
+            lo = mid
+        else:
+            hi = mid
+    return hi
 
 
 def nelder_mead(f, x0, steps, iters):
@@ -316,6 +337,10 @@ def main():
     big = load_record(os.path.join(work, "chain_big.txt"))
     fig.update(fit_chain(small, big))
     p_chain = (fig["gain_mv_per_ua"], fig["tau_a_ns"], fig["tau_b_ns"], fig["t_d_ns"], fig["v_c_mv"])
+    # peaking time from the pulse's start, the transistors' (1 fC record) and the model's
+    tpk = np.arange(0.0, 8.0, DT)
+    fig["peaking_time_ns"] = float(small[0][int(np.argmax(small[1]))])
+    fig["model_peaking_time_ns"] = float(tpk[int(np.argmax(chain(1.0, p_chain, tpk)))])
     u_base = float(vd[code_trim])            # gout - ref on the trim code's baseline, mV
 
     # ---- 2. disc.sp: trip points and delays on the model chain's pulses
@@ -323,7 +348,9 @@ def main():
     pwl = [f".param vref={lv_r:.6f} vbase={u_base * 1e-3:.6f}"]
     tri = [(0, -10), (50, -10), (70, -3), (445, 4.5), (465, 10), (485, 10), (505, 4.5), (880, -3), (900, -10)]
     pwl.append("Vt vt 0 PWL(" + " ".join(f"{t}n {lv_r + v * 1e-3:.6f}" for t, v in tri) + ")")
-    for k, q in enumerate(DISC_CHARGES, start=1):
+    disc_charges = [charge_for_peak(-u_base + od, p_chain) for od in DISC_OVERDRIVES]
+    for k, q in enumerate(disc_charges, start=1):
+        fig[f"disc_charge_{k}_fc"] = q
         m = chain(q, p_chain, tg)
         pts = [f"0 {lv_r + u_base * 1e-3:.6f}"]
         for i in range(0, len(tg), 10):          # every 20 ps, the pulse at 1 ns
@@ -335,17 +362,18 @@ def main():
     for m in grab(log, r"^pulse (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", "pulse delays"):
         k, tu, tr, tdn, tf, pk = (float(x) for x in m)
         pulses.append(dict(k=int(k), t_up=tu, t_hit=tr, t_dn=tdn, t_fall=tf, peak=pk))
-    if len(pulses) != len(DISC_CHARGES):
+    if len(pulses) != len(disc_charges):
         raise BenchError("the disc bench did not report every pulse")
     rec = np.loadtxt(os.path.join(work, "disc_pulses.txt"))
-    records = [(rec[:, 0] * 1e9, rec[:, 2 * k - 1] * 1e3) for k in range(1, len(DISC_CHARGES) + 1)]
+    records = [(rec[:, 0] * 1e9, rec[:, 2 * k - 1] * 1e3) for k in range(1, len(disc_charges) + 1)]
     rms, k_on, t_on = fit_disc(pulses, records, v_up)
     t_off = float(np.mean([p["t_fall"] - p["t_dn"] for p in pulses]))
-    fig.update(v_up_mv=v_up, v_dn_mv=v_dn, hysteresis_mv=v_up - v_dn, k_on_mv_ns=k_on, t_on_ns=t_on,
+    fig.update(v_up_mv=v_up, v_dn_mv=v_dn, hysteresis_mv=v_up - v_dn, offset_mv=0.5 * (v_up + v_dn),
+               k_on_mv_ns=k_on, t_on_ns=t_on,
                t_off_ns=t_off, disc_fit_rms_ps=1e3 * rms)
-    for p, q in zip(pulses, DISC_CHARGES):
-        fig[f"disc_delay_q{q}_ps"] = 1e3 * (p["t_hit"] - p["t_up"])
-        fig[f"disc_overdrive_q{q}_mv"] = p["peak"] - v_up
+    for k, p in enumerate(pulses, start=1):
+        fig[f"disc_delay_{k}_ps"] = 1e3 * (p["t_hit"] - p["t_up"])
+        fig[f"disc_overdrive_{k}_mv"] = p["peak"] - v_up
 
     # ---- 3. the parameter file
     names = ["gain_mv_per_ua", "tau_a_ns", "tau_b_ns", "t_d_ns", "v_c_mv", "pedestal_mv", "step_mv",
