@@ -12,7 +12,7 @@ figtoa jitter: .noise estimate of sigma-v over the slope at the threshold crossi
 *  3. .noise at code_noise: output noise density of pa_p - pa_n, 10 kHz to
 *     20 GHz. The deck also prints the preamp's offset there, the
 *     discriminator tail's Vds (D7) and the gain output's baseline.
-*  4. .tran of one 8 fC pulse into 3.4 pF at code c0 + N3 (N3 = 15, the
+*  4. .tran of one q = 8 fC pulse into cdet = 3.4 pF at code c0 + N3 (N3 = 15, the
 *     trim the logic adds), from 1 ns after the operating point (the record
 *     is flat before the pulse), 5 ns long in steps of at most 2 ps: the
 *     slope where pa_p - pa_n crosses zero rising, about 1.1 ns after the
@@ -28,7 +28,11 @@ figtoa jitter: .noise estimate of sigma-v over the slope at the threshold crossi
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Xdut vdd 0 in hit d5 d4 d3 d2 d1 d0 figtoa
-Xsen in 0 figtoa_sensor q=8 td=1n cdet=3.4p
+* q (fC) and cdet: the sensor's charge and capacitance, parameters for the
+* datasheet's sweeps (`signoff sim ... jitter --at q=3,20 --at cdet=6p`);
+* the rows read the defaults, 8 fC into 3.4 pF
+.param q=8 cdet=3.4p
+Xsen in 0 figtoa_sensor q={q} td=1n cdet={cdet}
 .include $ROOT/benches/lib/settled.inc
 
 .control
@@ -116,7 +120,7 @@ setplot previous
 wrdata noise.txt onoise_spectrum
 setplot const
 destroy all
-* ---- 4. .tran of 8 fC at c0 + N3: the slope where pa_p - pa_n crosses zero
+* ---- 4. .tran of q (8 fC) at c0 + N3: the slope where pa_p - pa_n crosses zero
 let code_tran = c0 + n3
 echo "code_tran = $&code_tran"
 let c = code_tran
