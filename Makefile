@@ -3,6 +3,8 @@
 #   make check   everything from source: logic, tests, then `signoff run` on each configuration
 #   make logic-bench   the calibration logic's self-checking Icarus bench and reset test
 #   make layout  the drawn cells' GDS (klayout.db script layout/figtoa_layout.py) into build/layout
+#   make datasheet-runs   the datasheet's sweeps at tt into build/datasheet (not part of CI)
+#   make datasheet-plots  docs/ds_*.png from those runs and from build/signoff (a whole signoff run)
 SHELL    := /bin/bash
 PYTHON   ?= python3
 IVERILOG ?= iverilog
@@ -12,7 +14,8 @@ export TMPDIR ?= /tmp
 RTL      := rtl/figtoa_cal.sv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean
+.PHONY: all rtl layout extracted layout-png logic-bench test sim check signoff clean \
+        datasheet-runs datasheet-plots
 
 all: rtl
 
@@ -70,6 +73,47 @@ signoff: rtl layout extracted
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c -j $(JOBS)"; signoff run $$c -j $(JOBS) || rc=1; done; exit $$rc
 
 check: rtl test signoff
+
+# the datasheet's transistor-level curves at the tt process, by hand, not in CI:
+# jitter against charge (at 3.4 and 6 pF) and against the sensor's capacitance
+# (at 8 fC), jitter, threshold and power against temperature and supply, and
+# the supply power by block (signoff/scan/datasheet.toml's bench power_blocks).
+# DS_JOBS simulations at a time; each sweep prints its wall time and its rows'
+# verdicts, and its log goes to $(DS)/NAME.log. Off the specification's point
+# (3 fC, 6 pF, 85 C) rows miss their limits and signoff sim exits 1; that is
+# expected, but a run that gave no value ("not measured", or a deck or post
+# script that "exited with" an error) stops the target.
+# 3 fC into 6 pF does not fire (the preamp's output never crosses zero, so the
+# jitter bench has no slope): that sweep starts at 4 fC.
+DS      ?= build/datasheet
+DS_JOBS ?= 3
+DS_SIM   = signoff sim signoff/figtoa.toml
+DS_Q     = 3,4,5,6,8,12,20
+DS_Q6P   = 4,5,6,8,12,20
+DS_CDET  = 2p,3.4p,4.5p,6p
+DS_TEMP  = -20,0,27,50,85
+DS_VDD   = 1.71,1.8,1.89
+define ds_timed
+	@echo "== $(2)"; t0=$$(date +%s); $(2) > $(DS)/$(1).log 2>&1; rc=$$?; t1=$$(date +%s); \
+	  grep -E '^row ' $(DS)/$(1).log; \
+	  echo "$(1): $$((t1 - t0)) s (signoff sim exit $$rc)" | tee -a $(DS)/wall_times.txt; \
+	  if [ $$rc -gt 1 ] || grep -qE 'not measured|exited with' $(DS)/$(1).log; then \
+	    echo "datasheet-runs: $(1) has runs without a value, see $(DS)/$(1).log" >&2; exit 1; fi
+endef
+datasheet-runs: rtl layout extracted
+	@mkdir -p $(DS); rm -f $(DS)/wall_times.txt
+	$(call ds_timed,jitter_charge_3p4,$(DS_SIM) jitter --corner tt --at q=$(DS_Q) --at cdet=3.4p --out $(DS)/jitter_charge_3p4 -j $(DS_JOBS))
+	$(call ds_timed,jitter_charge_6p,$(DS_SIM) jitter --corner tt --at q=$(DS_Q6P) --at cdet=6p --out $(DS)/jitter_charge_6p -j $(DS_JOBS))
+	$(call ds_timed,jitter_cdet,$(DS_SIM) jitter --corner tt --at cdet=$(DS_CDET) --out $(DS)/jitter_cdet -j $(DS_JOBS))
+	$(call ds_timed,temp,$(DS_SIM) jitter threshold channel --corner tt --at temp=$(DS_TEMP) --out $(DS)/temp -j $(DS_JOBS))
+	$(call ds_timed,supply,$(DS_SIM) jitter threshold channel --corner tt --at vdd=$(DS_VDD) --out $(DS)/supply -j $(DS_JOBS))
+	$(call ds_timed,power_blocks,signoff sim signoff/scan/datasheet.toml power_blocks --corner tt --out $(DS)/power_blocks -j 1)
+
+# docs/ds_*.png from those folders and from a whole signoff run (SIGNOFF, default
+# build/signoff: its figtoa, figtoa_crossings, figtoa_dac and figtoa_disc)
+SIGNOFF ?= build/signoff
+datasheet-plots:
+	$(PYTHON) docs/datasheet_plots.py --runs $(DS) --signoff $(SIGNOFF) --out docs
 
 clean:
 	rm -rf build

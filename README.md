@@ -42,7 +42,12 @@ figtoa_disc.toml 238 (its block deck and the circuit fault's reruns).
 figtoa.toml's spec check took 1,364 s of the wall time. An earlier run of
 the same command on 8d17a2a (the same cells but for two junction
 perimeters in figtoa_gain) took 29 min 47 s and 3,197 s, with the same
-figures to the fifth digit. Commits after 1b1a2c6 change documents and comments only.
+figures to the fifth digit. Commits after 1b1a2c6 change documents and comments only,
+but for the datasheet's: the jitter bench's charge and capacitance became
+parameters with the old values as defaults (jitter_ps 20.4574 at tt, as
+before), and a power-by-block deck (benches/power_blocks.sp) with its
+measure script and hand-run configuration (signoff/scan/datasheet.toml):
+CI runs that script's tests, not the deck.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
@@ -497,15 +502,18 @@ $PDK_ROOT through signoff; no deck names a path of this machine.
 ## Set-up and use
 
 Two set-up commands, from the project's root (Python with numpy and pytest
-for the measurement code and its tests, klayout for the layout script):
+for the measurement code and its tests, klayout for the layout script,
+matplotlib for the datasheet's plots):
 
-    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout
+    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout matplotlib
     export PATH=$PWD/build/venv/bin:$PATH
 
 Then:
 
     make sim      # the whole channel at typical: hits, ToA, ToT, trim code, power
     make check    # the README's test command: logic, tests, then signoff run on each configuration
+    make datasheet-runs    # the datasheet's sweeps at tt into build/datasheet (by hand, not in CI)
+    make datasheet-plots   # docs/ds_*.png from those and from build/signoff (SIGNOFF=folder)
 
 `.ci/run` does the same from a fresh clone (it installs what it uses) and
 prints the simulations' single-thread seconds and its wall time.
@@ -516,11 +524,12 @@ cells/ (blocks), benches/ (ngspice decks; benches/lib holds the sensor model,
 the logic's d_cosim wrappers, the bench stimulus for the code sweeps, the
 shared ramp rig and the settled start with its DC search), rtl/ (the logic and its
 d_cosim wrapper), tb/ (the logic's Icarus bench), measure/ (jitter, threshold
-and hit extraction, Python), tests/ (pytest; bad inputs in tests/cases/),
+and hit extraction, the supply power by block, Python), tests/ (pytest; bad inputs in tests/cases/),
 layout/ (the klayout.db script that draws the discriminator and the DAC, and
 the extraction's dummy-dropping step), signoff/ (limits copied from the lock,
 the configurations, the shared blocks file, the 16-crossing scan
-configuration, pending list), tests/faults/ (the planted faults' patches),
+configuration and the datasheet's benches' configuration, pending list), tests/faults/ (the planted faults' patches),
 docs/ (review table, design failures, the layouts' pictures, the scripts
-that lay out the README's tables and the trimmed spread's terms), .ci/ (CI
+that lay out the README's tables and the trimmed spread's terms, the
+datasheet's plots and their script), .ci/ (CI
 and its count of simulation seconds).
