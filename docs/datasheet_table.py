@@ -1,0 +1,112 @@
+"""The datasheet's table of figures, from a whole sign-off run's values.
+
+    python3 docs/datasheet_table.py SIGNOFF_FOLDER RUN_NAME > table.md
+
+SIGNOFF_FOLDER is build/signoff of `make check` (its figtoa, figtoa_crossings,
+figtoa_disc and figtoa_dac runs: spec/values.csv in each); RUN_NAME is the
+words that name the run in the table's caption (command, commit, date). Each
+row of the specification's and the project's rows that the run measured gets
+its conditions, its value at tt, its least and largest value over the corners
+(or samples) with where they fell, its limit from the configuration, and its
+view. Fails when a configuration's values are missing or a row has no value.
+"""
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the views: what each configuration simulates (signoff's values.csv says
+# "schematic" for a kind-models run, whose drawn blocks are extracted)
+CHANNEL = "transistors: disc, DAC extracted; bias, TIA, gain schematic"
+VIEW = {"schematic": CHANNEL, "layout": "transistors: the block extracted", "configured": "logic (RTL, Icarus)"}
+
+# row -> (parameter, conditions); rows not listed are left out of the table
+ROWS = [
+    ("power", "Supply power", "1.8 V, idle at the trim code"),
+    ("jitter", "ToA jitter (.noise estimate)", "8 fC into 3.4 pF, extracted discriminator"),
+    ("threshold", "Effective threshold after trim", "every corner"),
+    ("threshold_typical", "Effective threshold after trim, typical", "tt"),
+    ("threshold_mismatch", "Effective threshold after trim, 20 mismatch samples", "tt, fixed seeds"),
+    ("threshold_sigma_untrimmed", "Threshold sigma before trim (stretch)", "tt, 20 samples at code 39"),
+    ("threshold_crossed", "Effective threshold after trim, worst crossed corner", "x_fs_hot_rl"),
+    ("toggle", "Baseline toggle point less the search target", "after the search"),
+    ("toggle_mismatch", "Toggle point less the search target, 20 samples", "tt"),
+    ("fires", "Pulses of 5, 8, 12, 20 fC that fire", "3.4 pF"),
+    ("tot_monotonic", "Least ToT step between 5, 8, 12 and 20 fC", "3.4 pF"),
+    ("pair", "ToA shift of an 8 fC pulse 25 ns after another", "3.4 pF"),
+    ("large_charge", "ToA shift of an 8 fC pulse 25 ns after 100 fC", "trim code"),
+    ("phase_margin", "TIA loop phase margin", "6 pF"),
+    ("startup", "Bias current after a supply ramp (the lower of 100 ns and 100 us)", "ramp from 0 V"),
+    ("supply_peak", "gout - ref after a 10 mV supply step", "1 ns edge"),
+    ("supply_toa", "ToA shift 5 ns after a 10 mV supply step", "8 fC"),
+    ("supply_hits", "False hits after a 50 mV supply step", "no charge"),
+    ("noise_double_fire", "Noisy 5 and 8 fC pulses that fire twice", "seeded noise sized from .noise"),
+    ("noise_baseline_hits", "Hits on the noisy baseline", "between 12 pulses"),
+    ("disc_hysteresis", "Discriminator hysteresis", "block alone"),
+    ("dac_inl", "DAC integral non-linearity", "64 codes, block alone"),
+    ("model_agreement", "Model ToA less the transistors', 6 to 20 fC", "tt, trim code"),
+    ("model_threshold", "Model's effective threshold", "tt, trim code"),
+    ("logic_bench", "Failed checks of the logic on the model's channel", "worst-noise corner's set"),
+    ("logic_reset", "Logic outputs unknown after reset", "Icarus"),
+    ("search_noise", "Searches off by more than a step, of 1000 at 9.6 mV rms", "behavioural comparator"),
+    ("flow_route", "Logic: routed DRC violations", "sky130hd, 40 MHz"),
+    ("flow_antenna", "Logic: antenna violations", "sky130hd"),
+    ("setup_slow", "Logic: setup slack, slow, 5 % derate", "ss 100 C 1.60 V"),
+    ("hold_fast", "Logic: hold slack, fast, 5 % derate", "ff -40 C 1.95 V"),
+]
+MODEL_ROWS = {"model_agreement", "model_threshold"}
+CONFIGS = ["figtoa", "figtoa_crossings", "figtoa_disc", "figtoa_dac"]
+
+
+def limits():
+    out = {}
+    for name in ["figtoa.limits.toml", "figtoa.toml", "figtoa_crossings.toml", "figtoa_disc.toml", "figtoa_dac.toml"]:
+        path = os.path.join(ROOT, "signoff", name)
+        with open(path, "rb") as f:
+            for s in tomllib.load(f).get("spec", []):
+                lo, hi = s.get("min"), s.get("max")
+                if lo is not None and hi is not None:
+                    out[s["name"]] = f"{lo:g} to {hi:g}"
+                elif hi is not None:
+                    out[s["name"]] = f"<= {hi:g}"
+                elif lo is not None:
+                    out[s["name"]] = f">= {lo:g}"
+                if s.get("stretch"):
+                    out[s["name"]] += " (stretch)"
+    return out
+
+
+def main(folder, run_name):
+    vals = {}
+    for c in CONFIGS:
+        path = os.path.join(folder, c, "spec", "values.csv")
+        if not os.path.isfile(path):
+            sys.exit(f"datasheet_table: {path} is missing")
+        with open(path) as f:
+            for r in csv.DictReader(f):
+                vals.setdefault(r["row"], []).append((r["where"], float(r["value"]), r["unit"], r["netlist"]))
+    lim = limits()
+    print(f"Generated by `python3 docs/datasheet_table.py` from {run_name}.\n")
+    print("| parameter | conditions | tt | least .. largest (where) | limit | unit | view |")
+    print("|---|---|---|---|---|---|---|")
+    for row, name, cond in ROWS:
+        if row not in vals:
+            sys.exit(f"datasheet_table: no value of the row {row}")
+        v = vals[row]
+        tt = [x for x in v if x[0] == "tt"]
+        lo = min(v, key=lambda x: x[1])
+        hi = max(v, key=lambda x: x[1])
+        span = f"{lo[1]:.4g} ({lo[0]}) .. {hi[1]:.4g} ({hi[0]})" if len(v) > 1 else ""
+        view = "model (parameters from block simulations at tt)" if row in MODEL_ROWS else VIEW.get(v[0][3], v[0][3])
+        if row.startswith(("flow_", "setup_", "hold_")):
+            view = "logic (OpenROAD flow, routed)"
+        print(f"| {name} | {cond} | {tt[0][1]:.4g} | {span} | {lim.get(row, '')} | {v[0][2]} | {view} |" if tt
+              else f"| {name} | {cond} | | {span} | {lim.get(row, '')} | {v[0][2]} | {view} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])
