@@ -6,6 +6,11 @@ build/signoff/CONFIG/ (spec/BENCH/CORNER, faults/..., and so on). A run's time
 is the log's last change less the deck's; every run is one ngspice process on
 one thread, so the sum over a configuration is the single-thread time that
 the machine's cores share. A run slowed by a busy machine reads long.
+A command bench (the model bench, the logic's benches, the flow) leaves
+command.log.cmd when it starts and command.log when it ends: its time is
+their difference, the bench's wall time. The model bench runs one process at
+a time; the logic bench runs its two Icarus benches side by side and the flow
+two threads, so those two read up to half their thread time short.
 
     python3 .ci/sim_seconds.py build/signoff
 prints, for each configuration, its runs and seconds with the three benches
@@ -18,16 +23,21 @@ from collections import defaultdict
 
 
 def runs(top):
-    """(configuration, bench, seconds) of every folder under top that holds a run.sp."""
+    """(configuration, bench, seconds) of every folder under top that holds a run.sp
+    or a command bench's command.log.cmd."""
     found = []
     for dirpath, _dirs, files in os.walk(top):
-        if "run.sp" not in files:
+        if "run.sp" in files:
+            sp = os.path.join(dirpath, "run.sp")
+            log = os.path.join(dirpath, "run.log")
+        elif "command.log.cmd" in files:
+            sp = os.path.join(dirpath, "command.log.cmd")
+            log = os.path.join(dirpath, "command.log")
+        else:
             continue
         rel = os.path.relpath(dirpath, top).split(os.sep)
-        sp = os.path.join(dirpath, "run.sp")
-        log = os.path.join(dirpath, "run.log")
         if not os.path.exists(log):
-            raise SystemExit(f"sim_seconds: {dirpath} has a deck and no log")
+            raise SystemExit(f"sim_seconds: {dirpath} has a run's start and no log")
         secs = os.stat(log).st_mtime - os.stat(sp).st_mtime
         if secs < 0:
             raise SystemExit(f"sim_seconds: {dirpath}: the log is older than the deck")

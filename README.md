@@ -25,7 +25,12 @@ compensation. Main figure: ToA jitter <= 40 ps for 8 fC into 3.4 pF.
 | DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal, units on vbr; step about 5.7 mV at the discriminator input (0.16 fC). Drawn (layout/figtoa_layout.py) |
 | disc | cells/disc.spice `figtoa_disc` | resistively loaded low-Vt NMOS preamp (200/0.5 tail on its own diode), second stage, push-pull comparator with hysteresis of 0.3 to 0.5 of a step, inverters to `hit`. Drawn (layout/figtoa_layout.py) |
 | channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads between them; bias + one channel |
-| logic | rtl/figtoa_cal.sv | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 3, 0) and c0 + 2, result c0 + N3 (N3 = 15), err, override |
+| logic | rtl/figtoa_cal.sv | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 3, 0) and c0 + 2, result c0 + n3 (n3 an input, 15 at the IP's top; once done the code follows n3), err, override, start to search again. Through the stock OpenROAD flow by flow/run.sh |
+| model | model/figtoa_model.sv | real-number SystemVerilog model of the channel (charge in, hit out), its parameters fitted to block simulations at each corner by model/bench.py |
+
+The datasheet is docs/datasheet.md: pins, default conditions, every figure
+with its corner, view and run, the main curves, the model, the logic, area and
+power by block.
 
 ## Results
 
@@ -480,6 +485,38 @@ so that none waits for CPU behind another; `.ci/run` then prints the
 single-thread seconds of every simulation by configuration
 (.ci/sim_seconds.py, from each run's deck and log).
 
+### The model, the logic and the flow
+
+Three command benches of signoff/figtoa.toml (signoff/blocks/figtoa_blocks.toml):
+
+- `model` (python3 model/bench.py, at tt in CI): block simulations through
+  signoff's header and netlist (benches/model/chain.sp, disc.sp), the model's
+  parameters fitted to them, the model in Icarus, and its ToA over 6 to 20 fC
+  against the transistors' own run (benches/model/toa.sp). Rows
+  model_agreement (locked, at most 40 ps), model_threshold (the model's
+  effective threshold, 2.5 to 3.5 fC) and model_params_current (the committed
+  sets in model/params/ no more than 1 % off a fresh one). About 3.5 minutes.
+- `logic` (make -s logic-bench, no corner): tb/figtoa_cal_tb.sv (behavioural
+  comparator: the reset test and 1000 noisy searches, rows logic_reset and
+  search_noise) and tb/figtoa_logic_tb.sv (the logic on the model's channel,
+  with the parameter set of the corner with the most noise: toggle codes
+  across the range and out of range, recalibration, n3 once done, the
+  override, the trimmed channel's threshold, 50 noisy searches; row
+  logic_bench, `failures = N`). About 2 minutes.
+- `flow` (bash flow/run.sh, no corner): the logic through ORFS on sky130hd at
+  40 MHz with CORNERS slow and fast, then OpenROAD on the final database at
+  each corner with a 5 % derate and openRCX parasitics; the six flow rows.
+  About 3.5 minutes on two cores.
+
+Planted faults, each a patch in tests/faults/ whose first lines say it is a
+deliberate test bug: in signoff/figtoa_disc.toml, a circuit fault
+(disc_hysteresis_source, caught by the hysteresis row) and a layout fault
+(disc_quad_cross, caught by LVS); in signoff/figtoa.toml, a circuit fault
+that moves a figure of the model (gain_coupling_cap: the gain stage's
+coupling capacitor drawn 15 x 15 um, caught by model_threshold through the
+model bench) and a logic fault (logic_c0_register: the DAC gets the search
+register plus n3 instead of c0 + n3, caught by logic_bench).
+
 ### What the benches simulate
 
 The benches whose rows are about start-up, the search or the trim (channel:
@@ -501,35 +538,39 @@ $PDK_ROOT through signoff; no deck names a path of this machine.
 
 ## Set-up and use
 
-Two set-up commands, from the project's root (Python with numpy and pytest
-for the measurement code and its tests, klayout for the layout script,
-matplotlib for the datasheet's plots):
-
-    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest klayout matplotlib
-    export PATH=$PWD/build/venv/bin:$PATH
-
-Then:
+From the project's root, with the tools named under Sign-off on the machine:
 
     make sim      # the whole channel at typical: hits, ToA, ToT, trim code, power
     make check    # the README's test command: logic, tests, then signoff run on each configuration
-    make datasheet-runs    # the datasheet's sweeps at tt into build/datasheet (by hand, not in CI)
-    make datasheet-plots   # docs/ds_*.png from those and from build/signoff (SIGNOFF=folder)
 
-`.ci/run` does the same from a fresh clone (it installs what it uses) and
-prints the simulations' single-thread seconds and its wall time.
+Each makes what it needs first: the venv build/venv with numpy, pytest,
+klayout and matplotlib (`make venv`), the logic's Icarus images, the drawn
+cells' GDS and their extraction. Other targets: `make logic-bench` (the
+logic's two Icarus benches), `make flow` (the logic through OpenROAD),
+`make model-params` (the model's parameter sets at the four corners, committed
+in model/params/), `make datasheet-runs` and `make datasheet-plots` (the
+datasheet's sweeps and plots, by hand, not in CI).
+
+`.ci/run` does the same from a fresh clone (it installs make and Python's
+venv if missing) and prints the simulations' single-thread seconds and its
+wall time.
 
 ## Layout of the project
 
 cells/ (blocks), benches/ (ngspice decks; benches/lib holds the sensor model,
 the logic's d_cosim wrappers, the bench stimulus for the code sweeps, the
-shared ramp rig and the settled start with its DC search), rtl/ (the logic and its
-d_cosim wrapper), tb/ (the logic's Icarus bench), measure/ (jitter, threshold
-and hit extraction, the supply power by block, Python), tests/ (pytest; bad inputs in tests/cases/),
-layout/ (the klayout.db script that draws the discriminator and the DAC, and
-the extraction's dummy-dropping step), signoff/ (limits copied from the lock,
-the configurations, the shared blocks file, the 16-crossing scan
-configuration and the datasheet's benches' configuration, pending list), tests/faults/ (the planted faults' patches),
-docs/ (review table, design failures, the layouts' pictures, the scripts
-that lay out the README's tables and the trimmed spread's terms, the
-datasheet's plots and their script), .ci/ (CI
-and its count of simulation seconds).
+shared ramp rig and the settled start with its DC search; benches/model the
+model bench's block decks), rtl/ (the logic and its d_cosim wrapper), tb/
+(the logic's Icarus benches: alone with a behavioural comparator, and on the
+model's channel), model/ (the real-number model, its bench's driver, the
+parameter sets in model/params/), flow/ (the OpenROAD flow script, its
+configuration, SDC and slack script), measure/ (jitter, threshold and hit
+extraction, the supply power by block, Python), tests/ (pytest; bad inputs in
+tests/cases/; the planted faults' patches in tests/faults/), layout/ (the
+klayout.db script that draws the discriminator and the DAC, and the
+extraction's dummy-dropping step), signoff/ (limits copied from the lock, the
+configurations, the shared blocks file, the 16-crossing scan configuration
+and the datasheet's benches' configuration, pending list), docs/ (datasheet,
+review table, design failures, the layouts' pictures and the datasheet's
+plots, the scripts that make them and lay out the README's tables and the
+trimmed spread's terms), .ci/ (CI and its count of simulation seconds).

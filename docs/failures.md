@@ -451,3 +451,39 @@ is named; those decks are not kept in the project.
   from 2.39 to 2.80 mV at the worst crossing (limit 3). Fix: their deep
   n-wells on vdnw, vdd through 100 kOhm with 1 pF: 1.84 and 2.48 mV
   (`signoff sim ... supply`).
+
+## The real-number model, its bench and the logic's bench around it
+
+- **The model bench read 63 codes of the DAC's transfer at ss_hot.** Cause:
+  ngspice's "dynamic gmin stepping" notes, on stderr, landed in the middle of a
+  "dac" line of stdout, since both went to one file. Fix: model/bench.py keeps
+  each deck's stderr in its own file; a short transfer is still an error.
+- **A planted gain fault crashed the model bench instead of failing a row.**
+  With the chain's gain lowered, the discriminator deck's first pulse, a fixed
+  4 fC, no longer reached the threshold and the deck stopped ("did not fire").
+  A crash catches nothing. Fix: the six pulses are chosen by their peaks, 30 to
+  480 mV above the trim code's threshold, from the model chain fitted in the
+  same run (charge_for_peak), so any gain gets them.
+- **A mis-sized feedback resistor hardly moved the model.** Rf 26 % short
+  (34 um for 46 um) took the chain's gain only from 35.3 to 32.5 mV/fC and the
+  model's threshold from 2.80 to 3.10 fC, inside the 2.5 to 3.5 fC of the row
+  model_threshold (`signoff sim signoff/figtoa.toml model --corner tt` on a
+  patched copy). Cause: for a 1.2 ns pulse into 3.4 pF the TIA's amplitude is
+  set by the loop and R_L, not by Rf alone. Fix: the circuit fault that the
+  model must show is the gain stage's coupling capacitor drawn 15 x 15 um for
+  38.7 x 38.7 um: 20.7 mV/fC, threshold 4.78 fC, row model_threshold fails
+  while the model still agrees with the transistors (23.4 ps).
+- **`make model-params` stopped before writing the sets it was to make.** The
+  row model_params_current can't be measured before the committed sets exist,
+  so `signoff sim` exited 1 and make stopped. Fix: the sim's verdict is not the
+  test there; model/collect_params.py fails on any corner without a set.
+- **The logic's bench around the model expected a search to end at code 16
+  where it ends with err.** With the toggle code 1 and the baseline 0.2 of a
+  step above it, code 0 sits inside the hysteresis window: from reset (hit
+  low) it can't force a hit, the confirmation at code 0 fails, and err is the
+  right outcome. The logic was right, the case's expectation wrong. Fix: the
+  bench expects err wherever code 0 lies inside the set's window.
+- **The first model stepped 0.1 ns on a quiet baseline, and the logic's bench
+  took over a minute for 20 searches.** Fix: with no charge and no noise, and
+  the chain at rest, the model steps 2.5 ns; the exponential factors of each
+  step are computed once. 50 noisy searches and the rest take about 110 s.
