@@ -55,6 +55,8 @@ ROWS = [
     ("flow_route", "Logic: routed DRC violations", "sky130hd, 40 MHz"),
     ("flow_antenna", "Logic: antenna violations", "sky130hd"),
     ("setup_slow", "Logic: setup slack, slow, 5 % derate", "ss 100 C 1.60 V"),
+    ("hold_slow", "Logic: hold slack, slow, 5 % derate", "ss 100 C 1.60 V"),
+    ("setup_fast", "Logic: setup slack, fast, 5 % derate", "ff -40 C 1.95 V"),
     ("hold_fast", "Logic: hold slack, fast, 5 % derate", "ff -40 C 1.95 V"),
 ]
 MODEL_ROWS = {"model_agreement", "model_threshold"}
@@ -107,7 +109,10 @@ def main(runs):
         tt = [x for x in v if x[0] == "tt"]
         lo = min(v, key=lambda x: x[1])
         hi = max(v, key=lambda x: x[1])
-        span = f"{lo[1]:.4g} ({lo[0]}) .. {hi[1]:.4g} ({hi[0]})" if len(v) > 1 else ""
+        if len(v) > 1:
+            span = f"{lo[1]:.4g} ({lo[0]}) .. {hi[1]:.4g} ({hi[0]})"
+        else:
+            span = "" if tt else f"{v[0][1]:.4g} ({v[0][0]})"
         view = "model (parameters from block simulations at the corner)" if row in MODEL_ROWS else VIEW.get(v[0][3], v[0][3])
         if row.startswith(("flow_", "setup_", "hold_")):
             view = "logic (OpenROAD flow, routed)"

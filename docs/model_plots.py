@@ -40,8 +40,8 @@ def figure(text, name, path):
 
 
 def main(spec, out):
-    mdir = os.path.join(spec, "model", "tt")
-    curves = np.genfromtxt(os.path.join(mdir, "model_curves.csv"), delimiter=",", comments="#", names=True)
+    mdir = os.path.abspath(os.path.join(spec, "model", "tt"))
+    curves = np.genfromtxt(os.path.join(mdir, "model_curves.csv"), delimiter=",", skip_header=1, names=True)
     if curves.size < 10:
         sys.exit("model_plots: model_curves.csv holds too few charges")
     toa_log = os.path.join(mdir, "command.log")

@@ -34,7 +34,9 @@
 //   seed            the noise's seed
 // Ports: code (the DAC code) and hit; a bench injects charge with inject(q_fc).
 // Step: DT_FINE (2 ps) for 15 ns after a charge, DT_COARSE (0.1 ns) on the
-// baseline, DT_REST (2.5 ns) on a quiet baseline with no noise; each stage is advanced exactly for its input held over the step
+// baseline; none at all on a quiet baseline (no noise, the chain at rest,
+// nothing pending, hit as the baseline holds it), where the model waits for
+// the next charge or code; each stage is advanced exactly for its input held over the step
 // (x -> target + (x - target) exp(-h / tau), the factors computed once).
 `timescale 1ns/1ps
 module figtoa_model (
@@ -43,7 +45,6 @@ module figtoa_model (
 );
     localparam real DT_FINE   = 0.002;   // ns
     localparam real DT_COARSE = 0.1;     // ns: TAU_A and TAU_B are near 0.4 ns
-    localparam real DT_REST   = 2.5;     // ns: no charge, no noise, the chain at rest
     localparam real TS_NOISE  = 0.1;     // ns, the noise's own step
     localparam real T_ACTIVE  = 15.0;    // ns of fine steps after a charge (ToT at 100 fC is about 4 ns)
 
@@ -110,9 +111,11 @@ module figtoa_model (
     // ---- charge in
     real t_inj = -1.0e9;     // arrival time of the last charge (ns)
     real q_now = 0.0;        // its charge (fC)
+    event injected;
     task automatic inject(input real q_fc);
         t_inj = $realtime;
         q_now = q_fc;
+        -> injected;
     endtask
 
     function automatic real sensor_ua(input real t);   // the trapezoid, uA
@@ -184,13 +187,21 @@ module figtoa_model (
         load_params();
         noise_calibrate();
         forever begin
-            real h, t, i_in, c, fa, fb;
+            real h, t, i_in, c, fa, fb, u0;
             bit fine, rest;
             fine = ($realtime - t_inj < T_ACTIVE);
-            rest = !fine && noise_mv <= 0.0 && (a1 + a2 + b1 + b2) * (a1 + a2 + b1 + b2) < 1.0e-12;
-            h  = fine ? DT_FINE : (rest ? DT_REST : DT_COARSE);
-            fa = fine ? fa_fine : (rest ? 0.0 : fa_coarse);
-            fb = fine ? fb_fine : (rest ? 0.0 : fb_coarse);
+            u0 = pedestal_mv - step_mv * real'(code);
+            rest = !fine && noise_mv <= 0.0 && !armed && t_rise < 0.0 && t_fall < 0.0
+                   && (a1 + a2 + b1 + b2) * (a1 + a2 + b1 + b2) < 1.0e-12
+                   && (hit ? u0 >= v_dn_mv : u0 <= v_up_mv);
+            if (rest) begin
+                a1 = 0.0; a2 = 0.0; b1 = 0.0; b2 = 0.0;
+                @(code or injected);   // nothing moves until one of them does
+                continue;
+            end
+            h  = fine ? DT_FINE : DT_COARSE;
+            fa = fine ? fa_fine : fa_coarse;
+            fb = fine ? fb_fine : fb_coarse;
             #(h);
             t = $realtime;
             // chain: input at the middle of the step
