@@ -484,6 +484,11 @@ is named; those decks are not kept in the project.
   right outcome. The logic was right, the case's expectation wrong. Fix: the
   bench expects err wherever code 0 lies inside the set's window.
 - **The first model stepped 0.1 ns on a quiet baseline, and the logic's bench
-  took over a minute for 20 searches.** Fix: with no charge and no noise, and
-  the chain at rest, the model steps 2.5 ns; the exponential factors of each
-  step are computed once. 50 noisy searches and the rest take about 110 s.
+  took over a minute for 20 searches.** A first fix stepped 2.5 ns on a quiet
+  baseline, and then a charge that arrived inside such a step was integrated
+  as one 2.5 ns step: the model's first pulse, 3 fC, read as not firing
+  (model_tb.log of `make model-params`), while the model's threshold was
+  2.82 fC. Fix: on a quiet baseline (no noise, the chain at rest, nothing
+  pending, hit as the baseline holds it) the model takes no step at all and
+  waits for the next charge or code; the exponential factors of each step are
+  computed once. 50 noisy searches and the rest take about 100 s.

@@ -1,6 +1,8 @@
 # tests
 
-pytest tests of the project's own measurement code (measure/). Synthetic
+pytest tests of the project's own measurement code (measure/) and of the
+model bench's extraction (model/bench.py: the model chain's equations, the
+fits, the decision rule, the readers; test_model_bench.py). Synthetic
 signals with a known answer are computed inside the tests; the hand-written
 bad inputs in cases/ are each a missing, empty or garbled file that the
 readers must refuse with a clear message and a non-zero exit:
@@ -15,3 +17,7 @@ readers must refuse with a clear message and a non-zero exit:
 | time_backwards.txt | a scale that goes back in time |
 | nan_noise.txt | a density that is not a number |
 | garbled_schedule.txt | a schedule key with no value |
+
+faults/ holds the planted faults' patches ([[fault]] entries of signoff/figtoa.toml
+and signoff/figtoa_disc.toml); each patch's first lines say it is a deliberate
+test bug.
