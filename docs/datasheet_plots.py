@@ -132,9 +132,9 @@ def row_values(folder, rows, row, bench, corners=None):
     return got
 
 
-def config_corners(config):
-    """Names of the [[corner]] tables of a configuration and the files it includes."""
-    names = []
+def config_tables(config, key):
+    """The tables under `key` ([[corner]], [[spec]]) of a configuration and the files it includes."""
+    found = []
 
     def load(path):
         with open(os.path.join(ROOT, path), "rb") as fh:
@@ -142,10 +142,15 @@ def config_corners(config):
         inc = data.get("include", [])
         for p in [inc] if isinstance(inc, str) else inc:
             load(p)
-        names.extend(c["name"] for c in data.get("corner", []))
+        found.extend(data.get(key, []))
 
     load(config)
-    return names
+    return found
+
+
+def config_corners(config):
+    """Names of the [[corner]] tables of a configuration and the files it includes."""
+    return [c["name"] for c in config_tables(config, "corner")]
 
 
 def figures(path):
@@ -196,18 +201,7 @@ def caption(netlist, extracted):
 
 def limits(config, row):
     """(min, max) of a row in a configuration and the files it includes (None where absent)."""
-    seen = []
-
-    def load(path):
-        with open(os.path.join(ROOT, path), "rb") as fh:
-            data = tomllib.load(fh)
-        inc = data.get("include", [])
-        for p in [inc] if isinstance(inc, str) else inc:
-            load(p)
-        seen.extend(data.get("spec", []))
-
-    load(config)
-    for spec in seen:
+    for spec in config_tables(config, "spec"):
         if spec["name"] == row:
             return spec.get("min"), spec.get("max")
     raise Missing(f"{config} has no row {row}")

@@ -22,11 +22,26 @@ module figtoa_model_tb;
     always @(posedge hit) t_rise = $realtime;
     always @(negedge hit) t_fall = $realtime;
 
+    // the least charge between lo and hi that fires, by 12 halvings, each
+    // pulse given 100 ns
+    task automatic least_charge(input real lo, input real hi, output real q);
+        real mid, t0;
+        for (int it = 0; it < 12; it++) begin
+            mid = 0.5 * (lo + hi);
+            t_rise = -1.0;
+            t0 = $realtime;
+            dut.inject(mid);
+            #(100.0);
+            if (t_rise > t0) hi = mid; else lo = mid;
+        end
+        q = hi;
+    endtask
+
     initial begin
         int c, runs;
         real t0, s1, s2, toa;
         int fired;
-        real sigma_keep;
+        real sigma_keep, q_least;
         if (!$value$plusargs("code=%d", c)) begin
             $display("Error: figtoa_model_tb: no +code=N");
             $finish(1);
@@ -55,35 +70,15 @@ module figtoa_model_tb;
         end
         // the effective threshold: the least charge that fires, by bisection
         // to 0.01 fC between 0.5 fC (must not fire) and 20 fC (must fire)
-        begin
-            real lo, hi, mid;
-            lo = 0.5; hi = 20.0;
-            for (int it = 0; it < 12; it++) begin
-                mid = 0.5 * (lo + hi);
-                t_rise = -1.0;
-                t0 = $realtime;
-                dut.inject(mid);
-                #(100.0);
-                if (t_rise > t0) hi = mid; else lo = mid;
-            end
-            $display("threshold %0.4f", hi);
-        end
+        least_charge(0.5, 20.0, q_least);
+        $display("threshold %0.4f", q_least);
         // the DAC's transfer in charge: the same threshold at each code from
-        // ten below the trim code to 63
+        // ten below the trim code to 63 (up to 40 fC)
         if ($test$plusargs("transfer")) for (int k = (c > 10 ? c - 10 : 0); k <= 63; k++) begin
-            real lo, hi, mid;
             code = 6'(k);
             #(200.0);
-            lo = 0.0; hi = 40.0;
-            for (int it = 0; it < 12; it++) begin
-                mid = 0.5 * (lo + hi);
-                t_rise = -1.0;
-                t0 = $realtime;
-                dut.inject(mid);
-                #(100.0);
-                if (t_rise > t0) hi = mid; else lo = mid;
-            end
-            $display("threshold_code %0d %0.4f", k, hi);
+            least_charge(0.0, 40.0, q_least);
+            $display("threshold_code %0d %0.4f", k, q_least);
         end
         code = 6'(c);
         #(200.0);
