@@ -35,37 +35,42 @@ power by block.
 ## Results
 
 Every row of the locked limits and the project's own rows, from one run of
-`taskset -c 0,1 bash .ci/run` (which calls `make check`: the logic, the
-tests, the layouts and their extraction, then `signoff run` on each
-configuration in signoff/, one after another) in a fresh clone of commit
-1b1a2c6, with an empty HOME, on 2026-12-21, on two cores of an 8-core
-machine whose other cores were idle: exit 0, wall time 28 min 13 s. Its
-simulations took 3,067 single-thread seconds (.ci/sim_seconds.py, from each
-run's deck and log): figtoa.toml 2,580 (mismatch 1,373, noise 281,
-threshold 210), figtoa_crossings.toml 187, figtoa_dac.toml 62,
-figtoa_disc.toml 238 (its block deck and the circuit fault's reruns).
-figtoa.toml's spec check took 1,364 s of the wall time. An earlier run of
-the same command on 8d17a2a (the same cells but for two junction
-perimeters in figtoa_gain) took 29 min 47 s and 3,197 s, with the same
-figures to the fifth digit. Commits after 1b1a2c6 change documents and comments only,
-but for the datasheet's: the jitter bench's charge and capacitance became
-parameters with the old values as defaults (jitter_ps 20.4574 at tt, as
-before), and a power-by-block deck (benches/power_blocks.sp) with its
-measure script and hand-run configuration (signoff/scan/datasheet.toml):
-CI runs that script's tests, not the deck.
+`taskset -c 0,1 bash .ci/run` (which calls `make check`: the venv, the
+logic, the tests, the layouts and their extraction, then `signoff run` on
+each configuration in signoff/, one after another) in a fresh clone of
+commit 7f425ae, with an empty HOME, on 2026-12-21, on two cores of an 8-core
+machine whose other cores were lightly used: exit 0, wall time 37 min 50 s.
+Every configuration ends SIGNOFF PASS; nothing is pending, and the four
+planted faults are caught (figtoa.toml 2 of 2, figtoa_disc.toml 2 of 2).
+Its simulations took 4,171 single-thread seconds (.ci/sim_seconds.py, from
+each run's files; the command benches by their wall time): figtoa.toml
+3,754 (mismatch 1,329, model 452, logic 316; the faults' reruns of the model
+and logic benches included), figtoa_crossings.toml 121, figtoa_dac.toml 66,
+figtoa_disc.toml 231. figtoa.toml's spec check took 1,727 s of the wall
+time, its faults 233 s. An earlier run of the same command on 26c12a8 (the
+same but for the model's testbench, whose threshold bisection became one task
+with the same output, and the datasheet's plot script) took 45 min 1 s and
+5,028 s, the machine's other cores busier, with the same values.csv in every
+configuration to the last digit. The figures of the rows that the release
+before had are those of its CI (1b1a2c6) to the last digit. Commits after
+7f425ae change documents only.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
-identical parallel fingers folded, see Layout below) in every bench of figtoa.toml and figtoa_crossings.toml: the
-row `jitter` reads the extracted discriminator. The bias, the TIA and the
-gain stage are schematics: SKY130 transistors with kit resistors and
-capacitors, junction areas, estimated wire loads, and estimated MIM bottom
-plates and isolated p-well junctions on their signal nodes (design review
-E2); signoff's report notes them as "simulated from the SPICE netlist, with
-no layout extracted", and its values.csv marks the figures' netlist
-"schematic" for that reason. The tables are laid out by `python3
-docs/results_table.py CONFIG` from that run's reports; the figures and their
-words are signoff's.
+identical parallel fingers folded, see Layout below) in every bench of
+figtoa.toml and figtoa_crossings.toml: the row `jitter` reads the extracted
+discriminator. The bias, the TIA and the gain stage are schematics: SKY130
+transistors with kit resistors and capacitors, junction areas, estimated
+wire loads, and estimated MIM bottom plates and isolated p-well junctions on
+their signal nodes (design review E2); signoff's report notes them as
+"simulated from the SPICE netlist, with no layout extracted", and its
+values.csv marks the figures' netlist "schematic" for that reason. The rows
+model_agreement and model_threshold are the real-number model's (its
+parameters fitted to block simulations at tt in the same run); the logic
+and flow rows are the RTL's in Icarus and the routed netlist's. The tables
+are laid out by `python3 docs/results_table.py CONFIG` from that run's
+reports; the figures and their words are signoff's. docs/datasheet.md
+gives the same figures as a characterisation datasheet, with its curves.
 
 ### signoff/figtoa.toml: the specification's corners and 20 mismatch samples
 
@@ -86,15 +91,15 @@ words are signoff's.
 | pair | >= -30 and <= 30 ps | tt, ss_hot, ss_cold, ff_cold | 4.6 ps (at least -30, at most 30) at ss_hot; 4 values from 3.5 to 4.6 | met |
 | phase_margin | >= 55 deg | tt, ss_hot, ss_cold, ff_cold | 73.4661 deg (at least 55) at ss_cold; 4 values from 73.466 to 76.499 | met |
 | startup | >= 5 uA | tt, ss_hot, ss_cold, ff_cold | 12.9235 uA (at least 5) at ss_cold; 4 values from 12.924 to 20.67 | met |
-| model_agreement | <= 40 ps | tt | there is no [[bench]] named model yet | pending: no figure: the real-number SystemVerilog model and its bench (model, command bench) are not built yet |
-| logic_bench | <= 0 failures | tt | 1 of 1 runs gave no value: at tt, no line 'failures = number' was printed (only: search_noise_misses, rtl_failures, reset_unknown_outputs); see build/signoff/figtoa/spec/logic/tt/command.log | pending: no figure: the self-checking bench around the model is not built yet; the logic's own Icarus bench (make logic-bench, behavioural comparator) prints rtl_failures = 0, which the row does not read |
+| model_agreement | <= 40 ps | tt | 20.35 ps (at most 40) at tt | met |
+| logic_bench | <= 0 failures | tt | 0 failures (at most 0) at tt | met |
 | logic_reset | <= 0 outputs | tt | 0 outputs (at most 0) at tt | met |
-| flow_route | <= 0 violations | tt | there is no [[bench]] named flow yet | pending: no figure: the logic's OpenROAD flow (flow/run.sh, stock ORFS on sky130hd) is not built yet |
-| flow_antenna | <= 0 violations | tt | there is no [[bench]] named flow yet | pending: no figure: the logic's OpenROAD flow is not built yet |
-| setup_slow | >= 0 ns | tt | there is no [[bench]] named flow yet | pending: no figure: the logic's OpenROAD flow is not built yet |
-| hold_slow | >= 0 ns | tt | there is no [[bench]] named flow yet | pending: no figure: the logic's OpenROAD flow is not built yet |
-| setup_fast | >= 0 ns | tt | there is no [[bench]] named flow yet | pending: no figure: the logic's OpenROAD flow is not built yet |
-| hold_fast | >= 0 ns | tt | there is no [[bench]] named flow yet | pending: no figure: the logic's OpenROAD flow is not built yet |
+| flow_route | <= 0 violations | tt | 0 violations (at most 0) at tt | met |
+| flow_antenna | <= 0 violations | tt | 0 violations (at most 0) at tt | met |
+| setup_slow | >= 0 ns | tt | 1.8832 ns (at least 0) at tt | met |
+| hold_slow | >= 0 ns | tt | 0.2301 ns (at least 0) at tt | met |
+| setup_fast | >= 0 ns | tt | 2.3078 ns (at least 0) at tt | met |
+| hold_fast | >= 0 ns | tt | 0.1417 ns (at least 0) at tt | met |
 | search_noise | <= 10 searches | tt | 5 searches (at most 10) at tt | met |
 | threshold_margin | >= 2.3 and <= 3.7 fC | tt, ss_hot, ss_cold, ff_cold | 3.3 fC (at least 2.3, at most 3.7) at ff_cold; 4 values from 2.75 to 3.3 | met |
 | noise_double_fire | <= 0 pulses | tt, ss_hot, ss_cold, ff_cold | 0 pulses (at most 0) at tt; 4 values from 0 to 0 | met |
@@ -106,8 +111,18 @@ words are signoff's.
 | supply_hits | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
 | toggle_mismatch | >= -1 and <= 1 LSB | tt, 20 mismatch samples | 0 LSB (at least -1, at most 1) at tt sample 1; 20 values from 0 to 0 | met |
 | threshold_mismatch_margin | >= 2.7 and <= 3.3 fC | tt, 20 mismatch samples | 3.25 fC (at least 2.7, at most 3.3) at tt sample 11; 20 values from 2.8 to 3.25 | met |
+| model_threshold | >= 2.5 and <= 3.5 fC | tt | 2.8185 fC (at least 2.5, at most 3.5) at tt | met |
+| model_params_current | <= 1 % | tt | 0.000282778 % (at most 1) at tt | met |
 
-Verdict of that run: OPEN.
+Verdict of that run: PASS.
+
+In the same run, the model bench at tt: the model's ToA against the
+transistors' at 6, 8, 10, 12, 15 and 20 fC, 2.020 / 2.000, 1.900 / 1.885,
+1.824 / 1.809, 1.768 / 1.755, 1.708 / 1.695 and 1.640 / 1.627 ns (the model
+13 to 20 ps late); its parameters and their figures at the four corners are
+in the datasheet (the model, `make model-params`). The planted faults:
+gain_coupling_cap moved model_threshold to 4.78 fC (row failed, caught),
+logic_c0_register gave logic_bench 19 failures (caught).
 
 ### signoff/figtoa_crossings.toml: the worst crossed corner
 
@@ -116,9 +131,7 @@ every bench at 16 crossings (`signoff/scan/crossed16.toml`, run by hand on
 the schematic, see docs/review.md) found the worst of the rows that guard a
 fix at fs, 85 C, 1.71 V with low-ohmic resistors and capacitors
 (x_fs_hot_rl). This configuration holds those rows there, on the drawn
-discriminator and DAC. large_charge_crossed, 0.7 ps over its 30 ps on the
-drawn discriminator before, is met since the gain stage's gate element
-stores less charge (design review E4; docs/failures.md).
+discriminator and DAC.
 
 | row | limit | corners | figure (signoff's words: worst, where) | status |
 |---|---|---|---|---|
@@ -230,7 +243,7 @@ current (docs/failures.md). A second set of seeds (`--seed 2`, same
 command) gave 2.85 to 3.20 fC, sigma 0.092 fC, toggle error 0 in every
 sample. Row threshold_mismatch_margin holds every sample in 2.7 to 3.3 fC.
 
-### Benches before and after their sizing for two cores (design review E3)
+### Benches before and after their sizing for two cores (design review E3, the release before)
 
 Each bench at tt on the same cells (those of 265446f), with the benches of
 265446f and with this release's (`signoff sim signoff/figtoa.toml BENCH
@@ -262,9 +275,10 @@ step limit changed; the threshold and mismatch decks then took the 13-code
 sweep around the search's own code (18 to 30 at tt, the codes swept before)
 and were not rerun on the old cells.
 
-### What this round's circuit changes moved
+### What the release before's circuit changes moved
 
-From the CI run of c64f67d (README of 265446f) to the run above: power
+From the CI run of c64f67d (README of 265446f) to the release before's CI
+(1b1a2c6), whose figures the run above repeats: power
 5.75 -> 5.98 mW at tt (the gain stage's tracking chain, ~0.2 mW);
 phase margin >= 75.9 -> >= 73.5 deg (ss_cold), and at 3.4 pF 68.3 -> 64.5
 deg, from the p-well junctions on the TIA's out and o1 and Cls's bottom plate

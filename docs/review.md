@@ -85,3 +85,13 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 The transistor benches have no device noise in their transients except where
 the noise bench puts a seeded source in, so the search's behaviour under
 noise is shown by the logic's bench with a behavioural comparator.
+
+## The model, the logic's bench around it and its flow (the specification built)
+
+| id | finding or part | what was built or run | result |
+|---|---|---|---|
+| M1 | a real-number model with parameters from block simulations at the same corner (specification, Model; plan row `model`) | model/figtoa_model.sv (sensor trapezoid, two TIA poles, the gain stage's compression and two poles, the DAC's pedestal and step, series noise through the same poles, hysteresis, a decision on the overdrive's area plus a fixed delay); model/bench.py fits it to benches/model/chain.sp and disc.sp and compares with benches/model/toa.sp; rows model_agreement, model_threshold, model_params_current | toa_error_ps 20.35 at tt in CI (`taskset -c 0,1 bash .ci/run` on 7f425ae; at most 40; the plan's budget 20, so 0.35 ps over the budget and 19.65 ps inside the limit); 17.5 to 26.6 ps at the four corners (`make model-params`); the model's jitter at 8 fC follows the jitter bench's .noise estimate at every corner (20.9 against 20.5 ps at tt) |
+| M2 | R2 and D1 on the model's channel: the logic's self-checking bench around the model | tb/figtoa_logic_tb.sv with the parameter set of the corner with the most noise (ss_hot, 5.76 mV rms): toggle codes 1, 2, 24, 47, 48 at three baseline positions, out of range 0, 49, 63 and always firing, recalibration, n3 once done, override, the trimmed channel at 1.8 and 4.2 fC, 50 noisy searches; row logic_bench. The behavioural bench (tb/figtoa_cal_tb.sv) keeps the reset test and the 9.6 mV case of D1 | 0 failures; 0 of 50 noisy searches off; reset test 0 unknown outputs; search_noise 5 of 1000 |
+| M3 | the logic through the stock flow with slow and fast corners and a 5 % derate | flow/run.sh (ORFS, sky130hd, 40 MHz, CORNERS slow fast, HOLD_SLACK_MARGIN 0.1), OpenROAD on the final database per corner with openRCX | 0 routed DRC, 0 antenna; setup / hold slack 1.88 / 0.23 ns slow, 2.31 / 0.14 ns fast |
+| M4 | planted faults in the model's figures and in the logic (R11: the model fault's rerun counted) | gain_coupling_cap (the gain stage's coupling MIM drawn 15 x 15 um) through the model bench; logic_c0_register (code = register + n3) through the logic bench | both caught in CI: model_threshold 4.78 fC (2.5 to 3.5), logic_bench 19 failures; with disc_hysteresis_source and disc_quad_cross, four of four. The fault runs are in the CI's single-thread total: `taskset -c 0,1 bash .ci/run` in a fresh clone of 7f425ae, 37 min 50 s, 4,171 single-thread seconds (figtoa.toml's faults 233 s of wall time) |
+| M5 | register interface | n3 is an input of figtoa_cal (15 at the IP's top); start searches again; code, done and err are outputs; once done the code follows n3, with err while c0 + n3 > 63 | no register bank in the IP: a chip's sits above it (signoff/pending says so) |
