@@ -231,7 +231,7 @@ def fit_chain(small, big):
     tb_, vb = big
     vs_i = np.interp(t, ts, vs)
     pk = int(np.argmax(vs_i))
-    sel = t < t[pk] + 0.4                       # the leading edge to just past the peak
+    sel = t < t[pk] + 0.4                       # the rising edge up to just past the peak
 
     def cost(x):
         g, ta, tb, td = x

@@ -50,8 +50,9 @@ figtoa_disc.toml 231. figtoa.toml's spec check took 1,727 s of the wall
 time, its faults 233 s. An earlier run of the same command on 26c12a8 (the
 same but for the model's testbench, whose threshold bisection became one task
 with the same output, and the datasheet's plot script) took 45 min 1 s and
-5,028 s, the machine's other cores busier, with the same values.csv in every
-configuration to the last digit. The figures of the rows that the release
+5,028 s, with the same values.csv in every configuration to the last digit
+(the same runs; their seconds differ with what else the machine ran, as the
+runs were not pinned away from the two cores). The figures of the rows that the release
 before had are those of its CI (1b1a2c6) to the last digit. Commits after
 7f425ae change documents only.
 
