@@ -54,7 +54,7 @@ with the same output, and the datasheet's plot script) took 45 min 1 s and
 (the same runs; their seconds differ with what else the machine ran, as the
 runs were not pinned away from the two cores). The figures of the rows that the release
 before had are those of its CI (1b1a2c6) to the last digit. Commits after
-7f425ae change documents only.
+7f425ae change documents and one comment (model/bench.py) only.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
