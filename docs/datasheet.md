@@ -187,7 +187,9 @@ transistors, DAC extracted) and the model's threshold in charge at each code
 from ten below the trim code to 63, tt. Step 5.62 mV at the
 discriminator's input, INL 0.07 LSB over the 64 codes in that deck (the
 DAC's own block deck: row dac_inl, 0.15 LSB at tt); the model's threshold
-rises by about 0.19 fC a code (2.80 fC at the trim code 39, 7.8 fC at 63).
+rises by 0.18 fC a code below the trim code and 0.21 fC a code above it on
+average, steeper towards 63 as the chain compresses (1.02 fC at code 29, 2.82
+fC at the trim code 39, 7.85 fC at 63; the model bench's run at tt in run R).
 
 ### Threshold over the corners and the crossed corner
 
