@@ -55,6 +55,12 @@ with the same output, and the datasheet's plot script) took 45 min 1 s and
 runs were not pinned away from the two cores). The figures of the rows that the release
 before had are those of its CI (1b1a2c6) to the last digit. Commits after
 7f425ae change documents and one comment (model/bench.py) only.
+The same command in a fresh clone of 1574bc0 (those commits), with an empty
+HOME, on 2026-12-21: exit 0, wall time 37 min 2 s, 4,101 single-thread
+seconds (figtoa.toml 3,714, figtoa_crossings.toml 121, figtoa_dac.toml 45,
+figtoa_disc.toml 221), every configuration SIGNOFF PASS, faults 2 of 2 in
+figtoa.toml and in figtoa_disc.toml, and every configuration's values.csv
+the same as the run above's.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
