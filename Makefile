@@ -46,7 +46,12 @@ build/rtl/cal_sweep: $(RTL) benches/lib/sweep.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s figtoa_cal_sweep_cosim -o $@ $^
 
-rtl: build/rtl/cal build/rtl/cal_tb build/rtl/cal_sweep build/rtl/logic_tb
+# both channels' logic of figtoa2 in one d_cosim image
+build/rtl/cal2: $(RTL) rtl/figtoa_cal2_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+rtl: build/rtl/cal build/rtl/cal2 build/rtl/cal_tb build/rtl/cal_sweep build/rtl/logic_tb
 
 # the drawn cells (klayout.db): build/layout/figtoa_disc.gds, build/layout/figtoa_dac.gds
 LAYOUT_CELLS ?= figtoa_disc,figtoa_dac

@@ -5,15 +5,24 @@ figtoa startup bench: the IP's bias from supply ramps of 100 ns and of 100 us
 * through 1 Ohm. The code inputs sit at 0 through 1 kOhm, the sensor's 3.4 pF is
 * on `in`, hit drives a kit buffer (D5: the bias is loaded as the IP loads it).
 * Two probes per copy, each a small mirror with an ammeter in its drain:
-*   vbn: a 4/1 nfet copy of the bias diode under a 4/1 vcn cascode (Iref);
+*   vbn: a 4/1 nfet copy of the bias diode under a 4/1 vcn cascode: Iref, the
+*        constant-gm core's reference current;
 *   vbr: one DAC unit (nfet 2.88/8, 1/8 of the vbr diode) under a 4/1 vcn
-*        cascode; x 8 it is the load-tracking current.
-* iref_ua: the least of the four currents (Iref, and 8 x the vbr unit, of
-*   both ramps), averaged over 150-160 us: a reference stuck in its zero
-*   state reads nA and fails the row.
-* startup_us: when the slow copy's Iref first reaches 90% of its final value.
-* ibias_total_ua: the slow copy's whole supply current at the end (the IP's
-*   idle current with code 0, not the bias alone).
+*        cascode; x 8 it is Ir = VDD/5 / Rx, the load-tracking current that sets
+*        the DAC's step.
+* Figures (currents averaged over 150-160 us, each run's last 10 us):
+*   iref_ua (the locked row): the least of the four currents, Iref and Ir of
+*     both ramps: a reference stuck in its zero state reads nA and fails the row.
+*   iref_fast_ua, iref_slow_ua: Iref after the 100 ns and the 100 us ramp;
+*     iref_least_ua: the lesser of the two.
+*   ir_fast_ua, ir_slow_ua: Ir (8 x the vbr unit) after each ramp;
+*     ir_least_ua: the lesser of the two.
+*   startup_us: when the slow copy's Iref first reaches 90% of its final value.
+*   ibias_total_ua: the slow copy's whole supply current at the end (the IP's
+*     idle current with code 0, not the bias alone).
+*   ota_cs_v: the slow copy's vbr OTA common source (node ot of figtoa_bias);
+*     ota_tail_sat_margin_v: its tail XOT's Vsd - Vdsat, more than ~0.05 V
+*     when the tail is in saturation (design review G3).
 * KLU, the sparse solver, and steps of up to 500 ns (the error control still
 * takes short ones on the ramps): the same figures as the default solver at
 * 20 ns steps, in 1/10 of the time (tt: iref_ua 18.5253 both, startup_us
@@ -63,71 +72,5 @@ Vcrs vdds dcrs 0
 XLr1s nr1s xips.vbr 0 0 sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92
 XLr2s dcrs xips.vcn nr1s 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-.control
-* each measure starts from -1e30, so a failed one (which keeps its old value) stops the deck with an error
-set num_threads=1
-save i(vcpf) i(vcps) i(vcrf) i(vcrs) i(vibs) xips.vbn xips.vbp xips.vcn xips.vbr
-tran 20n 160u 0 500n
-let iref_fast = -1e30
-let iref_slow = -1e30
-let ir_fast = -1e30
-let ir_slow = -1e30
-let t90 = -1e30
-let ib_total = -1e30
-let vbn_end = -1e30
-let vbp_end = -1e30
-let vcn_end = -1e30
-let vbr_end = -1e30
-meas tran iref_fast avg i(vcpf) from=150u to=160u
-meas tran iref_slow avg i(vcps) from=150u to=160u
-meas tran ir_fast avg i(vcrf) from=150u to=160u
-meas tran ir_slow avg i(vcrs) from=150u to=160u
-meas tran ib_total avg i(vibs) from=150u to=160u
-meas tran vbn_end avg v(xips.vbn) from=150u to=160u
-meas tran vbp_end avg v(xips.vbp) from=150u to=160u
-meas tran vcn_end avg v(xips.vcn) from=150u to=160u
-meas tran vbr_end avg v(xips.vbr) from=150u to=160u
-let i90 = 0.9 * iref_slow
-meas tran t90 when i(vcps)=$&i90 rise=1
-* an average over a window outside the run reads exactly 0 instead of failing: check the run's end
-let tend = time[length(time) - 1]
-if tend < 159.9u or iref_fast = 0 or iref_slow = 0 or ir_fast = 0 or ir_slow = 0 or vbn_end = 0 or vbp_end = 0 or vcn_end = 0 or vbr_end = 0
-  echo "Error: the run ended before the measure window (150-160 us)"
-  quit 1
-end
-if iref_fast < -1e29 or iref_slow < -1e29 or ir_fast < -1e29 or ir_slow < -1e29 or t90 < -1e29 or ib_total < -1e29 or vbn_end < -1e29 or vbp_end < -1e29 or vcn_end < -1e29 or vbr_end < -1e29
-  echo "Error: a measure of the startup bench failed"
-  quit 1
-end
-let ir8_fast = 8 * ir_fast
-let ir8_slow = 8 * ir_slow
-let iref_lo = iref_fast
-if iref_slow < iref_lo
-  let iref_lo = iref_slow
-end
-if ir8_fast < iref_lo
-  let iref_lo = ir8_fast
-end
-if ir8_slow < iref_lo
-  let iref_lo = ir8_slow
-end
-let iref_ua = iref_lo * 1e6
-let startup_us = t90 * 1e6
-let iref_fast_ua = iref_fast * 1e6
-let iref_slow_ua = iref_slow * 1e6
-let ir_fast_ua = ir8_fast * 1e6
-let ir_slow_ua = ir8_slow * 1e6
-let ibias_total_ua = ib_total * 1e6
-echo "iref_ua = $&iref_ua"
-echo "startup_us = $&startup_us"
-echo "iref_fast_ua = $&iref_fast_ua"
-echo "iref_slow_ua = $&iref_slow_ua"
-echo "ir_fast_ua = $&ir_fast_ua"
-echo "ir_slow_ua = $&ir_slow_ua"
-echo "vbn_v = $&vbn_end"
-echo "vbp_v = $&vbp_end"
-echo "vcn_v = $&vcn_end"
-echo "vbr_v = $&vbr_end"
-echo "ibias_total_ua = $&ibias_total_ua"
-.endc
+.include $ROOT/benches/lib/startup_measure.inc
 .end

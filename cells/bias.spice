@@ -11,7 +11,8 @@
 *                   follows VDD and not the resistor corner or the temperature.
 *
 * Budget: Iref = 20 uA at tt, 27 C, 1.8 V; 0.1 mA in the plan, ~0.24 mA with the vbn output
-*         diode and the vbr line; starts from supply ramps of
+*         diode and the vbr line (the cell draws 216 uA at tt, 163 to 299 uA over the
+*         20 corners: op of the cell alone); starts from supply ramps of
 *         100 ns and 100 us; the start-up draws nA once the loop runs.
 *
 * How the sizes were chosen:
@@ -42,15 +43,25 @@
 *   Without S3 the cell stays in its zero state (3 pA), so the start-up is needed.
 * - vbr (design review D2: the DAC's step Ilsb*R_D followed Iref*R_D of the constant-gm
 *   core, 13 to 28 uA over the crossed corners, while the signal's mV/fC did not): a
-*   divider takes VDD/5 (res_high_po, 72 k over 18 k, 1.8 pF on the tap); an OTA (PMOS
-*   pair, since its input sits at ~0.36 V) forces it across Rx through the lvt follower
-*   XMX, so Ir = VDD/5/Rx; an lvt PMOS diode as in the core mirrors Ir into the vbr
-*   diode, whose 8 units equal the DAC's NMOS unit: a 4/1 diode against the DAC's
-*   2.88/8 units gave the step a temperature slope (5.8 mV hot, 7.0 mV cold). The
-*   OTA's 1 pF sets the loop's dominant pole; it starts from the core's vbp, so it
-*   needs no start-up of its own. Ir and R_D are the same material, so the step is
-*   VDD/5 * R_D/(8 Rx): 5.8 to 6.5 mV over all crossed corners (threshold bench's
-*   scratch DC deck), against 5.5 to 7.4 mV with Iref.
+*   divider takes VDD/5 (res_high_po, 72 k over 18 k, 1.8 pF on the tap); an OTA
+*   (folded cascode, lvt PMOS pair, since its input sits at ~0.36 V) forces it across Rx
+*   through the lvt follower XMX, so Ir = VDD/5/Rx; an lvt PMOS diode as in the core
+*   mirrors Ir into the vbr diode, whose 8 units equal the DAC's NMOS unit: a 4/1 diode
+*   against the DAC's 2.88/8 units gave the step a temperature slope (5.8 mV hot, 7.0 mV
+*   cold). The OTA's 1 pF sets the loop's dominant pole; its tail, sinks and cascodes hang
+*   on the core's vbp, vbn and vcn, so it needs no start-up of its own. Ir and R_D are the
+*   same material, so the step is VDD/5 * R_D/(8 Rx): 5.8 to 6.5 mV over all crossed
+*   corners (threshold bench's scratch DC deck), against 5.5 to 7.4 mV with Iref.
+* - The vbr loop (scratch decks that the project does not keep, the cell alone at the 4
+*   locked corners and the 16 crossed ones of signoff/scan/crossed16.toml): broken at XMX's
+*   gate in an .ac deck, loop gain 44 to 54 dB, unity gain at 3.3 to 6.3 MHz, phase margin
+*   70 to 79 deg (least at ff and fs, 85 C, 1.71 V, low-ohmic), gain margin 22.9 dB or more;
+*   1 uA pulled from vrx in 1 ns (tt, ss_cold and those two): vrx recovers with at most
+*   1.3% overshoot, within 1% of the dip in 160 ns. The mirror XOM1/XOM2's pole is what
+*   costs phase: a 16/4 mirror (with a 6/1 tail) gave 60 to 66 deg.
+*   Mismatch, 200 samples at tt (DC): vrx - vset 1.85 mV sigma, Ir 1.01% sigma (Rx and the
+*   divider included). The first OTA of this loop (pfet_01v8 pair 8/4, NMOS mirror, tail
+*   in triode) had 83.6 to 86.0 deg, 39.8 to 42.9 dB, 2.17 mV and 1.08%.
 * Simulated in a scratch DC deck that the project does not keep (a 4/1 copy of vbn under a
 *   4/1 vcn cascode, about 0.25 V across the copy): 18.5 uA at tt (vbn 0.780 V), 12.9 uA
 *   ss_cold, 17.5 uA ss_hot, 20.7 uA ff_cold, 28.3 uA at ss 85 C 1.71 V low-ohmic; mirrors
@@ -95,16 +106,27 @@ XS3  nm sx vbc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.
 XRA  vdd vsr vss sky130_fd_pr__res_high_po w=0.35 l=71  $ ~72 kOhm: top of the VDD/5 divider (~20 uA)
 XRB  vsr vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5 $ ~18 kOhm: bottom, ratio ~0.2
 XCS  vsr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30       $ 1.8 pF: ~14 kOhm x 1.8 pF = 26 ns, keeps supply noise off vset
-* OTA: PMOS pair (its input, ~0.36 V, is too low for an NMOS pair), NMOS mirror
-XOT  ot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ tail: 1/2 of the vbp diode, ~10 uA
-XOA  oa vsr ot vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, vset side; 32 um2 each (8 um2 gave 7 mV sigma of offset over 10 samples, 2% of Ir)
-XOB  og vrx ot vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, resistor side: og rises when vrx < vset
-XOM1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ mirror diode, 16 um2: its offset over the pair's gm is ~1 mV
-XOM2 og oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ mirror out
-XCO  og vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF: dominant pole of the V-to-I loop (GBW ~15 MHz, follower pole ~0.5 GHz)
+* OTA: folded cascode with an lvt PMOS pair (design review G3). The inputs sit at
+* ~0.36 V, too low for an NMOS pair, and a pfet_01v8 pair needs ~1.3 V of Vsg there (its
+* |Vth| is 0.96 to 1.20 V), which left its tail 0.07 to 0.18 V of Vsd, below its Vdsat at
+* 19 of the 20 corners. The lvt pair needs 0.5 to 0.9 V, so ot sits at 0.86 to 1.30 V. An
+* lvt pair on the old NMOS mirror would have its output drain at og ~1.0 V, above its gate
+* plus |Vth|: in triode, with offsets up to 61 mV. Folded, its drains sit at 0.30 to
+* 0.58 V and og on the cascodes and a PMOS mirror. Operating points: a scratch op deck of the
+* cell alone at the 20 corners; ot and the tail's margin also in benches/startup.sp.
+XOT  ot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58         $ tail: 1/4 of the vbp diode, 5.7 uA at tt (4.1 to 8.4 over the corners; 5.6 to 5.8 over 1.71 to 1.89 V at tt, where the first cut's 6/1 in triode went 6.4 to 9.2); Vsd - Vdsat 0.49 V at tt, 0.32 to 0.66 V over the 20 corners (startup bench, slow ramp)
+XOA  fa vsr ot vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ pair, vset side; lvt for headroom; 128 um2 each, as lvt's Vth mismatch is twice pfet_01v8's (the pair's own term: 2.0 mV sigma at 8/4, 1.1 mV at 32/4); W/L 8, moderate inversion, for gm against XOS's and XOM's mismatch
+XOB  fb vrx ot vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ pair, resistor side: og rises when vrx < vset
+XOS1 fa vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ fold sink on vbn, 5.7 uA at tt, about the tail, so each cascode keeps ~half of it at balance; L = 8 for matching (its mismatch over the pair's gm: 0.7 mV)
+XOS2 fb vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ = XOS1
+XOC1 oa vcn fa vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ cascode on vcn, 2.3 to 3.8 uA: holds fa at 0.30 to 0.58 V, 0.13 V or more above XOS1's Vdsat
+XOC2 og vcn fb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ = XOC1, output side
+XOM1 oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ mirror diode: lvt so that oa (0.75 to 1.12 V) stays near og (systematic offset 0.5 mV or less) and XOC1 keeps 0.1 V above its Vdsat (a 2/4 mirror left it 8 mV at ss, 85 C, 1.71 V, low-ohmic); small W for the mirror's pole, L = 4 for matching
+XOM2 og oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ mirror out
+XCO  og vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF: dominant pole of the V-to-I loop
 * V-to-I: Mx follows og, vrx = vset, I = vset / Rx
-XMX  nx og vrx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt follower: Vgs ~0.45 V leaves og within the OTA's range at 1.71 V
-XRX  vrx vss vss sky130_fd_pr__res_high_po w=1 l=61.8  $ Rx ~20.1 kOhm (same material as R_D): Ir ~18 uA at tt, step ~5.7 mV; its length centres the threshold at tt with the drawn discriminator: 2.95 fC at 61.8 um, 2.90 at 63.3, 3.25 at 56.2 (which centred the schematic's, whose comparator is faster; threshold bench, tt)
+XMX  nx og vrx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt follower at Ir: Vgs 0.64 V at tt (0.56 to 0.71 V over the 20 corners), so og sits at 0.91 to 1.09 V
+XRX  vrx vss vss sky130_fd_pr__res_high_po w=1 l=62.05  $ Rx ~20.5 kOhm (same material as R_D): Ir ~18 uA at tt, step ~5.7 mV; its length centres the threshold at tt with the drawn discriminator: 2.95 fC at 61.8 um, 2.90 at 63.3, 3.25 at 56.2 (which centred the schematic's, whose comparator is faster; threshold bench, tt), all with the first OTA, whose systematic offset (-1.66 mV) took 0.45% off Ir; the folded OTA has -0.12 mV, so 62.05 um keeps Ir: 17.899 uA at tt against 17.895 (startup bench, ir_least_ua), the DAC's step 5.626 mV against 5.625 (scratch DC deck, ref at code 39 less code 24, over 15), and the threshold 2.95 fC, code 39, toggle error 0 (threshold bench, tt)
 XMD  nx nx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16  $ diode, as M4 of the core
 XMR  vbr nx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1:1 copy into the vbr diode
 XMB0 vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=8 ad=0.84 as=0.84 pd=6.92 ps=6.92 $ vbr diode: 8 units equal to the DAC's NMOS unit (2.88/8), each its own draw: I/8 per DAC unit by geometry

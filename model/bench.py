@@ -82,16 +82,33 @@ def kit_cell(name):
     raise BenchError(f"{name} is not in {path}")
 
 
-def run_deck(deck, workdir, extra=None):
-    """Write deck (benches/model/NAME) into workdir behind signoff's header and
-    netlist, run ngspice in batch mode there, and return its log's text."""
+def expand_root(text):
+    """text with each `.include $ROOT/FILE` line replaced by that file's own
+    lines, expanded the same way, and every other $ROOT by the project's root:
+    ngspice reads an included file as it is, so a $ROOT inside one (a d_cosim
+    image's path) would reach it unexpanded."""
+    out = []
+    for line in text.split("\n"):
+        m = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if m:
+            with open(os.path.join(ROOT, m.group(1))) as f:
+                out.append(expand_root(f.read().rstrip("\n")))
+        else:
+            out.append(line.replace("$ROOT", ROOT))
+    return "\n".join(out)
+
+
+def run_deck(deck, workdir, extra=None, folder=os.path.join("benches", "model")):
+    """Write deck (FOLDER/NAME, FOLDER relative to the project's root) into
+    workdir behind signoff's header and netlist, run ngspice in batch mode
+    there, and return its log's text."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it through signoff)")
-    with open(os.path.join(ROOT, "benches", "model", deck)) as f:
+    with open(os.path.join(ROOT, folder, deck)) as f:
         lines = f.read().splitlines()
-    title, body = lines[0], "\n".join(lines[1:]).replace("$ROOT", ROOT)
+    title, body = lines[0], expand_root("\n".join(lines[1:]))
     name = os.path.splitext(deck)[0]
     with open(os.path.join(workdir, "kitcells.spice"), "w") as f:
         f.write(kit_cell("sky130_fd_sc_hd__buf_1"))
