@@ -1,4 +1,4 @@
-figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL
+figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL; spike and settling
 * Signoff supplies the models, .temp, .param vdd and the cell figtoa_dac
 * (the schematic until the block's layout key is set, then its extraction).
 * The block has its own supply source (so that its current can be read); the
@@ -20,11 +20,33 @@ figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL
 *          edges) through ~1 kOhm each (res_high_po): code n holds from n*tc
 *          to (n+1)*tc, tc = 60 ns, codes 0 to 63 in 3.84 us.
 * ref is read 0.5 ns before the end of each code's window, before the next
-* edge. ref's own tau (R_D x 0.97 pF) is ~2.5 ns (3 pF, ~7.6 ns, was tried first); a slower
+* edge. ref's own tau (R_D x 0.97 pF) is ~2.5 ns (3 pF, ~7.6 ns, was tried first;
+* with the drawn cell's and the bench's capacitance on ref, run 2's waveform at tt
+* falls with 3.2 ns at code 0 and rises with 4.4 ns at code 39); a slower
 * tail (the unit gate line vgp) makes ref lag the count a little more at each
 * code. Against tc = 240 ns (tt, schematic) no reading moved by more than
 * 0.039 LSB (code 63; 0.009 LSB with tc = 120 ns), INL read 0.135 against
 * 0.118 LSB and DNL 0.0135 against 0.0119 LSB.
+* Run 2 (6 x 82 ns): the code steps of the calibration search, whose every
+*   trial starts from code 0 (rtl/figtoa_cal.sv: code 0 for 50 ns, then the
+*   trial code for 100 ns): 0 -> 32, 32 -> 0, 0 -> 39, 39 -> 0, 0 -> 24 and
+*   24 -> 48. Each step is a transient of its own from the first code's
+*   operating point: the same sources, altered to PWL (0 to vdd), step at
+*   ts2 = 2 ns with 1 ns edges through the same ~1 kOhm. An .op with the second
+*   code on the sources gives ref's final level. The settled levels before and
+*   after the step are thus the two operating points: a level read at the end of
+*   a window would not be settled, as the unit gate line's tail (~50 ns) leaves
+*   ref 0.1 LSB off its final level 100 ns after 24 -> 48. The spike is ref's
+*   largest excursion beyond the band between the two levels, within tw = 80 ns
+*   of the step. The settling time runs from the step's midpoint at the source
+*   to the last time ref is more than 0.5 LSB from its final level (an error if
+*   that is the window's end). LSB is run 1's dac_step_mv.
+*   Time step at most 20 ps: 10 ps read every spike within 2 % and every
+*   settling time within 0.02 ns, 50 ps the small spikes of bits turning on up
+*   to 11 % low (tt; on a first version of this run, one transient through the
+*   six steps at 200 ns each, which read the same spikes within 0.01 mV and
+*   the settling times within 0.1 ns but for 24 -> 48: 29.7 ns against ref at
+*   +200 ns, 32.0 ns against the .op).
 * Prints
 *   dac_step_mv           endpoint step: (ref(63) - ref(0)) / 63
 *   dac_inl_lsb           largest |INL| about the endpoint line (through the
@@ -38,11 +60,23 @@ figtoa dac_block: the threshold DAC alone, all 64 codes, step, INL and DNL
 *   dac_idd_ua            the block's current from its vdd pin at code 24 (the
 *                         pedestal's 24 units, ~60 uA, draw theirs through ref)
 *   dac_ir_ua             the bench's vbr current (8 units)
+*   dac_spike_A_B_mv      run 2: the spike of the step from code A to code B
+*   dac_settle_A_B_ns     run 2: that step's settling time to within 0.5 LSB
+*   dac_spike_on_mv, dac_spike_on_lsb    the largest spike of the steps up
+*                         from code 0 (0 -> 32, 0 -> 39, 0 -> 24: bits on)
+*   dac_spike_off_mv, dac_spike_off_lsb  the largest of the steps down to
+*                         code 0 (32 -> 0, 39 -> 0: bits off)
+*   dac_spike_mv, dac_spike_lsb   the largest of all six steps (24 -> 48 turns
+*                         bit 5 on and bit 3 off)
+*   dac_settle_ns         the longest settling time of the six
 
-.param tc=60n trf=1n
+.param tc=60n trf=1n ts2=2n tw=80n
 * vnom: the supply voltage as a vector of the control language
 .csparam vnom={vdd}
 .csparam tcw={tc}
+.csparam tww={tw}
+.csparam tsw={ts2}
+.csparam trfw={trf}
 
 * ---- supplies ----
 Vsup vs 0 {vdd}
@@ -146,5 +180,218 @@ echo "dac_ref24_v = $&dac_ref24_v"
 echo "dac_ref63_v = $&dac_ref63_v"
 echo "dac_idd_ua = $&dac_idd_ua"
 echo "dac_ir_ua = $&dac_ir_ua"
+* ---- run 2: the code steps of the calibration search: spike and settling on ref ----
+set lsbmv = "$&dac_step_mv"
+* The steps' codes, the loop's state and the figures stay in the const plot, which
+* every analysis sees; a value read in an analysis's own plot crosses over in a
+* variable of the control language.
+setplot const
+let lsb = $lsbmv * 1e-3
+let sfrom = vector(7)
+let sto = vector(7)
+let sfrom[1] = 0
+let sto[1] = 32
+let sfrom[2] = 32
+let sto[2] = 0
+let sfrom[3] = 0
+let sto[3] = 39
+let sfrom[4] = 39
+let sto[4] = 0
+let sfrom[5] = 0
+let sto[5] = 24
+let sfrom[6] = 24
+let sto[6] = 48
+let ts = tsw
+let tm = tsw + 0.5 * trfw
+let tb = tsw - 0.5n
+let te = tsw + tww
+let exv = vector(7)
+let stv = vector(7)
+let spk_on = 0
+let spk_off = 0
+let settle = 0
+let ob = vector(6)
+let nb = vector(6)
+let pw = vector(8)
+let k = 1
+while k < 7
+  setplot const
+* the two codes' bits
+  let c0 = sfrom[k]
+  let c1 = sto[k]
+  let r0 = c0
+  let r1 = c1
+  let j = 5
+  let wj = 32
+  while j ge 0
+    let ob[j] = 0
+    let nb[j] = 0
+    if r0 ge wj
+      let r0 = r0 - wj
+      let ob[j] = 1
+    end
+    if r1 ge wj
+      let r1 = r1 - wj
+      let nb[j] = 1
+    end
+    let j = j - 1
+    let wj = wj / 2
+  end
+* ph 0: every source at the new code, .op: ref's final level; ph 1: the step,
+* from the old code's operating point at ts, 1 ns edges
+  let ph = 0
+  while ph < 2
+    setplot const
+    let b = 0
+    while b < 6
+      let lv0 = nb[b] * vnom
+      if ph eq 1
+        let lv0 = ob[b] * vnom
+      end
+      let lv1 = nb[b] * vnom
+      let pw[0] = 0
+      let pw[1] = lv0
+      let pw[2] = ts
+      let pw[3] = lv0
+      let pw[4] = ts + trfw
+      let pw[5] = lv1
+      let pw[6] = te
+      let pw[7] = lv1
+      if b eq 0
+        alter @v0[pwl] = pw
+      end
+      if b eq 1
+        alter @v1[pwl] = pw
+      end
+      if b eq 2
+        alter @v2[pwl] = pw
+      end
+      if b eq 3
+        alter @v3[pwl] = pw
+      end
+      if b eq 4
+        alter @v4[pwl] = pw
+      end
+      if b eq 5
+        alter @v5[pwl] = pw
+      end
+      let b = b + 1
+    end
+    if ph eq 0
+      op
+      let vfin = v(ref)
+      set vfs = "$&vfin"
+    else
+      save v(ref)
+      tran 10p $&te 0 20p
+      let v0 = -1
+      let vmx = -1
+      let vmn = -1
+      meas tran v0 FIND v(ref) AT=$&tb
+      meas tran vmx MAX v(ref) FROM=$&ts TO=$&te
+      meas tran vmn MIN v(ref) FROM=$&ts TO=$&te
+      if v0 < 0 or vmx < 0 or vmn < 0
+        echo "Error: ref not read at step $&k"
+        quit 1
+      end
+      let v1 = $vfs
+      let hi = v0
+      let lo = v1
+      if v1 > v0
+        let hi = v1
+        let lo = v0
+      end
+* the largest excursion beyond the band between the two settled levels
+      let exc = vmx - hi
+      if lo - vmn > exc
+        let exc = lo - vmn
+      end
+      if exc < 0
+        let exc = 0
+      end
+* the last time ref is more than 0.5 LSB from its final level, from the step's midpoint
+      let outb = (abs(v(ref) - v1) gt 0.5 * lsb) * (time ge tm)
+      let tl = vecmax(outb * time)
+      let st = 0
+      if tl > tm
+        let st = tl - tm
+      end
+      if tl ge te - 0.1n
+        echo "Error: ref not within 0.5 LSB of its final level by the end of step $&k"
+        quit 1
+      end
+      set exs = "$&exc"
+      set sts = "$&st"
+    end
+    setplot const
+    let ph = ph + 1
+  end
+  let exc = $exs
+  let st = $sts
+  let exv[k] = 1e3 * exc
+  let stv[k] = 1e9 * st
+  if c0 eq 0
+    if exc > spk_on
+      let spk_on = exc
+    end
+  end
+  if c1 eq 0
+    if exc > spk_off
+      let spk_off = exc
+    end
+  end
+  if st > settle
+    let settle = st
+  end
+  if k eq 6
+    let spk_mix = exc
+  end
+  let k = k + 1
+end
+let spk = spk_on
+if spk_off > spk
+  let spk = spk_off
+end
+if spk_mix > spk
+  let spk = spk_mix
+end
+let dac_spike_on_mv = 1e3 * spk_on
+let dac_spike_on_lsb = spk_on / lsb
+let dac_spike_off_mv = 1e3 * spk_off
+let dac_spike_off_lsb = spk_off / lsb
+let dac_spike_mv = 1e3 * spk
+let dac_spike_lsb = spk / lsb
+let dac_settle_ns = 1e9 * settle
+let e1 = exv[1]
+let e2 = exv[2]
+let e3 = exv[3]
+let e4 = exv[4]
+let e5 = exv[5]
+let e6 = exv[6]
+let s1 = stv[1]
+let s2 = stv[2]
+let s3 = stv[3]
+let s4 = stv[4]
+let s5 = stv[5]
+let s6 = stv[6]
+echo "dac_spike_0_32_mv = $&e1"
+echo "dac_spike_32_0_mv = $&e2"
+echo "dac_spike_0_39_mv = $&e3"
+echo "dac_spike_39_0_mv = $&e4"
+echo "dac_spike_0_24_mv = $&e5"
+echo "dac_spike_24_48_mv = $&e6"
+echo "dac_settle_0_32_ns = $&s1"
+echo "dac_settle_32_0_ns = $&s2"
+echo "dac_settle_0_39_ns = $&s3"
+echo "dac_settle_39_0_ns = $&s4"
+echo "dac_settle_0_24_ns = $&s5"
+echo "dac_settle_24_48_ns = $&s6"
+echo "dac_spike_on_mv = $&dac_spike_on_mv"
+echo "dac_spike_on_lsb = $&dac_spike_on_lsb"
+echo "dac_spike_off_mv = $&dac_spike_off_mv"
+echo "dac_spike_off_lsb = $&dac_spike_off_lsb"
+echo "dac_spike_mv = $&dac_spike_mv"
+echo "dac_spike_lsb = $&dac_spike_lsb"
+echo "dac_settle_ns = $&dac_settle_ns"
 .endc
 .end

@@ -1,4 +1,4 @@
-figtoa disc_block: the discriminator alone, hysteresis and overdrive delay
+figtoa disc_block: the discriminator alone, hysteresis, overdrive delay and the kick on inn
 * Signoff supplies the models, .temp, .param vdd and the cell figtoa_disc
 * (the schematic until the block's layout key is set, then its extraction).
 * The block has its own supply source (so that its current can be read); the
@@ -26,11 +26,31 @@ figtoa disc_block: the discriminator alone, hysteresis and overdrive delay
 *   rising trip point of run 1 plus 20 mV, at 20 ns with a 100 ps edge.
 *   delay_ps runs from the step's midpoint at the source (20.05 ns) to hit
 *   rising through vdd/2: it includes the 2 kOhm source into the input's
-*   capacitance, as in the channel.
+*   capacitance, as in the channel. inn is read too: the pair's common source
+*   follows inp's step and kicks inn up through XM2's Cgs, against ~2.5 kOhm
+*   and 0.97 pF.
+* Run 3 (60 ns): run 2 with inn held stiff: XRN's two resistors (head and
+*   body) altered to 1 mOhm, so that the source at vicm holds inn (inn_stiff_uv
+*   checks that it stayed put).
+* Run 4 (60 ns): run 3 with a step 1 mV smaller (19 mV of overdrive): the
+*   delay's slope against overdrive. What the kick adds to the dynamic
+*   threshold is read two ways: as delay, delay_ps (inn behind its ~2.5 kOhm
+*   and 0.97 pF) less delay_stiff_ps (inn held, the same step); and as
+*   overdrive, that delay over the slope (delay_stiff19_ps - delay_stiff_ps
+*   per mV): the overdrive that, taken off a stiff inn, costs the same delay.
 * Prints
 *   hysteresis_mv      rising trip less falling trip of inp - inn
 *   trip_rise_mv, trip_fall_mv   the two trip points of inp - inn
 *   delay_ps           hit's delay for +20 mV of overdrive, from below the window
+*   disc_inn_kick_mv   run 2: inn's largest excursion from its value before the
+*                      step (at 19.9 ns), to the end of the run; + is up, with inp,
+*                      which takes overdrive away
+*   disc_inn_at_hit_mv run 2: inn less that value when hit crosses vdd/2
+*   delay_stiff_ps     run 3: delay_ps with inn held stiff
+*   delay_stiff19_ps   run 4: the same with 19 mV of overdrive
+*   disc_kick_delay_ps     delay_ps - delay_stiff_ps: the delay that the kick adds
+*   disc_kick_threshold_mv disc_kick_delay_ps over the slope: the overdrive it costs
+*   inn_stiff_uv       run 3: inn's peak-to-peak swing, held (0 if the hold worked)
 *   idd_ua             the block's supply current, hit low (idle), from run 1
 *   iref_vbn_ua, iref_vbp_ua     the bench's bias currents (vbn and vbp diodes)
 
@@ -105,8 +125,9 @@ echo "iref_vbn_ua = $&iref_vbn_ua"
 echo "iref_vbp_ua = $&iref_vbp_ua"
 * ---- run 2: step to the rising trip point plus 20 mV ----
 let vstep = trip_r + 20m - vlow
+set vst = "$&vstep"
 alter @vstp[pulse] = [ 0 $&vstep 20n 100p 100p 1u 2u ]
-save v(hit)
+save v(hit) v(inn)
 tran 2p 60n 0 1p
 let t_h = -1
 meas tran t_h WHEN v(hit)=$&vhalf RISE=1
@@ -116,5 +137,57 @@ if t_h < 0
 end
 let delay_ps = 1e12 * (t_h - 20.05n)
 echo "delay_ps = $&delay_ps"
+* inn's kick: its largest excursion from its value before the step, and where it is
+* when hit crosses
+meas tran inn0 FIND v(inn) AT=19.9n
+meas tran innmx MAX v(inn) FROM=20n TO=60n
+meas tran innmn MIN v(inn) FROM=20n TO=60n
+meas tran innh FIND v(inn) AT=$&t_h
+let kup = innmx - inn0
+let kdn = inn0 - innmn
+let disc_inn_kick_mv = 1e3 * kup
+if kdn > kup
+  let disc_inn_kick_mv = -1e3 * kdn
+end
+let disc_inn_at_hit_mv = 1e3 * (innh - inn0)
+echo "disc_inn_kick_mv = $&disc_inn_kick_mv"
+echo "disc_inn_at_hit_mv = $&disc_inn_at_hit_mv"
+* ---- run 3: run 2 with inn held stiff (its ~2.5 kOhm to the source shorted) ----
+set dly = "$&delay_ps"
+alter @r.xrn.rhead[resistance] = 1m
+alter @r.xrn.rbody[resistance] = 1m
+save v(hit) v(inn)
+tran 2p 60n 0 1p
+let t_s = -1
+meas tran t_s WHEN v(hit)=$&vhalf RISE=1
+if t_s < 0
+  echo "Error: hit did not rise after the step with inn held"
+  quit 1
+end
+meas tran inn0s FIND v(inn) AT=19.9n
+meas tran innmxs MAX v(inn) FROM=20n TO=60n
+meas tran innmns MIN v(inn) FROM=20n TO=60n
+let delay_stiff_ps = 1e12 * (t_s - 20.05n)
+let disc_kick_delay_ps = $dly - delay_stiff_ps
+let inn_stiff_uv = 1e6 * (innmxs - innmns)
+echo "delay_stiff_ps = $&delay_stiff_ps"
+echo "disc_kick_delay_ps = $&disc_kick_delay_ps"
+echo "inn_stiff_uv = $&inn_stiff_uv"
+* ---- run 4: run 3 with 1 mV less overdrive: the delay's slope, to read the kick as overdrive ----
+set dls = "$&delay_stiff_ps"
+let vstep4 = $vst - 1m
+alter @vstp[pulse] = [ 0 $&vstep4 20n 100p 100p 1u 2u ]
+save v(hit)
+tran 2p 60n 0 1p
+let t_4 = -1
+meas tran t_4 WHEN v(hit)=$&vhalf RISE=1
+if t_4 < 0
+  echo "Error: hit did not rise after the step of 19 mV with inn held"
+  quit 1
+end
+let delay_stiff19_ps = 1e12 * (t_4 - 20.05n)
+let disc_kick_threshold_mv = ($dly - $dls) / (delay_stiff19_ps - $dls)
+echo "delay_stiff19_ps = $&delay_stiff19_ps"
+echo "disc_kick_threshold_mv = $&disc_kick_threshold_mv"
 .endc
 .end

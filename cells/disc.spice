@@ -68,13 +68,23 @@
 *   inp - inn outside the window or pins the state (.nodeset), and checks that hit sits
 *   at a rail. The preamp's gain is flat (within 1%) over +/-10 mV, so noise read a few
 *   mV off balance is the balanced figure (R1); at -105 mV it is down to ~0.67 of it.
-*   inn takes a kick when inp steps (the pair's common source couples through Cgs of
-*   XM2): ~0.5 mV of extra dynamic threshold with the 3 pF on ref, more with less.
+*   inn takes a kick when inp steps: the pair's common source tp follows inp and
+*   couples into inn through XM2's Cgs, against ref's R_D (2.52 kOhm) and Cref (the
+*   gain stage's XCRF, 1 pF MIM to vdd, ~0.97 pF as drawn). For a step of inp from
+*   -10 mV to 20 mV past the rising trip point, inn rises by 0.65 mV at tt (0.57
+*   ss_hot, 0.74 ff_cold), peaks ~0.5 ns after the step, decays with ~3 ns and is
+*   still 0.55 mV up (0.49 to 0.61) when hit crosses. Against inn held stiff it adds
+*   4.6 ps to the delay at tt (5.4 ss_hot, 4.1 ff_cold), which the delay's slope
+*   (10.5 ps per mV at tt) reads as 0.44 mV of extra dynamic threshold (0.39 ss_hot,
+*   0.50 ff_cold). Measured for design review G5 by benches/disc_block.sp runs 2 to
+*   4 on the drawn cell's extraction (signoff/figtoa_disc.toml).
 
 .subckt figtoa_disc vdd vss inp inn hit vbn vbp
 
 * ---- preamplifier ------------------------------------------------------------------
 * pair halves: separate instances, each its own mismatch draw (common-centroid when drawn)
+* the common source tp follows inp's step and kicks inn through XM2's Cgs: 0.65 mV on inn
+* with Cref 0.97 pF, 0.44 mV of dynamic threshold at tt (Use, above)
 XM1 pa_n inp tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ 7 um2: 2.9 mV pair offset sigma, ~40 fF at the input; gm ~1.4 mS at 100 uA
 XM2 pa_p inn tp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ matched to XM1
 XR1a vdd r1m vss sky130_fd_pr__res_high_po w=1.41 l=5.4   $ R_L ~3.0 kOhm as two halves in series (common-centroid A B B A when drawn):
