@@ -130,7 +130,7 @@ check: rtl test signoff
 # the datasheet's transistor-level curves at the tt process, by hand, not in CI:
 # jitter against charge (at 3.4 and 6 pF) and against the sensor's capacitance
 # (at 8 fC), jitter, threshold and power against temperature and supply, and
-# the supply power by block (signoff/scan/datasheet.toml's bench power_blocks).
+# the supply power by block (the blocks file's bench power_blocks, through signoff/figtoa.toml).
 # DS_JOBS simulations at a time; each sweep prints its wall time and its rows'
 # verdicts, and its log goes to $(DS)/NAME.log. Off the specification's point
 # (3 fC, 6 pF, 85 C) rows miss their limits and signoff sim exits 1; that is
@@ -160,7 +160,7 @@ datasheet-runs: rtl layout extracted
 	$(call ds_timed,jitter_cdet,$(DS_SIM) jitter --corner tt --at cdet=$(DS_CDET) --out $(DS)/jitter_cdet -j $(DS_JOBS))
 	$(call ds_timed,temp,$(DS_SIM) jitter threshold channel --corner tt --at temp=$(DS_TEMP) --out $(DS)/temp -j $(DS_JOBS))
 	$(call ds_timed,supply,$(DS_SIM) jitter threshold channel --corner tt --at vdd=$(DS_VDD) --out $(DS)/supply -j $(DS_JOBS))
-	$(call ds_timed,power_blocks,signoff sim signoff/scan/datasheet.toml power_blocks --corner tt --out $(DS)/power_blocks -j 1)
+	$(call ds_timed,power_blocks,signoff sim signoff/figtoa.toml power_blocks --corner tt --out $(DS)/power_blocks -j 1)
 
 # docs/ds_*.png from those folders and from a whole signoff run (SIGNOFF, default
 # build/signoff: its figtoa, figtoa_crossings, figtoa_dac and figtoa_disc)

@@ -10,7 +10,7 @@ non-zero exit and names what is missing):
     jitter_cdet    jitter at cdet = 2 ... 6 pF, 8 fC                   -> ds_jitter_cdet.png
     temp           jitter, threshold, channel at -20 ... 85 C          -> ds_temp.png
     supply         the same at 1.71, 1.80, 1.89 V                       -> ds_supply.png
-    power_blocks   signoff/scan/datasheet.toml's bench at tt           -> ds_power_blocks.png
+    power_blocks   signoff/figtoa.toml's bench power_blocks at tt        -> ds_power_blocks.png
   SIGNOFF (a whole `signoff run` of every configuration, default build/signoff):
     figtoa, figtoa_crossings  threshold at the corners and the crossing -> ds_threshold_corners.png
     figtoa (mismatch)         trimmed and untrimmed threshold, 20 samples -> ds_trim_histogram.png
