@@ -19,64 +19,52 @@ compensation. Main figure: ToA jitter <= 40 ps for 8 fC into 3.4 pF.
 
 | block | file | what it is |
 |---|---|---|
-| bias | cells/bias.spice `figtoa_bias` | beta multiplier (K = 4, res_high_po, 8/2 and 32/4 core) with its own vbn output diode and a start-up that acts only while the loop is off: Iref = 18.5 uA at tt; and vbr, a current VDD/5 over Rx (res_high_po, as R_D) for the DAC, so that the threshold's step follows neither the resistor corner nor the temperature |
-| TIA | cells/tia.spice `figtoa_tia` | shunt-feedback TIA (Rf 10.7 kOhm): 400/0.15 low-Vt input at 1.5 mA, NMOS cascode with split current from PMOS sources on a filtered rail (125 Ohm, 70 pF), R_L to a quiet node (29 pF), diode level shift, low-Vt follower; estimated junctions of its isolated p-wells (78 fF on out, 13 fF on o1) and the bottom plate of Cls (17 fF on o1) |
+| bias | cells/bias.spice `figtoa_bias` | beta multiplier (K = 4, res_high_po, 8/2 and 32/4 core) with its own vbn output diode and a start-up that acts only while the loop is off: Iref = 18.5 uA at tt; and vbr, a current VDD/5 over Rx (res_high_po, as R_D) forced by a folded-cascode OTA (low-Vt PMOS pair, its tail in saturation at every corner), for the DAC and the TIA's larger currents, so that the threshold's step follows neither the resistor corner nor the temperature |
+| TIA | cells/tia.spice `figtoa_tia` | shunt-feedback TIA (Rf 10.7 kOhm with 14 fF across it): 400/0.15 low-Vt input at 1.5 mA, NMOS cascode with split current from PMOS sources on a filtered rail (125 Ohm, 70 pF), the split current (1.1 mA) on vbr and the cascode's on vbn, R_L (2.86 kOhm) to a quiet node (29 pF), diode level shift, low-Vt follower 80/0.25; estimated junctions of its isolated p-wells (45 fF on out, 13 fF on o1) and the bottom plate of Cls (17 fF on o1) |
 | gain | cells/gain.spice `figtoa_gain` | AC-coupled (3 pF MIM, its bottom plate on the TIA's output) degenerated cascode common source, gain about 5.7; gate biased from an Iref-tracking node (a 1/4 copy of the input device at 80 uA, from four copies of vbn) through a bootstrapped weak-inversion element whose current saturates (large charges), with a restorer for start-up; identical replica drives `ref` (1 pF to vdd); estimated p-well junctions (12 fF each on g, gr and the tap, their deep n-well on a filtered vdd) |
 | DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal, units on vbr; step about 5.7 mV at the discriminator input (0.16 fC). Drawn (layout/figtoa_layout.py) |
 | disc | cells/disc.spice `figtoa_disc` | resistively loaded low-Vt NMOS preamp (200/0.5 tail on its own diode), second stage, push-pull comparator with hysteresis of 0.3 to 0.5 of a step, inverters to `hit`. Drawn (layout/figtoa_layout.py) |
-| channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads between them; bias + one channel |
-| logic | rtl/figtoa_cal.sv | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 3, 0) and c0 + 2, result c0 + n3 (n3 an input, 15 at the IP's top; once done the code follows n3), err, override, start to search again. Through the stock OpenROAD flow by flow/run.sh |
+| channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads between them; bias + one channel: the IP that the specification's rows judge |
+| two channels | cells/figtoa2.spice `figtoa2` | one bias and two channels side by side from a stated floor plan, the bias lines' wire loads, 100 pF of MOS decoupling; beyond the specification (signoff/figtoa2.toml) |
+| logic | rtl/figtoa_cal.sv (rtl/figtoa_cal2_cosim.sv: both channels of figtoa2 in one d_cosim image) | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 3, 0) and c0 + 2, result c0 + n3 (n3 an input, 15 at the IP's top; once done the code follows n3), err, override, start to search again. Through the stock OpenROAD flow by flow/run.sh |
 | model | model/figtoa_model.sv | real-number SystemVerilog model of the channel (charge in, hit out), its parameters fitted to block simulations at each corner by model/bench.py |
 
 The datasheet is docs/datasheet.md: pins, default conditions, every figure
 with its corner, view and run, the main curves, the model, the logic, area and
-power by block.
+power by block, and the two-channel cell figtoa2.
 
 ## Results
 
 Every row of the locked limits and the project's own rows, from one run of
-`taskset -c 0,1 bash .ci/run` (which calls `make check`: the venv, the
-logic, the tests, the layouts and their extraction, then `signoff run` on
-each configuration in signoff/, one after another) in a fresh clone of
-commit 7f425ae, with an empty HOME, on 2026-12-21, on two cores of an 8-core
-machine whose other cores were lightly used: exit 0, wall time 37 min 50 s.
-Every configuration ends SIGNOFF PASS; nothing is pending, and the four
-planted faults are caught (figtoa.toml 2 of 2, figtoa_disc.toml 2 of 2).
-Its simulations took 4,171 single-thread seconds (.ci/sim_seconds.py, from
-each run's files; the command benches by their wall time): figtoa.toml
-3,754 (mismatch 1,329, model 452, logic 316; the faults' reruns of the model
-and logic benches included), figtoa_crossings.toml 121, figtoa_dac.toml 66,
-figtoa_disc.toml 231. figtoa.toml's spec check took 1,727 s of the wall
-time, its faults 233 s. An earlier run of the same command on 26c12a8 (the
-same but for the model's testbench, whose threshold bisection became one task
-with the same output, and the datasheet's plot script) took 45 min 1 s and
-5,028 s, with the same values.csv in every configuration to the last digit
-(the same runs; their seconds differ with what else the machine ran, as the
-runs were not pinned away from the two cores). The figures of the rows that the release
-before had are those of its CI (1b1a2c6) to the last digit. Commits after
-7f425ae change documents and one comment (model/bench.py) only.
-The same command in a fresh clone of 1574bc0 (those commits), with an empty
-HOME, on 2026-12-21: exit 0, wall time 37 min 2 s, 4,101 single-thread
-seconds (figtoa.toml 3,714, figtoa_crossings.toml 121, figtoa_dac.toml 45,
-figtoa_disc.toml 221), every configuration SIGNOFF PASS, faults 2 of 2 in
-figtoa.toml and in figtoa_disc.toml, and every configuration's values.csv
-the same as the run above's.
+`make check` (the README's test command: the venv, the logic, the tests,
+the layouts and their extraction, then `signoff run` on each configuration
+in signoff/, one after another) on the working tree of commit 759177e, on
+an 8-core machine, on 2026-12-21: exit 0 in 17 min 52 s. Every
+configuration ends SIGNOFF PASS; nothing is pending; the five planted
+faults are caught (figtoa.toml 2 of 2, figtoa2.toml 1 of 1,
+figtoa_disc.toml 2 of 2). Its simulations took 5,158 single-thread seconds
+by .ci/sim_seconds.py (figtoa.toml 2,548, figtoa2.toml 1,894,
+figtoa_crossings.toml 187, figtoa_dac.toml 195, figtoa_disc.toml 334; on an
+8-core machine a run's seconds read shorter than on two cores). Commits
+after 759177e change documents, the datasheet's table script and the
+README's diagnostic table script only. The CI run on two cores is
+described under "CI on two cores" below.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
 identical parallel fingers folded, see Layout below) in every bench of
-figtoa.toml and figtoa_crossings.toml: the row `jitter` reads the extracted
-discriminator. The bias, the TIA and the gain stage are schematics: SKY130
-transistors with kit resistors and capacitors, junction areas, estimated
-wire loads, and estimated MIM bottom plates and isolated p-well junctions on
-their signal nodes (design review E2); signoff's report notes them as
-"simulated from the SPICE netlist, with no layout extracted", and its
-values.csv marks the figures' netlist "schematic" for that reason. The rows
-model_agreement and model_threshold are the real-number model's (its
-parameters fitted to block simulations at tt in the same run); the logic
-and flow rows are the RTL's in Icarus and the routed netlist's. The tables
-are laid out by `python3 docs/results_table.py CONFIG` from that run's
-reports; the figures and their words are signoff's. docs/datasheet.md
+figtoa.toml, figtoa2.toml and figtoa_crossings.toml: the row `jitter` reads
+the extracted discriminator. The bias, the TIA and the gain stage are
+schematics: SKY130 transistors with kit resistors and capacitors, junction
+areas, estimated wire loads, and estimated MIM bottom plates and isolated
+p-well junctions on their signal nodes (design review E2); signoff's report
+notes them as "simulated from the SPICE netlist, with no layout extracted",
+and its values.csv marks the figures' netlist "schematic" for that reason.
+The rows model_agreement and model_threshold are the real-number model's
+(its parameters fitted to block simulations at tt in the same run); the
+logic and flow rows are the RTL's in Icarus and the routed netlist's. The
+tables are laid out by `python3 docs/results_table.py CONFIG` from that
+run's reports; the figures and their words are signoff's. docs/datasheet.md
 gives the same figures as a characterisation datasheet, with its curves.
 
 ### signoff/figtoa.toml: the specification's corners and 20 mismatch samples
@@ -85,20 +73,20 @@ gives the same figures as a characterisation datasheet, with its curves.
 |---|---|---|---|---|
 | function_typical | >= 1 and <= 1 hits | tt | 1 hits (at least 1, at most 1) at tt | met |
 | function | >= 1 and <= 1 hits | tt, ss_hot, ss_cold, ff_cold | 1 hits (at least 1, at most 1) at tt; 4 values from 1 to 1 | met |
-| power | <= 8 mW | tt | 5.97653 mW (at most 8) at tt | met |
-| jitter | <= 40 ps | tt, ss_hot, ss_cold, ff_cold | 25.4023 ps (at most 40) at ss_hot; 4 values from 16.349 to 25.402 | met |
-| jitter_stretch | <= 25 ps | tt | 20.4574 ps (at most 25) at tt | stretch, met |
+| power | <= 8 mW | tt | 5.98731 mW (at most 8) at tt | met |
+| jitter | <= 40 ps | tt, ss_hot, ss_cold, ff_cold | 25.2246 ps (at most 40) at ss_hot; 4 values from 16.376 to 25.225 | met |
+| jitter_stretch | <= 25 ps | tt | 20.4521 ps (at most 25) at tt | stretch, met |
 | toggle | >= -1 and <= 1 LSB | tt, ss_hot, ss_cold, ff_cold | 0 LSB (at least -1, at most 1) at tt; 4 values from 0 to 0 | met |
-| threshold | >= 1.8 and <= 4.2 fC | tt, ss_hot, ss_cold, ff_cold | 3.3 fC (at least 1.8, at most 4.2) at ff_cold; 4 values from 2.75 to 3.3 | met |
+| threshold | >= 1.8 and <= 4.2 fC | tt, ss_hot, ss_cold, ff_cold | 3.2 fC (at least 1.8, at most 4.2) at ff_cold; 4 values from 2.85 to 3.2 | met |
 | threshold_typical | >= 2.5 and <= 3.5 fC | tt | 2.95 fC (at least 2.5, at most 3.5) at tt | met |
-| threshold_mismatch | >= 2.5 and <= 3.5 fC | tt, 20 mismatch samples | 3.25 fC (at least 2.5, at most 3.5) at tt sample 11; 20 values from 2.8 to 3.25 | met |
-| threshold_sigma_untrimmed | <= 0.3 fC | tt, 20 mismatch samples | 0.2852054 fC (at most 0.3) at tt, sigma of 20 samples | stretch, met |
+| threshold_mismatch | >= 2.5 and <= 3.5 fC | tt, 20 mismatch samples | 3.25 fC (at least 2.5, at most 3.5) at tt sample 2; 20 values from 2.95 to 3.25 | met |
+| threshold_sigma_untrimmed | <= 0.3 fC | tt, 20 mismatch samples | 0.1777047 fC (at most 0.3) at tt, sigma of 20 samples | stretch, met |
 | fires | >= 4 and <= 4 hits | tt, ss_hot, ss_cold, ff_cold | 4 hits (at least 4, at most 4) at tt; 4 values from 4 to 4 | met |
-| tot_monotonic | >= 0.01 ns | tt, ss_hot, ss_cold, ff_cold | 0.287438 ns (at least 0.01) at tt; 4 values from 0.28744 to 0.35818 | met |
-| pair | >= -30 and <= 30 ps | tt, ss_hot, ss_cold, ff_cold | 4.6 ps (at least -30, at most 30) at ss_hot; 4 values from 3.5 to 4.6 | met |
-| phase_margin | >= 55 deg | tt, ss_hot, ss_cold, ff_cold | 73.4661 deg (at least 55) at ss_cold; 4 values from 73.466 to 76.499 | met |
-| startup | >= 5 uA | tt, ss_hot, ss_cold, ff_cold | 12.9235 uA (at least 5) at ss_cold; 4 values from 12.924 to 20.67 | met |
-| model_agreement | <= 40 ps | tt | 20.35 ps (at most 40) at tt | met |
+| tot_monotonic | >= 0.01 ns | tt, ss_hot, ss_cold, ff_cold | 0.311385 ns (at least 0.01) at tt; 4 values from 0.31139 to 0.38599 | met |
+| pair | >= -30 and <= 30 ps | tt, ss_hot, ss_cold, ff_cold | 4.6 ps (at least -30, at most 30) at ss_hot; 4 values from 3.2 to 4.6 | met |
+| phase_margin | >= 55 deg | tt, ss_hot, ss_cold, ff_cold | 76.5572 deg (at least 55) at ss_cold; 4 values from 76.557 to 78.963 | met |
+| startup | >= 5 uA | tt, ss_hot, ss_cold, ff_cold | 12.9231 uA (at least 5) at ss_cold; 4 values from 12.923 to 20.669 | met |
+| model_agreement | <= 40 ps | tt | 25.21 ps (at most 40) at tt | met |
 | logic_bench | <= 0 failures | tt | 0 failures (at most 0) at tt | met |
 | logic_reset | <= 0 outputs | tt | 0 outputs (at most 0) at tt | met |
 | flow_route | <= 0 violations | tt | 0 violations (at most 0) at tt | met |
@@ -108,47 +96,149 @@ gives the same figures as a characterisation datasheet, with its curves.
 | setup_fast | >= 0 ns | tt | 2.3078 ns (at least 0) at tt | met |
 | hold_fast | >= 0 ns | tt | 0.1417 ns (at least 0) at tt | met |
 | search_noise | <= 10 searches | tt | 5 searches (at most 10) at tt | met |
-| threshold_margin | >= 2.3 and <= 3.7 fC | tt, ss_hot, ss_cold, ff_cold | 3.3 fC (at least 2.3, at most 3.7) at ff_cold; 4 values from 2.75 to 3.3 | met |
+| threshold_margin | >= 2.3 and <= 3.7 fC | tt, ss_hot, ss_cold, ff_cold | 3.2 fC (at least 2.3, at most 3.7) at ff_cold; 4 values from 2.85 to 3.2 | met |
 | noise_double_fire | <= 0 pulses | tt, ss_hot, ss_cold, ff_cold | 0 pulses (at most 0) at tt; 4 values from 0 to 0 | met |
 | noise_missed | <= 0 pulses | tt, ss_hot, ss_cold, ff_cold | 0 pulses (at most 0) at tt; 4 values from 0 to 0 | met |
 | noise_baseline_hits | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
-| large_charge | >= -30 and <= 30 ps | tt, ss_hot, ss_cold, ff_cold | 17.6 ps (at least -30, at most 30) at ff_cold; 4 values from 11 to 17.6 | met |
-| supply_peak | <= 3 mV | tt, ss_hot, ss_cold, ff_cold | 2.15226 mV (at most 3) at ss_hot; 4 values from 1.5826 to 2.1523 | met |
-| supply_toa | >= -10 and <= 10 ps | tt, ss_hot, ss_cold, ff_cold | 3.15 ps (at least -10, at most 10) at ss_cold; 4 values from -0.27 to 3.15 | met |
+| large_charge | >= -30 and <= 30 ps | tt, ss_hot, ss_cold, ff_cold | 15.6 ps (at least -30, at most 30) at ff_cold; 4 values from 10.3 to 15.6 | met |
+| supply_peak | <= 3 mV | tt, ss_hot, ss_cold, ff_cold | 2.13084 mV (at most 3) at ss_hot; 4 values from 1.5051 to 2.1308 | met |
+| supply_toa | >= -10 and <= 10 ps | tt, ss_hot, ss_cold, ff_cold | 3.35 ps (at least -10, at most 10) at ss_cold; 4 values from -0.27 to 3.35 | met |
 | supply_hits | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
 | toggle_mismatch | >= -1 and <= 1 LSB | tt, 20 mismatch samples | 0 LSB (at least -1, at most 1) at tt sample 1; 20 values from 0 to 0 | met |
-| threshold_mismatch_margin | >= 2.7 and <= 3.3 fC | tt, 20 mismatch samples | 3.25 fC (at least 2.7, at most 3.3) at tt sample 11; 20 values from 2.8 to 3.25 | met |
-| model_threshold | >= 2.5 and <= 3.5 fC | tt | 2.8185 fC (at least 2.5, at most 3.5) at tt | met |
-| model_params_current | <= 1 % | tt | 0.000282778 % (at most 1) at tt | met |
+| threshold_mismatch_margin | >= 2.7 and <= 3.3 fC | tt, 20 mismatch samples | 3.25 fC (at least 2.7, at most 3.3) at tt sample 2; 20 values from 2.95 to 3.25 | met |
+| phase_margin_2p | >= 55 deg | tt, ss_hot, ss_cold, ff_cold | 61.7267 deg (at least 55) at ss_cold; 4 values from 61.727 to 66.587 | met |
+| model_threshold | >= 2.5 and <= 3.5 fC | tt | 2.8375 fC (at least 2.5, at most 3.5) at tt | met |
+| model_params_current | <= 1 % | tt | 0.000345638 % (at most 1) at tt | met |
 
 Verdict of that run: PASS.
 
 In the same run, the model bench at tt: the model's ToA against the
-transistors' at 6, 8, 10, 12, 15 and 20 fC, 2.020 / 2.000, 1.900 / 1.885,
-1.824 / 1.809, 1.768 / 1.755, 1.708 / 1.695 and 1.640 / 1.627 ns (the model
-13 to 20 ps late); its parameters and their figures at the four corners are
+transistors' at 6, 8, 10, 12, 15 and 20 fC, 1.966 / 1.941, 1.850 / 1.831,
+1.774 / 1.759, 1.720 / 1.707, 1.662 / 1.651 and 1.598 / 1.588 ns (the model
+10 to 25 ps late); its parameters and their figures at the four corners are
 in the datasheet (the model, `make model-params`). The planted faults:
-gain_coupling_cap moved model_threshold to 4.78 fC (row failed, caught),
+gain_coupling_cap moved model_threshold to 4.84 fC (row failed, caught),
 logic_c0_register gave logic_bench 19 failures (caught).
 
-### signoff/figtoa_crossings.toml: the worst crossed corner
+### signoff/figtoa2.toml: two channels on one bias
 
-The specification's ranges allow corners beyond the locked four; a scan of
-every bench at 16 crossings (`signoff/scan/crossed16.toml`, run by hand on
-the schematic, see docs/review.md) found the worst of the rows that guard a
-fix at fs, 85 C, 1.71 V with low-ohmic resistors and capacitors
-(x_fs_hot_rl). This configuration holds those rows there, on the drawn
-discriminator and DAC.
+figtoa2 (cells/figtoa2.spice) is one figtoa_bias and two figtoa_channel, A
+and B, with the bias lines' estimated wire loads and 100 pF of MOS
+decoupling from vdd to vss. Its floor plan, stated in the cell's header: each
+channel a block of about 320 x 300 um (the blocks' areas below) with its
+sensor pad on the top edge and hit and d5..d0 on the bottom edge, the two
+side by side at a pitch of 420 um; between them a 100 um column that holds
+the bias (about 90 x 90 um, at the bottom edge, equally far from both) and
+the decoupling (about 18,000 um2 drawn); each bias line a 60 um trunk and a
+440 um branch into each channel, 94 fF a line at 0.1 fF/um. Area: 222,000
+um2 in the floor plan's outline, 111,000 um2 a channel (the blocks
+themselves: two channels of 94,300 um2, the bias 9,500 and the decoupling
+about 18,000, so 108,100 um2 a channel; the TIA, gain stage and bias are
+estimates, docs/datasheet.md, Area). Every bench of figtoa2 feeds vdd
+through a package model of 0.5 Ohm and 1 nH (a bond wire); vss is the
+benches' ground.
+
+- **search2** (benches/search2/bench.py, a command bench): both channels'
+  calibration logic in one d_cosim instance (rtl/figtoa_cal2_cosim.sv: one
+  input and one output vector) runs both searches at once from one supply
+  ramp, then 8 fC into each channel; a second deck of the same cell finds
+  each channel's toggle code by a DC search (benches/lib/settled2.inc), and
+  the logic's code is compared with c0 + 15. The two decks put the cell
+  first, so that the kit's mismatch draws are the same cell's; their idle
+  values agree to 0.015 mV (the bench stops above 1 mV).
+- **crosstalk** (benches/crosstalk.sp): both channels settled at their trim
+  codes; 100 fC and 20 fC into the aggressor (A) with the victim (B) quiet;
+  8 fC into the victim alone and with 100 fC into A at the same time, 1 ns
+  and 25 ns before; A's code stepped as its search steps it; the roles
+  swapped at tt (swap = 1).
+- **startup2** (benches/startup2.sp): the shared bias from supply ramps of
+  100 ns and 100 us with both channels and the decoupling on it.
 
 | row | limit | corners | figure (signoff's words: worst, where) | status |
 |---|---|---|---|---|
-| threshold_crossed | >= 2.3 and <= 3.7 fC | x_fs_hot_rl | 3.05 fC (at least 2.3, at most 3.7) at x_fs_hot_rl | met |
-| toggle_crossed | >= -1 and <= 1 LSB | x_fs_hot_rl | 0 LSB (at least -1, at most 1) at x_fs_hot_rl | met |
-| large_charge_crossed | >= -30 and <= 30 ps | x_fs_hot_rl | 29.5 ps (at least -30, at most 30) at x_fs_hot_rl | met |
-| supply_peak_crossed | <= 3 mV | x_fs_hot_rl | 2.47561 mV (at most 3) at x_fs_hot_rl | met |
-| supply_toa_crossed | >= -10 and <= 10 ps | x_fs_hot_rl | -3.5 ps (at least -10, at most 10) at x_fs_hot_rl | met |
+| search2_errs | <= 0 searches | tt, ss_hot, ss_cold, ff_cold | 0 searches (at most 0) at tt; 4 values from 0 to 0 | met |
+| search2_code_a | >= -1 and <= 1 LSB | tt, ss_hot, ss_cold, ff_cold | 0 LSB (at least -1, at most 1) at tt; 4 values from 0 to 0 | met |
+| search2_code_b | >= -1 and <= 1 LSB | tt, ss_hot, ss_cold, ff_cold | 0 LSB (at least -1, at most 1) at tt; 4 values from 0 to 0 | met |
+| search2_fires_a | >= 1 and <= 1 hits | tt, ss_hot, ss_cold, ff_cold | 1 hits (at least 1, at most 1) at tt; 4 values from 1 to 1 | met |
+| search2_fires_b | >= 1 and <= 1 hits | tt, ss_hot, ss_cold, ff_cold | 1 hits (at least 1, at most 1) at tt; 4 values from 1 to 1 | met |
+| power_per_channel | <= 8 mW | tt, ss_hot, ss_cold, ff_cold | 7.1999 mW (at most 8) at ff_cold; 4 values from 4.1018 to 7.1999 | met |
+| search2_errs_mismatch | <= 0 searches | tt, 5 mismatch samples | 0 searches (at most 0) at tt sample 1; 5 values from 0 to 0 | met |
+| search2_code_a_mismatch | >= -1 and <= 1 LSB | tt, 5 mismatch samples | 0 LSB (at least -1, at most 1) at tt sample 1; 5 values from 0 to 0 | met |
+| search2_code_b_mismatch | >= -1 and <= 1 LSB | tt, 5 mismatch samples | 1 LSB (at least -1, at most 1) at tt sample 1; 5 values from -1 to 1 | met |
+| search2_fires_a_mismatch | >= 1 and <= 1 hits | tt, 5 mismatch samples | 1 hits (at least 1, at most 1) at tt sample 1; 5 values from 1 to 1 | met |
+| search2_fires_b_mismatch | >= 1 and <= 1 hits | tt, 5 mismatch samples | 1 hits (at least 1, at most 1) at tt sample 1; 5 values from 1 to 1 | met |
+| xtalk_quiet_100fc | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
+| xtalk_quiet_20fc | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
+| xtalk_toa_same | >= -5 and <= 5 ps | tt, ss_hot, ss_cold, ff_cold | -1.5 ps (at least -5, at most 5) at ss_cold; 4 values from -1.5 to -1 | met |
+| xtalk_toa_1ns | >= -5 and <= 5 ps | tt, ss_hot, ss_cold, ff_cold | -1.8 ps (at least -5, at most 5) at ss_cold; 4 values from -1.8 to -0.4 | met |
+| xtalk_toa_25ns | >= -5 and <= 5 ps | tt, ss_hot, ss_cold, ff_cold | -0.1 ps (at least -5, at most 5) at tt; 4 values from -0.1 to 0 | met |
+| xtalk_search_hits | <= 0 hits | tt, ss_hot, ss_cold, ff_cold | 0 hits (at most 0) at tt; 4 values from 0 to 0 | met |
+| xtalk_swap_toa_worst | >= -5 and <= 5 ps | tt | -1.2 ps (at least -5, at most 5) at tt swap=1 | met |
+| xtalk_swap_quiet_100fc | <= 0 hits | tt | 0 hits (at most 0) at tt swap=1 | met |
+| startup2 | >= 5 uA | tt, ss_hot, ss_cold, ff_cold | 12.9233 uA (at least 5) at ss_cold; 4 values from 12.923 to 20.67 | met |
+
+Verdict of that run: PASS.
+
+The benches' own lines at the four corners (`python3
+docs/diagnostics_table.py --figtoa2`; quiet channel: the largest change of
+its gout - ref from its baseline while the other takes the charge, in mV
+and, over its chain's gain at 8 fC, in fC; the other channel's ref: its
+largest change while one channel's code goes from its trim code to 0, 32, 0
+and 48, with 1 ns edges through 1 kOhm; vdd at the pins: the largest change
+after the bond wire in the charge cases):
+
+| corner | codes A / B (DC search's c0 + 15) | power per channel (mW) | ToA shift, 100 fC next door at once / 1 ns / 25 ns before (ps) | quiet channel's gout - ref, 100 / 20 fC next door (mV; fC) | other channel's ref while a code steps (mV; LSB) | vdd at the pins (mV) |
+|---|---|---|---|---|---|---|
+| tt | 39 / 39 (39 / 39) | 5.79 | -1.2 / -0.6 / -0.1 | -0.15 / 0.15; -0.005 / 0.004 | 1.36; 0.24 | 0.79 |
+| ss_hot | 39 / 39 (39 / 39) | 4.85 | -1.3 / -0.7 / -0.1 | -0.18 / -0.18; -0.006 / -0.005 | 1.21; 0.22 | 0.74 |
+| ss_cold | 39 / 39 (39 / 39) | 4.10 | -1.5 / -1.8 / 0.0 | -0.13 / -0.13; -0.004 / -0.004 | 1.23; 0.23 | 0.68 |
+| ff_cold | 39 / 39 (39 / 39) | 7.20 | -1.0 / -0.4 / -0.1 | -0.14 / 0.14; -0.004 / 0.004 | 1.49; 0.25 | -0.87 |
+
+The five mismatch samples at tt (each channel's devices drawn
+independently) end on c0 + 15 of their own DC search within one code
+(channel B one code off in two of them, -1 and +1; the logic's decision
+carries the comparator's hysteresis, about half a step, which a DC balance
+point does not). The swap at tt gives the same figures as the default
+roles: the cell is symmetric, so the case shows the bench's role wiring.
+Without the decoupling (the cell's first cut, tt) one channel's hit edge
+moved the other's gout - ref by 3.1 mV and a search's code steps moved the
+other's ref by 4.7 mV (0.84 of a step); docs/failures.md has the runs.
+Per-channel power is at most 7.20 mW (ff_cold), under figtoa's own 7.44 mW
+there since the bias is shared. The planted fault figtoa2_bus_reversed
+(channel B's code bus wired in the reverse order) is caught by row
+search2_errs: one search ends with err at each of the four corners.
+
+### signoff/figtoa_crossings.toml: the worst crossed corners
+
+The specification's ranges allow corners beyond the locked four; a scan of
+every bench at 16 crossings (`signoff/scan/crossed16.toml`, run by hand,
+see docs/review.md) found the worst of the rows that guard a fix at fs,
+85 C, 1.71 V with low-ohmic resistors and capacitors (x_fs_hot_rl); the
+first review's two extremes of the threshold, rerun on the drawn view
+(`signoff sim signoff/scan/crossed16.toml threshold --corner
+x_fs_hot_rh,x_sf_cold_rl,x_fs_hot_rl -j 3`, on the cells of 759177e), gave
+2.90 fC at fs, 85 C, high-ohmic and 3.20 fC at sf, -20 C, 1.89 V, low-ohmic:
+the worse, x_sf_cold_rl, is held beside x_fs_hot_rl for the threshold and
+toggle rows (design review G4). This configuration holds those rows there,
+on the drawn discriminator and DAC, with the supply power at the crossing
+where it is highest (G6): the whole IP's power from one operating point at
+the trim code at all 20 corners (`signoff sim signoff/scan/crossed16.toml
+power_blocks --corner <the 4 locked and the 16 crossed corners> -j 7`, on
+the cells of 759177e) is at most 7.54 mW, at x_fs_hot_rl (TIA 4.03, gain
+stage 1.76, discriminator 0.94, bias 0.51, DAC 0.30 mW), then 7.51 mW at
+x_ff_hot_rl and 7.44 mW at ff_cold; it was 8.29 mW at x_fs_hot_rl before the
+TIA's split current moved to vbr.
+
+| row | limit | corners | figure (signoff's words: worst, where) | status |
+|---|---|---|---|---|
+| threshold_crossed | >= 2.3 and <= 3.7 fC | x_fs_hot_rl, x_sf_cold_rl | 3.2 fC (at least 2.3, at most 3.7) at x_fs_hot_rl; 2 values from 3.2 to 3.2 | met |
+| toggle_crossed | >= -1 and <= 1 LSB | x_fs_hot_rl, x_sf_cold_rl | 0 LSB (at least -1, at most 1) at x_fs_hot_rl; 2 values from 0 to 0 | met |
+| large_charge_crossed | >= -30 and <= 30 ps | x_fs_hot_rl | 29 ps (at least -30, at most 30) at x_fs_hot_rl | met |
+| supply_peak_crossed | <= 3 mV | x_fs_hot_rl | 2.30538 mV (at most 3) at x_fs_hot_rl | met |
+| supply_toa_crossed | >= -10 and <= 10 ps | x_fs_hot_rl | -3.6 ps (at least -10, at most 10) at x_fs_hot_rl | met |
 | supply_hits_crossed | <= 0 hits | x_fs_hot_rl | 0 hits (at most 0) at x_fs_hot_rl | met |
-| jitter_crossed | <= 40 ps | x_fs_hot_rl | 16.767 ps (at most 40) at x_fs_hot_rl | met |
+| jitter_crossed | <= 40 ps | x_fs_hot_rl | 17.6306 ps (at most 40) at x_fs_hot_rl | met |
+| power_crossed | <= 8 mW | x_fs_hot_rl | 7.54618 mW (at most 8) at x_fs_hot_rl | met |
 
 Verdict of that run: PASS.
 
@@ -158,13 +248,12 @@ DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass
 on both; each block deck simulates the extraction at tt, ss_hot and ff_cold.
 Areas (signoff's figure CELL.area_um2): figtoa_disc 2700 um2,
 figtoa_dac 12585 um2. The planted faults of figtoa_disc.toml
-(review table F1, F2) are both caught (faults 2 of 2).
-
-| row | limit | corners | figure (signoff's words: worst, where) | status |
-|---|---|---|---|---|
-| disc_hysteresis | >= 1.9 and <= 2.8 mV | tt, ss_hot, ff_cold | 2.59416 mV (at least 1.9, at most 2.8) at ss_hot; 3 values from 2.2799 to 2.5942 | met |
-
-Verdict of that run: PASS.
+(review table F1, F2) are both caught (faults 2 of 2). The block decks also
+print the DAC's switching spike and settling for the search's code steps
+and the kick on the discriminator's inn (design review G5, docs/review.md):
+26.6 mV (4.3 LSB) when 39 units turn off at once at tt, ref within 0.5 LSB
+in at most 32 ns at tt (43 ns at ss_hot); the kick 0.65 mV, 0.44 mV of
+dynamic threshold.
 
 | row | limit | corners | figure (signoff's words: worst, where) | status |
 |---|---|---|---|---|
@@ -172,17 +261,24 @@ Verdict of that run: PASS.
 
 Verdict of that run: PASS.
 
+| row | limit | corners | figure (signoff's words: worst, where) | status |
+|---|---|---|---|---|
+| disc_hysteresis | >= 1.9 and <= 2.8 mV | tt, ss_hot, ff_cold | 2.59416 mV (at least 1.9, at most 2.8) at ss_hot; 3 values from 2.2799 to 2.5942 | met |
+
+Verdict of that run: PASS.
+
 ### Diagnostic figures of the same run
 
-The benches' own lines, laid out by `python3 docs/diagnostics_table.py` from
-the run's folders (drawn discriminator and DAC):
+The benches' own lines, laid out by `python3 docs/diagnostics_table.py`
+from the run's folders (drawn discriminator and DAC; Iref and Ir apart,
+each the lesser of the start-up bench's two ramps, design review G4):
 
-| corner | ToA / ToT at 8 fC (ns) | trim code | gain (mV/fC) | threshold (fC) | noise at disc input (mV rms) | jitter (ps) | 100 fC then 8 fC (ps) | pair undershoot (mV) | phase margin 6 / 3.4 pF (deg) | Iref (uA) | power (mW) |
+| corner | ToA / ToT at 8 fC (ns) | trim code | gain (mV/fC) | threshold (fC) | noise at disc input (mV rms) | jitter (ps) | 100 fC then 8 fC (ps) | pair undershoot (mV) | phase margin 6 / 3.4 / 2 pF (deg) | Iref / Ir (uA) | power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.896 / 2.447 | 39 | 34.5 | 2.95 | 5.08 | 20.5 | 16.0 | 1.08 | 75.1 / 67.2 | 17.9 | 5.98 |
-| ss_hot | 2.169 / 2.913 | 39 | 35.8 | 2.75 | 5.75 | 25.4 | 15.9 | 1.02 | 74.3 / 65.8 | 14.6 | 5.22 |
-| ss_cold | 2.376 / 2.680 | 39 | 31.6 | 3.05 | 4.33 | 21.3 | 11.0 | 0.74 | 73.5 / 64.5 | 12.9 | 3.96 |
-| ff_cold | 1.634 / 2.015 | 39 | 31.4 | 3.30 | 4.33 | 16.3 | 17.6 | 1.17 | 76.5 / 69.6 | 20.7 | 7.18 |
+| tt | 1.841 / 2.360 | 39 | 34.5 | 2.95 | 5.38 | 20.5 | 14.8 | 1.09 | 78.3 / 72.3 / 65.2 | 18.5 / 17.9 | 5.99 |
+| ss_hot | 2.131 / 2.896 | 39 | 34.4 | 2.85 | 5.90 | 25.2 | 15.0 | 1.05 | 78.7 / 72.7 / 65.6 | 17.5 / 14.6 | 5.02 |
+| ss_cold | 2.309 / 2.552 | 39 | 33.3 | 2.95 | 4.58 | 20.7 | 10.3 | 0.75 | 76.6 / 69.6 / 61.7 | 12.9 / 15.2 | 4.24 |
+| ff_cold | 1.571 / 1.968 | 39 | 32.8 | 3.20 | 4.69 | 16.4 | 15.6 | 1.16 | 79.0 / 73.3 / 66.6 | 20.7 / 22.3 | 7.44 |
 
 ToA is counted from the start of the sensor pulse to hit's half-swing edge
 (channel bench, from the supply ramp through the search). The search ended
@@ -204,100 +300,84 @@ dynamic term, with half a code of quantization on average):
 
 | sample | trim code | target | toggle error | step (mV) | gain (mV/fC) | TIA (mV/fC) | gain stage (x) | D (mV) | threshold (fC) | untrimmed (fC) | largest term (fC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 40 | 25 | +0 | 5.677 | 33.39 | 6.450 | 5.177 | 16.4 | 3.15 | 3.00 | gain +0.080 |
-| 2 | 38 | 23 | +0 | 5.615 | 33.16 | 6.374 | 5.203 | 16.6 | 3.15 | 3.40 | gain +0.101 |
-| 3 | 40 | 25 | +0 | 5.700 | 34.72 | 6.546 | 5.305 | 16.7 | 3.05 | 2.90 | gain -0.040 |
-| 4 | 39 | 24 | +0 | 5.586 | 34.46 | 6.515 | 5.288 | 14.2 | 2.95 | 3.00 | D (with quantization) -0.063 |
-| 5 | 37 | 22 | +0 | 5.664 | 34.24 | 6.464 | 5.297 | 19.2 | 3.15 | 3.50 | D (with quantization) +0.083 |
-| 6 | 40 | 25 | +0 | 5.492 | 33.78 | 6.475 | 5.217 | 13.7 | 2.95 | 2.80 | D (with quantization) -0.080 |
-| 7 | 40 | 25 | +0 | 5.662 | 33.57 | 6.398 | 5.247 | 17.1 | 3.15 | 3.00 | gain +0.063 |
-| 8 | 38 | 23 | +0 | 5.715 | 33.66 | 6.456 | 5.213 | 18.3 | 3.20 | 3.40 | D (with quantization) +0.056 |
-| 9 | 41 | 26 | +0 | 5.646 | 34.29 | 6.477 | 5.295 | 17.9 | 3.10 | 2.80 | D (with quantization) +0.046 |
-| 10 | 40 | 25 | +0 | 5.586 | 34.00 | 6.532 | 5.206 | 12.9 | 2.95 | 2.80 | D (with quantization) -0.103 |
-| 11 | 41 | 26 | +0 | 5.726 | 33.20 | 6.364 | 5.217 | 18.3 | 3.25 | 2.90 | gain +0.098 |
-| 12 | 41 | 26 | +0 | 5.545 | 34.71 | 6.558 | 5.293 | 13.8 | 2.90 | 2.60 | D (with quantization) -0.073 |
-| 13 | 41 | 26 | +0 | 5.588 | 35.08 | 6.595 | 5.319 | 16.0 | 2.95 | 2.60 | gain -0.070 |
-| 14 | 39 | 24 | +0 | 5.733 | 34.57 | 6.496 | 5.322 | 17.4 | 3.10 | 3.10 | step +0.042 |
-| 15 | 39 | 24 | +0 | 5.464 | 35.72 | 6.629 | 5.387 | 14.4 | 2.80 | 2.80 | gain -0.123 |
-| 16 | 38 | 23 | +0 | 5.779 | 32.78 | 6.396 | 5.125 | 14.5 | 3.20 | 3.40 | gain +0.138 |
-| 17 | 38 | 23 | +0 | 5.680 | 34.25 | 6.533 | 5.243 | 19.0 | 3.15 | 3.40 | D (with quantization) +0.077 |
-| 18 | 40 | 25 | +0 | 5.590 | 34.99 | 6.580 | 5.318 | 17.5 | 3.00 | 2.90 | gain -0.063 |
-| 19 | 37 | 22 | +0 | 5.683 | 35.13 | 6.531 | 5.380 | 14.7 | 2.95 | 3.40 | gain -0.074 |
-| 20 | 39 | 24 | +0 | 5.632 | 35.69 | 6.633 | 5.381 | 18.9 | 3.00 | 3.00 | gain -0.121 |
+| 1 | 39 | 24 | +0 | 5.566 | 34.16 | 6.507 | 5.250 | 17.1 | 3.05 | 3.10 | step -0.038 |
+| 2 | 39 | 24 | +0 | 5.619 | 33.12 | 6.453 | 5.132 | 19.7 | 3.25 | 3.30 | gain +0.121 |
+| 3 | 38 | 23 | +0 | 5.631 | 34.55 | 6.595 | 5.239 | 15.5 | 3.00 | 3.20 | D (with quantization) -0.029 |
+| 4 | 39 | 24 | +0 | 5.553 | 34.75 | 6.547 | 5.308 | 17.3 | 3.00 | 3.00 | step -0.043 |
+| 5 | 41 | 26 | +0 | 5.787 | 34.76 | 6.544 | 5.311 | 15.4 | 3.05 | 2.70 | step +0.061 |
+| 6 | 40 | 25 | +0 | 5.674 | 34.44 | 6.544 | 5.263 | 12.8 | 2.95 | 2.80 | D (with quantization) -0.108 |
+| 7 | 39 | 24 | +0 | 5.741 | 34.64 | 6.556 | 5.284 | 19.3 | 3.15 | 3.20 | D (with quantization) +0.080 |
+| 8 | 40 | 25 | +0 | 5.642 | 33.55 | 6.489 | 5.170 | 14.0 | 3.05 | 2.90 | gain +0.081 |
+| 9 | 39 | 24 | +0 | 5.549 | 34.52 | 6.456 | 5.347 | 16.7 | 3.00 | 3.00 | step -0.045 |
+| 10 | 41 | 26 | +0 | 5.756 | 33.80 | 6.484 | 5.214 | 18.1 | 3.20 | 2.80 | gain +0.058 |
+| 11 | 39 | 24 | +0 | 5.775 | 34.03 | 6.556 | 5.190 | 15.1 | 3.10 | 3.10 | step +0.057 |
+| 12 | 39 | 24 | +0 | 5.466 | 34.12 | 6.436 | 5.302 | 15.1 | 2.95 | 3.00 | step -0.084 |
+| 13 | 41 | 26 | +0 | 5.626 | 34.61 | 6.500 | 5.324 | 15.8 | 3.00 | 2.70 | D (with quantization) -0.022 |
+| 14 | 40 | 25 | +0 | 5.613 | 34.23 | 6.515 | 5.255 | 13.1 | 2.95 | 2.80 | D (with quantization) -0.099 |
+| 15 | 39 | 24 | +0 | 5.617 | 35.35 | 6.509 | 5.431 | 18.1 | 3.00 | 3.00 | gain -0.077 |
+| 16 | 39 | 24 | +0 | 5.621 | 33.65 | 6.485 | 5.189 | 18.0 | 3.15 | 3.20 | gain +0.072 |
+| 17 | 39 | 24 | +0 | 5.760 | 34.57 | 6.525 | 5.298 | 20.5 | 3.20 | 3.20 | D (with quantization) +0.115 |
+| 18 | 38 | 23 | +0 | 5.709 | 35.13 | 6.538 | 5.373 | 14.2 | 2.95 | 3.10 | D (with quantization) -0.065 |
+| 19 | 40 | 25 | +0 | 5.707 | 34.61 | 6.540 | 5.292 | 14.5 | 3.00 | 2.90 | D (with quantization) -0.058 |
+| 20 | 39 | 24 | +0 | 5.589 | 36.40 | 6.565 | 5.544 | 19.8 | 2.95 | 3.00 | gain -0.162 |
 
 ```
-20 samples: threshold 2.80 to 3.25 fC, mean 3.055, sigma 0.121 fC; untrimmed sigma 0.285 fC
-means: step 5.638 mV, gain 34.27 mV/fC, D 16.4 mV (0.478 fC), toggle error +0.00
-sigmas: step 1.43 %, gain 2.42 % (TIA 1.23 %, gain stage 1.36 %), D 1.99 mV
+20 samples: threshold 2.95 to 3.25 fC, mean 3.048, sigma 0.095 fC; untrimmed sigma 0.178 fC
+means: step 5.650 mV, gain 34.45 mV/fC, D 16.5 mV (0.479 fC), toggle error +0.00
+sigmas: step 1.54 %, gain 2.04 % (TIA 0.64 %, gain stage 1.78 %), D 2.30 mV
 terms of the spread (sigma over the samples, fC):
   toggle error: 0.000
-  step: 0.037
-  D (with quantization): 0.058
-  gain: 0.073
-    of which quantization (uniform over one step): 0.047; D less quantization: 0.033
+  step: 0.039
+  D (with quantization): 0.067
+  gain: 0.061
+    of which quantization (uniform over one step): 0.047; D less quantization: 0.047
   staircase rounding: 0.014 (uniform over 0.05 fC)
-  root sum of squares 0.102 against the samples' 0.121 (the terms are taken as independent, which they need not be)
+  root sum of squares 0.100 against the samples' 0.095 (the terms are taken as independent, which they need not be)
 ```
 
-Before this round's change to the gain stage (the same 20 seeds on the
-cells of 265446f, `signoff sim signoff/figtoa.toml mismatch --corner tt
---samples 20`): 2.80 to 3.40 fC, sigma 0.139 fC, with the gain's term 0.092
-fC (3.05 % of gain: gain stage 2.30 %, TIA 1.23 %), quantization 0.047, D
-0.042, toggle error 0.038 (one sample one code low), step 0.035. The gain
-stage's gain follows its input device's current, which a chain of small
-devices set (4.9 % sigma); that chain now has four times their area and
-current (docs/failures.md). A second set of seeds (`--seed 2`, same
-command) gave 2.85 to 3.20 fC, sigma 0.092 fC, toggle error 0 in every
-sample. Row threshold_mismatch_margin holds every sample in 2.7 to 3.3 fC.
+The TIA's part of the gain's spread fell from 1.23 % to 0.64 % when its
+split current, level shift and cascode replica moved to vbr (design review
+G6); the same 20 seeds draw other values since the netlist changed.
 
-### Benches before and after their sizing for two cores (design review E3, the release before)
+### What this release's changes moved
 
-Each bench at tt on the same cells (those of 265446f), with the benches of
-265446f and with this release's (`signoff sim signoff/figtoa.toml BENCH
---corner tt`, on an 8-core machine with other runs beside them, so the
-seconds are indicative):
+From the CI run of 7f425ae (the release before) to the run above, rows of
+figtoa.toml and figtoa_crossings.toml whose figures moved, and why (the
+TIA's split current, level shift and cascode replica on vbr, its follower
+halved, 14 fF across Rf and R_L 2.86 kOhm, design review G4 and G6; the
+bias's vbr OTA folded, G3, which left Ir within 0.03 %):
+- power 5.977 -> 5.987 mW at tt; the channel bench at ff_cold 7.18 -> 7.44
+  mW (the cold corners rise: vbr rises against Iref at -20 C); at
+  x_fs_hot_rl 7.55 mW (8.28 before, now row power_crossed).
+- jitter 16.35 to 25.40 -> 16.38 to 25.22 ps (tt 20.46 -> 20.45 ps);
+  jitter_crossed 16.77 -> 17.63 ps (less current there, by design).
+- threshold 2.75 to 3.30 -> 2.85 to 3.20 fC over the corners (tt 2.95
+  unchanged); threshold_mismatch 2.80 to 3.25 -> 2.95 to 3.25 fC; the
+  untrimmed sigma 0.285 -> 0.178 fC (stretch); threshold_crossed at
+  x_fs_hot_rl 3.05 -> 3.20 fC (the chain's gain there 30.5 mV/fC: less loop
+  gain at that corner).
+- phase margin (6 pF) 73.47 to 76.50 -> 76.56 to 78.96 deg; at 3.4 pF 64.5
+  to 69.6 -> 69.6 to 73.3 deg; at 2 pF (new row phase_margin_2p) 61.7 to
+  66.6 deg.
+- ToA at 8 fC at tt 1.896 -> 1.841 ns (the faster loop); tot_monotonic
+  0.287 to 0.358 -> 0.311 to 0.386 ns; pair 3.5 to 4.6 -> 3.2 to 4.6 ps;
+  large_charge 11.0 to 17.6 -> 10.3 to 15.6 ps; large_charge_crossed 29.5
+  -> 29.0 ps.
+- supply_peak 1.58 to 2.15 -> 1.51 to 2.13 mV; supply_toa -0.27 to 3.15 ->
+  -0.27 to 3.35 ps; supply_peak_crossed 2.48 -> 2.31 mV.
+- model_agreement 20.35 -> 25.21 ps (the model's chain, four equal poles,
+  follows the faster edge less closely); model_threshold 2.82 -> 2.84 fC;
+  the model's parameter sets in model/params/ made again (`make
+  model-params`).
+The rows of the logic, the flow, the start-up (12.92 to 20.67 uA), the
+noise rows, the DAC's INL and the discriminator's hysteresis kept their
+figures.
 
-| bench | what changed | figure before | figure after | s before | s after |
-|---|---|---|---|---|---|
-| channel | steps of at most 5 ns | hits 1, ToA 1.84383 ns, ToT 2.3515 ns, 5.75083 mW, code 39 | the same | 74 | 58 |
-| threshold | steps of at most 5 ns; sweep around the search's own code | 2.95 fC, toggle error 0, gain 34.5814 mV/fC | 2.95 fC, 0, 34.5811 | 126 | 55 |
-| burst | settled at the trim code, one 660 ns record at reltol 1e-4 | fires 4, tot_step_min 0.351 ns | 4, 0.319 ns | 78 | 14 |
-| pair | settled, two 38 ns records in 10 ps steps | toa_shift 6.43 ps, undershoot 1.044 mV | 4.5 ps, 1.1 mV | 73 | 31 |
-| jitter | DC search in settled.inc, 5 ns record | 20.5905 ps | 20.5905 ps | 105 | 26 |
-| large | DC search in settled.inc | 16.6 ps (100 fC), 10 ps (40 fC) | the same | 53 | 58 |
-| supply | DC search in settled.inc | 1.80932 mV, -0.23 ps, 0 hits | the same | 51 | 34 |
-| noise | source held 400 ps, steps of 200 ps | 0 twice, 0 missed, 0 outside; 5.73 mV in the transient against 5.38 mV of .noise | 0, 0, 0; 5.32 against 5.38 mV | 174 | 93 |
-| mismatch | steps of at most 5 ns; code sweep, step and gain | 2.80 to 3.40 fC, untrimmed sigma 0.2455 fC | the same | 2201 (20) | 1798 (20) |
+### Earlier releases' records
 
-Two figures moved by more than the 0.05 fC staircase or the last digit:
-burst's least ToT step and pair's shift. Both were the ramp benches' 1 ns
-steps: the same burst in steps of at most 50 ps gives 0.345 ns (its 20 fC
-ToT 3.047 ns; 3.087 ns before, 3.051 after), and the pair's lone pulse came
-at 1.8438 ns in the ramp bench against 1.8333 ns in 10 ps steps (the large
-bench's lone pulse, the same figure). The start-up and loop benches lost
-only the kit's path (startup) or nothing (loop). The after-figures are those
-of the benches of 93ef7f2 (burst, pair, jitter, large, supply, noise,
-mismatch) and of copies of the channel and threshold decks with only the
-step limit changed; the threshold and mismatch decks then took the 13-code
-sweep around the search's own code (18 to 30 at tt, the codes swept before)
-and were not rerun on the old cells.
-
-### What the release before's circuit changes moved
-
-From the CI run of c64f67d (README of 265446f) to the release before's CI
-(1b1a2c6), whose figures the run above repeats: power
-5.75 -> 5.98 mW at tt (the gain stage's tracking chain, ~0.2 mW);
-phase margin >= 75.9 -> >= 73.5 deg (ss_cold), and at 3.4 pF 68.3 -> 64.5
-deg, from the p-well junctions on the TIA's out and o1 and Cls's bottom plate
-(E2); jitter 16.6 to 25.4 -> 16.3 to 25.4 ps; ToA at 8 fC at tt 1.844 ->
-1.896 ns; large_charge 11.8 to 18.4 -> 11.0 to 17.6 ps and
-large_charge_crossed 30.7 -> 29.5 ps (E4); supply_peak at most 2.153 ->
-2.152 mV (2.386 -> 2.476 mV at x_fs_hot_rl); threshold 2.70 to 3.30 ->
-2.75 to 3.30 fC over the corners; threshold_mismatch 2.80 to 3.40 -> 2.80 to
-3.25 fC; the untrimmed sigma 0.246 -> 0.285 fC (stretch). With the same seeds, the
-samples' toggle codes and DAC steps came out otherwise once the gain stage's
-netlist changed, while their gains stayed within 0.2 % (runs before and
-after the change to R_X), so the samples are partly new draws.
+The README of commit 2bcadb6 holds the tables of the benches before and
+after their sizing for two cores (design review E3) and of what that
+release's circuit changes moved; docs/review.md keeps their rows.
 
 ## Layout: the discriminator and the DAC
 
@@ -472,10 +552,13 @@ The project's sign-off is `signoff`, a tool this project needs on the machine
 `signoff run signoff/figtoa.toml` runs every bench at the corners of the
 locked limits and holds each figure to the specification;
 `signoff run signoff/figtoa_crossings.toml` holds the project's rows at the
-worst crossed corner. The last line of each is the verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, signoff/pending, which CI prints. The cells and benches that
-both configurations share are in signoff/blocks/figtoa_blocks.toml.
+worst crossed corners; `signoff run signoff/figtoa2.toml` holds the
+two-channel cell figtoa2 to the project's own rows at the four locked
+corners and in 5 mismatch samples. The last line of each is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, signoff/pending, which CI prints. The cells
+and benches that the configurations share are in
+signoff/blocks/figtoa_blocks.toml.
 
 Two configurations of kind analog hold one drawn block each, alone with its
 block deck, at tt, ss_hot and ff_cold: signoff/figtoa_disc.toml
@@ -500,7 +583,7 @@ the DAC from Magic's extraction of the drawn cells, reduced (`make
 extracted`: `signoff extract`, then layout/reduce_extracted.py, which drops
 the dummy transistors, whose four terminals are one net, and folds
 identical parallel fingers into one instance with m); the bias, TIA and
-gain stage stay schematic. `make check` runs the four configurations one
+gain stage stay schematic; figtoa2.toml likewise. `make check` runs the five configurations one
 after another, each with all the cores (`signoff run CONFIG -j $(nproc)`),
 so that none waits for CPU behind another; `.ci/run` then prints the
 single-thread seconds of every simulation by configuration
@@ -536,7 +619,10 @@ deliberate test bug: in signoff/figtoa_disc.toml, a circuit fault
 that moves a figure of the model (gain_coupling_cap: the gain stage's
 coupling capacitor drawn 15 x 15 um, caught by model_threshold through the
 model bench) and a logic fault (logic_c0_register: the DAC gets the search
-register plus n3 instead of c0 + n3, caught by logic_bench).
+register plus n3 instead of c0 + n3, caught by logic_bench); in
+signoff/figtoa2.toml, a wiring fault (figtoa2_bus_reversed: channel B's code
+bus wired in the reverse order, caught by search2_errs on the two-channel
+search bench).
 
 ### What the benches simulate
 
@@ -556,6 +642,15 @@ toggle_mismatch) and prints the DAC's step, the chain's gain and the TIA's
 part of it, which docs/trim_spread.py splits into the trimmed spread's
 terms. The kit's standard cell that loads `hit` comes from the kit under
 $PDK_ROOT through signoff; no deck names a path of this machine.
+
+figtoa2's benches feed vdd through 0.5 Ohm and 1 nH. The two-channel search
+bench (benches/search2/) is a command bench, because ngspice's d_cosim runs
+its Icarus image in one analysis only: its ramp deck runs both channels'
+logic from the supply ramp (about 67 s at tt), its DC deck the reference
+search of the same cell. The crosstalk bench starts both channels settled at
+their trim codes (benches/lib/settled2.inc, the DC search for two channels)
+and takes 38 ns records in 10 ps steps; the start-up bench shares its
+measures with figtoa's (benches/lib/startup_measure.inc).
 
 ## Set-up and use
 
@@ -579,9 +674,12 @@ wall time.
 ## Layout of the project
 
 cells/ (blocks), benches/ (ngspice decks; benches/lib holds the sensor model,
-the logic's d_cosim wrappers, the bench stimulus for the code sweeps, the
-shared ramp rig and the settled start with its DC search; benches/model the
-model bench's block decks), rtl/ (the logic and its d_cosim wrapper), tb/
+the logic's d_cosim wrappers for one and two channels, the bench stimulus
+for the code sweeps, the shared ramp rig, the settled starts with their DC
+searches for one and two channels, and the start-up benches' measures;
+benches/model the model bench's block decks; benches/search2 the
+two-channel search bench's driver and decks), rtl/ (the logic and its
+d_cosim wrappers), tb/
 (the logic's Icarus benches: alone with a behavioural comparator, and on the
 model's channel), model/ (the real-number model, its bench's driver, the
 parameter sets in model/params/), flow/ (the OpenROAD flow script, its
@@ -590,8 +688,8 @@ extraction, the supply power by block, Python), tests/ (pytest; bad inputs in
 tests/cases/; the planted faults' patches in tests/faults/), layout/ (the
 klayout.db script that draws the discriminator and the DAC, and the
 extraction's dummy-dropping step), signoff/ (limits copied from the lock, the
-configurations, the shared blocks file, the 16-crossing scan configuration
-and the datasheet's benches' configuration, pending list), docs/ (datasheet,
+configurations, the shared blocks file, the 16-crossing scan configuration,
+pending list), docs/ (datasheet,
 review table, design failures, the layouts' pictures and the datasheet's
 plots, the scripts that make them and lay out the README's tables and the
 trimmed spread's terms), .ci/ (CI and its count of simulation seconds).

@@ -492,3 +492,82 @@ is named; those decks are not kept in the project.
   pending, hit as the baseline holds it) the model takes no step at all and
   waits for the next charge or code; the exponential factors of each step are
   computed once. 50 noisy searches and the rest take about 100 s.
+
+## Two channels on one bias; the repairs of the review after the specification (G1 to G6)
+
+- **One channel's hit edge rang the other channel's threshold through the
+  bond wire.** The first cut of figtoa2 had no decoupling of its own behind
+  the benches' package model (0.5 Ohm, 1 nH): in the crosstalk bench at tt
+  (`signoff sim signoff/figtoa2.toml crosstalk --corner tt`) the quiet
+  channel's gout - ref moved 3.1 mV whether the other channel took 100 or
+  20 fC, and a search's code steps on one channel moved the other's ref by
+  4.7 mV (0.84 of a DAC step). Cause: each hit edge and each DAC code change
+  draws a charge that bounced vdd by about 4.5 mV at ~0.5 GHz, and ref sits
+  on 1 pF to vdd while gout follows vdd through R_D: the disturbance was the
+  edge, not the charge. Fix: 100 pF of MOS capacitor from vdd to vss in the
+  column beside the bias: 0.15 mV and 1.36 mV (0.24 step) in the same bench.
+  A damped arrangement (50 pF plain and 100 pF behind ~2 Ohm of metal) gave
+  0.13 and 0.85 mV for half as much area again and was left out.
+- **A DC search and the logic's transient can't share one deck.** ngspice's
+  d_cosim runs its Icarus image in one analysis only: an `op` before the
+  `tran` printed "This VVP simulation has already run and can not be
+  reused", and the instance's outputs read 0 in an `op` (scratch deck with
+  override and code_in set). Fix: the two-channel search bench is a command
+  bench (benches/search2/bench.py) that runs two decks through signoff's
+  header and netlist, the cell first in both so that the kit's mismatch
+  draws are the same cell's; the idle values of both decks agree to 0.015 mV
+  at tt and in mismatch samples whose gout - ref spread by 6 mV, and the
+  bench stops if they differ by more than 1 mV.
+- **A $ROOT inside an included file reached ngspice unexpanded.** The
+  model bench's deck writer replaced $ROOT in the deck only; the
+  two-channel logic's include names its Icarus image with $ROOT, and
+  ngspice read "$root/build/rtl/cal2: Unable to open input file". Fix:
+  model/bench.py inlines each `.include $ROOT/...` file, expanded the same
+  way (tests/test_search2_bench.py).
+- **ngspice reads a dot as part of a control variable's name.**
+  `alter @i.xsen$v.isig[pulse]` in the crosstalk bench lost everything from
+  `$v` on ("no such device or model name i.xsen"). Fix: each device and
+  probe name is a whole string variable, set once for each role.
+- **The planted wiring fault first stopped the DC deck instead of failing
+  a row.** With channel B's code bus reversed, B's DC toggle code read 61
+  and the shared DC search stopped ("leaves no room for N3"), so the row
+  read "not measured". Fix: benches/lib/settled2.inc prints the toggle codes
+  and leaves the range check to the bench that puts c0 + 15 on a DAC (the
+  crosstalk bench); the search bench then reads err_b = 1 and a code error.
+- **The vbr loop's OTA (design review G3): four tries.** A low-Vt PMOS pair
+  on the old NMOS mirror put the output drain og (~1.0 V, which XMX's gate
+  needs) above the pair's gate plus |Vth|: in triode, offsets up to 61 mV. A
+  wide regular-Vt pair with a low-Vt tail still needed 1.1 to 1.2 V of Vsg,
+  leaving the tail -0.1 to +0.08 V of margin. A first folded cascode (8/4
+  lvt pair, 8/4 sinks, 16/4 mirror) gave 4.3 mV of offset sigma (lvt PMOS
+  mismatch is about twice pfet_01v8's, and the sinks ran at three times the
+  pair's current) and 60 to 66 deg (the mirror's pole near 9 MHz); a 2/4
+  mirror left a cascode 8 mV above its Vdsat at ss, 85 C, 1.71 V,
+  low-ohmic. Kept: 32/4 lvt pair, 3/1 tail, 6/8 sinks, 8/1 cascodes, 3/4
+  lvt mirror: tail margin 0.32 to 0.66 V over the 20 corners (startup
+  bench), 70 to 79 deg, offset sigma 1.85 mV (scratch decks of the cell
+  alone). Its offset (-0.12 mV against the first OTA's -1.66 mV) moved Ir
+  by +0.45 %: Rx 61.8 -> 62.05 um holds Ir at 17.899 uA (17.895 before).
+- **The TIA's split current on vbr alone broke the large-charge row at
+  the worst crossing (design review G6).** Mp (1.1 mA) copied from vbr
+  brought the whole IP to 7.55 mW at fs, 85 C, 1.71 V, low-ohmic (8.29 mW
+  before), but the 8 fC pulse 25 ns after 100 fC came 31.8 ps late (limit
+  30): less loop gain there made the 8 fC pulse slower, and the 100 fC pulse
+  clipped shallower, since out's level (Vgs of Min) fell 12 mV while the
+  clip's floor, set by the cascode replica on vbn, did not. Fix: the level
+  shift and the replica on vbr too (30.8 ps), and the loop changes of G4,
+  which make the 8 fC pulse faster: 29.0 ps (`signoff sim
+  signoff/figtoa_crossings.toml large --corner x_fs_hot_rl`).
+- **vbr raised the cold corners' current and cut the 2 pF margin.** Ir
+  over Iref is 1.10 to 1.19 at -20 C, so Min's current rose there and the
+  loop with 2 pF crossed higher: 49.8 deg at ss, -20 C, 1.89 V, high-ohmic.
+  Fix: Mf halved (less Cgd on gf, which Cls ties to o1, and a smaller p-well
+  on out), 14 fF across Rf (a zero at 1.06 GHz) and R_L 2.40 -> 2.86 kOhm to
+  restore the amplitude: 59.5 deg worst of the 20 corners. Cf of 20 fF alone
+  took 10 % off the 8 fC amplitude, which would have moved the threshold's
+  centring.
+- **Scratch decks run with plain ngspice disagreed with signoff's runs in
+  the last digits.** signoff's runs read a .spiceinit that sets
+  ngbehavior=hsa; without it the jitter at ss_hot read 25.43 instead of
+  25.40 ps. Fix: scratch decks use a copy of that .spiceinit
+  (SPICE_USERINIT_DIR).

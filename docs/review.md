@@ -95,3 +95,33 @@ noise is shown by the logic's bench with a behavioural comparator.
 | M3 | the logic through the stock flow with slow and fast corners and a 5 % derate | flow/run.sh (ORFS, sky130hd, 40 MHz, CORNERS slow fast, HOLD_SLACK_MARGIN 0.1), OpenROAD on the final database per corner with openRCX | 0 routed DRC, 0 antenna; setup / hold slack 1.88 / 0.23 ns slow, 2.31 / 0.14 ns fast |
 | M4 | planted faults in the model's figures and in the logic (R11: the model fault's rerun counted) | gain_coupling_cap (the gain stage's coupling MIM drawn 15 x 15 um) through the model bench; logic_c0_register (code = register + n3) through the logic bench | both caught in CI: model_threshold 4.78 fC (2.5 to 3.5), logic_bench 19 failures; with disc_hysteresis_source and disc_quad_cross, four of four. The fault runs are in the CI's single-thread total: `taskset -c 0,1 bash .ci/run` in a fresh clone of 7f425ae, 37 min 50 s, 4,171 single-thread seconds (figtoa.toml's faults 233 s of wall time) |
 | M5 | register interface | n3 is an input of figtoa_cal (15 at the IP's top); start searches again; code, done and err are outputs; once done the code follows n3, with err while c0 + n3 > 63 | no register bank in the IP: a chip's sits above it (signoff/pending says so) |
+
+## Review after the specification was built (G1 to G6)
+
+Runs named below (all on the cells of commit 759177e; later commits change
+documents, the datasheet's table script and comments):
+- **check (8 cores)**: `make check` (the README's test command: the
+  logic, the tests, `signoff run` on every configuration in signoff/) on
+  the working tree of 759177e, on an 8-core machine: every configuration
+  SIGNOFF PASS, the planted faults caught (figtoa 2 of 2, figtoa2 1 of 1,
+  figtoa_disc 2 of 2). The final CI run on two cores (README, Results) is
+  the same command in a fresh clone.
+- **scan G34**: `signoff sim signoff/scan/crossed16.toml loop startup
+  --corner <the 4 locked and the 16 crossed corners> -j 4`.
+- **scan G6**: `signoff sim signoff/scan/crossed16.toml power_blocks
+  --corner <the same 20> -j 7`.
+- **crossings threshold**: `signoff sim signoff/scan/crossed16.toml
+  threshold --corner x_fs_hot_rh,x_sf_cold_rl,x_fs_hot_rl -j 3` on the drawn
+  discriminator and DAC.
+- **block decks**: `signoff sim signoff/figtoa_dac.toml dac_block` and
+  `signoff sim signoff/figtoa_disc.toml disc_block`, `--corner
+  tt,ss_hot,ff_cold`, on the extracted blocks.
+
+| id | finding | test or run that shows it | what it gave |
+|---|---|---|---|
+| G1 | a second channel inside `figtoa` would break the locked power row | `figtoa` stays the bias and one channel (cells/figtoa.spice), the IP that the locked rows judge; `figtoa2` (cells/figtoa2.spice) holds one bias, two channels and 100 pF of decoupling from a stated floor plan; signoff/figtoa2.toml with its own rows, among them power_per_channel (the whole figtoa2 over two, <= 8 mW at every corner) | check (8 cores): figtoa's row power 5.99 mW at tt; figtoa2's power_per_channel 5.79 mW at tt, 4.10 (ss_cold) to 7.20 mW (ff_cold) over the locked corners; both searches from one supply ramp end without err and on c0 + 15 of a DC search of the same cell within one code at every corner and in 5 mismatch samples; crosstalk rows met (README, figtoa2) |
+| G2 | the model's ToT is not held to the transistors' | not in this round: it belongs with the walk correction from ToT, whose table the model's ToT would feed | open, with the walk correction |
+| G3 | the vbr loop's OTA tail was in triode | figtoa_bias: the OTA folded, with a low-Vt PMOS pair (32/4), 3/1 tail, 6/8 sinks, 8/1 cascodes and a 3/4 low-Vt mirror; Rx 62.05 um for the new OTA's offset; the start-up bench prints the OTA's common source (ota_cs_v) and the tail's Vsd - Vdsat (ota_tail_sat_margin_v); the follower's Vgs corrected in its comment (0.64 V at tt) | scan G34: tail margin 0.316 V (x_sf_hot_rl) to 0.655 V over the 20 corners, 0.491 V at tt (before: -0.173 to +0.015 V, the tail in triode at 19 of 20); common source 0.86 to 1.29 V; Ir 17.899 uA at tt (17.895 before), threshold 2.95 fC at tt unchanged (check (8 cores)) |
+| G4 | the datasheet stated more than was run | the loop bench runs 2 pF beside 3.4 and 6 pF and row phase_margin_2p (>= 55 deg) holds it at the locked corners; the TIA's margin at 2 pF raised (Mf 80 um, 14 fF across Rf, R_L 2.86 kOhm); the threshold bench at both extreme crossings of the first review on the drawn view, the worse (x_sf_cold_rl) held in signoff/figtoa_crossings.toml; the start-up bench prints Iref (iref_least_ua) and Ir (ir_least_ua) apart, iref_ua staying the lesser of both (the locked row) | scan G34: phase margin at 2 pF 59.5 deg worst of the 20 corners (x_ss_cold_rl; 52.9 deg before at x_ss_cold_rh), 61.7 to 66.6 deg at the locked corners (check (8 cores)); at 6 pF 75.0 deg worst. crossings threshold: 2.90 fC at fs, 85 C, high-ohmic, 3.20 fC at sf, -20 C, low-ohmic, 3.20 fC at x_fs_hot_rl; check (8 cores): threshold_crossed 3.2 fC at both held corners. Iref / Ir at tt 18.53 / 17.90 uA, least 12.92 (ss_cold) / 14.62 uA (ss_hot) |
+| G5 | two headers described a 3 pF reference that is now 0.97 pF | cells/gen/dac_header.txt (and cells/dac.spice from it) and cells/disc.spice's header corrected, the spike, settling and kick written beside the ref switches, the drivers and the pair; dac_block prints the spike of the search's code steps and the settling, disc_block the kick on inn and its cost; the crosstalk bench of figtoa2 prints the spike on the other channel's ref while one channel's code steps | block decks: the spike when 39 units turn off at once 26.6 mV, 4.3 LSB at tt (3.6 ss_hot, 5.1 ff_cold; the header said 1.6), a dip of 0.64 LSB when bits turn on; ref within 0.5 LSB in 14 to 32 ns at tt (at most 43 ns, ss_hot), inside the search's 100 ns hold; the kick on inn 0.65 mV at tt (0.57 to 0.74), 4.6 ps of delay or 0.44 mV of threshold. check (8 cores): the other channel's ref 1.2 to 1.5 mV (0.22 to 0.25 LSB) while a code steps as a search steps it, no hit |
+| G6 | supply power reached 8.0 to 8.3 mW at hot crossings with low-ohmic resistors | power at the 20 corners with power by block; the TIA's split current (1.1 mA at tt), its level shift and cascode replica on vbr (VDD/5 over a res_high_po, nearly flat over temperature and the resistor corner) instead of the constant-gm vbn, which bought gm where the jitter has room; row power_crossed (<= 8 mW at x_fs_hot_rl) in signoff/figtoa_crossings.toml | scan G6: worst 7.54 mW at x_fs_hot_rl (bias 0.51, TIA 4.03, gain stage 1.76, DAC 0.30, discriminator 0.94 mW), 8.29 mW there before; next x_ff_hot_rl 7.51, ff_cold 7.44 mW (the cold corners rose: ff_cold 7.19 before); tt 5.99 mW. check (8 cores): power_crossed 7.55 mW (the channel bench, after the search), jitter 25.2 ps at ss_hot (worst), 17.6 ps at x_fs_hot_rl, large_charge_crossed 29.0 ps |
