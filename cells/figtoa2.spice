@@ -27,15 +27,15 @@
 *     below the bias nodes' impedances (~5 kOhm) and is left out.
 *   - vdd and vss run as a ring round both channels; the package model (bond
 *     wire, 0.5 Ohm and 1 nH) is the benches'.
-*   - Decoupling, in the column beside the bias: a MOS capacitor of ~100 pF
+*   - Decoupling, in the column beside the bias: a MOS capacitor of 95 pF
 *     (12,000 um2 of gate, about 18,000 um2 drawn with its contacts and taps).
 *     Behind the bond wire each channel's hit edge and each DAC code change
 *     draws a charge that rings the supply: without it, one channel's hit
 *     edge bounced vdd by ~4.5 mV and moved the other channel's gout - ref by
 *     3.1 mV, and a search's code step (the first cut of the crosstalk bench,
 *     tt) moved the other channel's ref by 4.7 mV (0.84 of a DAC step),
-*     through ref's 1 pF to vdd. With 100 pF: 0.15 mV and 1.4 mV (0.24 step).
-*     The same 100 pF split into 50 pF plain and 100 pF behind ~2 Ohm of
+*     through ref's 1 pF to vdd. With it: 0.15 mV and 1.4 mV (0.24 step).
+*     A 150 pF arrangement, 50 pF plain and 100 pF behind ~2 Ohm of
 *     metal (damping the 1 nH's ~500 MHz resonance) gave 0.13 mV and 0.85 mV
 *     for half as much area again: left out.
 .subckt figtoa2 vdd vss in_a hit_a da5 da4 da3 da2 da1 da0 in_b hit_b db5 db4 db3 db2 db1 db0
@@ -49,5 +49,5 @@ Cw_vbp vbp vss 94f
 Cw_vcn vcn vss 94f
 Cw_vbr vbr vss 94f
 * supply decoupling: nfet_01v8 gates on vdd over an inverted channel on vss
-XDC vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600 mult=600 $ 600 x 20 um2 of gate at 8.3 fF/um2: ~100 pF; L = 4 keeps the contacts' share of the area small and the channel's resistance (~0.1 Ohm over the array) far below the bond wire's
+XDC vss vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600 mult=600 $ 600 x 20 um2 of gate at 8.3 fF/um2: 95 pF (.ac of the device alone, tt, ss_cold, ff_cold); L = 4 keeps the contacts' share of the area small, and its channel's distributed resistance (~0.1 Ohm over the array by hand: ~3.3 kOhm a square at 1.8 V of gate, L/12W), which the model leaves out, far below the bond wire's
 .ends figtoa2

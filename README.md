@@ -25,7 +25,7 @@ compensation. Main figure: ToA jitter <= 40 ps for 8 fC into 3.4 pF.
 | DAC | cells/dac.spice `figtoa_dac` (written by cells/gen/dac.py) | 63 PMOS unit sources steered into `ref`, 24-unit NMOS pedestal, units on vbr; step about 5.7 mV at the discriminator input (0.16 fC). Drawn (layout/figtoa_layout.py) |
 | disc | cells/disc.spice `figtoa_disc` | resistively loaded low-Vt NMOS preamp (200/0.5 tail on its own diode), second stage, push-pull comparator with hysteresis of 0.3 to 0.5 of a step, inverters to `hit`. Drawn (layout/figtoa_layout.py) |
 | channel, top | cells/channel.spice, cells/figtoa.spice | the blocks with estimated wire loads between them; bias + one channel: the IP that the specification's rows judge |
-| two channels | cells/figtoa2.spice `figtoa2` | one bias and two channels side by side from a stated floor plan, the bias lines' wire loads, 100 pF of MOS decoupling; beyond the specification (signoff/figtoa2.toml) |
+| two channels | cells/figtoa2.spice `figtoa2` | one bias and two channels side by side from a stated floor plan, the bias lines' wire loads, 95 pF of MOS decoupling; beyond the specification (signoff/figtoa2.toml) |
 | logic | rtl/figtoa_cal.sv (rtl/figtoa_cal2_cosim.sv: both channels of figtoa2 in one d_cosim image) | settle 128 clocks, MSB-first search (each trial from code 0, majority of 15 samples), confirmation at max(c0 - 3, 0) and c0 + 2, result c0 + n3 (n3 an input, 15 at the IP's top; once done the code follows n3), err, override, start to search again. Through the stock OpenROAD flow by flow/run.sh |
 | model | model/figtoa_model.sv | real-number SystemVerilog model of the channel (charge in, hit out), its parameters fitted to block simulations at each corner by model/bench.py |
 
@@ -123,7 +123,7 @@ logic_c0_register gave logic_bench 19 failures (caught).
 ### signoff/figtoa2.toml: two channels on one bias
 
 figtoa2 (cells/figtoa2.spice) is one figtoa_bias and two figtoa_channel, A
-and B, with the bias lines' estimated wire loads and 100 pF of MOS
+and B, with the bias lines' estimated wire loads and 95 pF of MOS
 decoupling from vdd to vss. Its floor plan, stated in the cell's header: each
 channel a block of about 320 x 300 um (the blocks' areas below) with its
 sensor pad on the top edge and hit and d5..d0 on the bottom edge, the two

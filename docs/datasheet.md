@@ -392,7 +392,7 @@ set has moved from the committed one (row model_params_current, at most 1 %).
 ## Two channels on one bias: figtoa2
 
 cells/figtoa2.spice holds one figtoa_bias, two figtoa_channel (A and B) and
-100 pF of MOS decoupling (nfet_01v8 gates on vdd, 12,000 um2 of gate) from a
+95 pF of MOS decoupling (nfet_01v8 gates on vdd, 12,000 um2 of gate) from a
 floor plan that its header states: each channel a block of about 320 x 300
 um, its sensor pad on the top edge and hit and d5..d0 on the bottom edge,
 the two at a pitch of 420 um with a 100 um column between them for the bias

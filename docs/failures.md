@@ -504,7 +504,7 @@ is named; those decks are not kept in the project.
   4.7 mV (0.84 of a DAC step). Cause: each hit edge and each DAC code change
   draws a charge that bounced vdd by about 4.5 mV at ~0.5 GHz, and ref sits
   on 1 pF to vdd while gout follows vdd through R_D: the disturbance was the
-  edge, not the charge. Fix: 100 pF of MOS capacitor from vdd to vss in the
+  edge, not the charge. Fix: a MOS capacitor of 95 pF from vdd to vss in the
   column beside the bias: 0.15 mV and 1.36 mV (0.24 step) in the same bench.
   A damped arrangement (50 pF plain and 100 pF behind ~2 Ohm of metal) gave
   0.13 and 0.85 mV for half as much area again and was left out.

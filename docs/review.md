@@ -119,7 +119,7 @@ documents, the datasheet's table script and comments):
 
 | id | finding | test or run that shows it | what it gave |
 |---|---|---|---|
-| G1 | a second channel inside `figtoa` would break the locked power row | `figtoa` stays the bias and one channel (cells/figtoa.spice), the IP that the locked rows judge; `figtoa2` (cells/figtoa2.spice) holds one bias, two channels and 100 pF of decoupling from a stated floor plan; signoff/figtoa2.toml with its own rows, among them power_per_channel (the whole figtoa2 over two, <= 8 mW at every corner) | check (8 cores): figtoa's row power 5.99 mW at tt; figtoa2's power_per_channel 5.79 mW at tt, 4.10 (ss_cold) to 7.20 mW (ff_cold) over the locked corners; both searches from one supply ramp end without err and on c0 + 15 of a DC search of the same cell within one code at every corner and in 5 mismatch samples; crosstalk rows met (README, figtoa2) |
+| G1 | a second channel inside `figtoa` would break the locked power row | `figtoa` stays the bias and one channel (cells/figtoa.spice), the IP that the locked rows judge; `figtoa2` (cells/figtoa2.spice) holds one bias, two channels and 95 pF of decoupling from a stated floor plan; signoff/figtoa2.toml with its own rows, among them power_per_channel (the whole figtoa2 over two, <= 8 mW at every corner) | check (8 cores): figtoa's row power 5.99 mW at tt; figtoa2's power_per_channel 5.79 mW at tt, 4.10 (ss_cold) to 7.20 mW (ff_cold) over the locked corners; both searches from one supply ramp end without err and on c0 + 15 of a DC search of the same cell within one code at every corner and in 5 mismatch samples; crosstalk rows met (README, figtoa2) |
 | G2 | the model's ToT is not held to the transistors' | not in this round: it belongs with the walk correction from ToT, whose table the model's ToT would feed | open, with the walk correction |
 | G3 | the vbr loop's OTA tail was in triode | figtoa_bias: the OTA folded, with a low-Vt PMOS pair (32/4), 3/1 tail, 6/8 sinks, 8/1 cascodes and a 3/4 low-Vt mirror; Rx 62.05 um for the new OTA's offset; the start-up bench prints the OTA's common source (ota_cs_v) and the tail's Vsd - Vdsat (ota_tail_sat_margin_v); the follower's Vgs corrected in its comment (0.64 V at tt) | scan G34: tail margin 0.316 V (x_sf_hot_rl) to 0.655 V over the 20 corners, 0.491 V at tt (before: -0.173 to +0.015 V, the tail in triode at 19 of 20); common source 0.86 to 1.29 V; Ir 17.899 uA at tt (17.895 before), threshold 2.95 fC at tt unchanged (check (8 cores)) |
 | G4 | the datasheet stated more than was run | the loop bench runs 2 pF beside 3.4 and 6 pF and row phase_margin_2p (>= 55 deg) holds it at the locked corners; the TIA's margin at 2 pF raised (Mf 80 um, 14 fF across Rf, R_L 2.86 kOhm); the threshold bench at both extreme crossings of the first review on the drawn view, the worse (x_sf_cold_rl) held in signoff/figtoa_crossings.toml; the start-up bench prints Iref (iref_least_ua) and Ir (ir_least_ua) apart, iref_ua staying the lesser of both (the locked row) | scan G34: phase margin at 2 pF 59.5 deg worst of the 20 corners (x_ss_cold_rl; 52.9 deg before at x_ss_cold_rh), 61.7 to 66.6 deg at the locked corners (check (8 cores)); at 6 pF 75.0 deg worst. crossings threshold: 2.90 fC at fs, 85 C, high-ohmic, 3.20 fC at sf, -20 C, low-ohmic, 3.20 fC at x_fs_hot_rl; check (8 cores): threshold_crossed 3.2 fC at both held corners. Iref / Ir at tt 18.53 / 17.90 uA, least 12.92 (ss_cold) / 14.62 uA (ss_hot) |
