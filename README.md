@@ -36,19 +36,25 @@ power by block, and the two-channel cell figtoa2.
 ## Results
 
 Every row of the locked limits and the project's own rows, from one run of
-`make check` (the README's test command: the venv, the logic, the tests,
-the layouts and their extraction, then `signoff run` on each configuration
-in signoff/, one after another) on the working tree of commit 759177e, on
-an 8-core machine, on 2026-12-21: exit 0 in 17 min 52 s. Every
-configuration ends SIGNOFF PASS; nothing is pending; the five planted
-faults are caught (figtoa.toml 2 of 2, figtoa2.toml 1 of 1,
-figtoa_disc.toml 2 of 2). Its simulations took 5,158 single-thread seconds
-by .ci/sim_seconds.py (figtoa.toml 2,548, figtoa2.toml 1,894,
-figtoa_crossings.toml 187, figtoa_dac.toml 195, figtoa_disc.toml 334; on an
-8-core machine a run's seconds read shorter than on two cores). Commits
-after 759177e change documents, the datasheet's table script and the
-README's diagnostic table script only. The CI run on two cores is
-described under "CI on two cores" below.
+`taskset -c 0,1 bash .ci/run` (which calls `make check`, the README's test
+command: the venv, the logic, the tests, the layouts and their extraction,
+then `signoff run` on each configuration in signoff/, one after another) in
+a fresh clone of commit d6c5474 with an empty HOME (`env -i` with only PATH,
+PDK_ROOT and FLOW_HOME), on 2026-12-22, on two cores of an 8-core machine:
+exit 0, wall time 56 min 43 s. Every configuration ends SIGNOFF PASS;
+nothing is pending; the five planted faults are caught (figtoa.toml 2 of 2,
+figtoa2.toml 1 of 1, figtoa_disc.toml 2 of 2). Its simulations took 6,281
+single-thread seconds (.ci/sim_seconds.py, from each run's files; the
+command benches by their wall time): figtoa.toml 2,514 (mismatch 824, model
+360, noise 221), figtoa2.toml 2,794 (search2 1,603, crosstalk 1,057,
+startup2 133), figtoa_crossings.toml 233, figtoa_dac.toml 249,
+figtoa_disc.toml 492. The spec checks took 1,131 s of the wall time for
+figtoa.toml and 1,165 s for figtoa2.toml, their faults 199 s and 270 s.
+The same `make check` on the working tree of 759177e (the same cells and
+benches), on an 8-core machine, gave the same values.csv in every
+configuration to the last digit, in 17 min 52 s; the datasheet's run R is
+that one. Commits after d6c5474 change documents and one comment
+(cells/figtoa2.spice: the decoupling's simulated capacitance) only.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
@@ -365,8 +371,8 @@ bias's vbr OTA folded, G3, which left Ir within 0.03 %):
   -> 29.0 ps.
 - supply_peak 1.58 to 2.15 -> 1.51 to 2.13 mV; supply_toa -0.27 to 3.15 ->
   -0.27 to 3.35 ps; supply_peak_crossed 2.48 -> 2.31 mV.
-- model_agreement 20.35 -> 25.21 ps (the model's chain, four equal poles,
-  follows the faster edge less closely); model_threshold 2.82 -> 2.84 fC;
+- model_agreement 20.35 -> 25.21 ps, largest at 6 fC (the cause was not
+  analysed further; 14.8 ps inside the limit); model_threshold 2.82 -> 2.84 fC;
   the model's parameter sets in model/params/ made again (`make
   model-params`).
 The rows of the logic, the flow, the start-up (12.92 to 20.67 uA), the

@@ -104,8 +104,10 @@ documents, the datasheet's table script and comments):
   logic, the tests, `signoff run` on every configuration in signoff/) on
   the working tree of 759177e, on an 8-core machine: every configuration
   SIGNOFF PASS, the planted faults caught (figtoa 2 of 2, figtoa2 1 of 1,
-  figtoa_disc 2 of 2). The final CI run on two cores (README, Results) is
-  the same command in a fresh clone.
+  figtoa_disc 2 of 2). `taskset -c 0,1 bash .ci/run` in a fresh clone of
+  d6c5474 (the same cells and benches) with an empty HOME: exit 0 in
+  56 min 43 s, 6,281 single-thread seconds, the same values.csv in every
+  configuration (README, Results).
 - **scan G34**: `signoff sim signoff/scan/crossed16.toml loop startup
   --corner <the 4 locked and the 16 crossed corners> -j 4`.
 - **scan G6**: `signoff sim signoff/scan/crossed16.toml power_blocks
