@@ -28,7 +28,7 @@
 *   - vdd and vss run as a ring round both channels; the package model (bond
 *     wire, 0.5 Ohm and 1 nH) is the benches'.
 *   - Decoupling, in the column beside the bias: a MOS capacitor of 95 pF
-*     (12,000 um2 of gate, about 18,000 um2 drawn with its contacts and taps).
+*     (12,000 um2 of gate; an estimated 18,000 um2 with its contacts and taps once drawn).
 *     Behind the bond wire each channel's hit edge and each DAC code change
 *     draws a charge that rings the supply: without it, one channel's hit
 *     edge bounced vdd by ~4.5 mV and moved the other channel's gout - ref by

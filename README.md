@@ -135,7 +135,7 @@ channel a block of about 320 x 300 um (the blocks' areas below) with its
 sensor pad on the top edge and hit and d5..d0 on the bottom edge, the two
 side by side at a pitch of 420 um; between them a 100 um column that holds
 the bias (about 90 x 90 um, at the bottom edge, equally far from both) and
-the decoupling (about 18,000 um2 drawn); each bias line a 60 um trunk and a
+the decoupling (an estimated 18,000 um2 with its contacts and taps; not drawn); each bias line a 60 um trunk and a
 440 um branch into each channel, 94 fF a line at 0.1 fF/um. Area: 222,000
 um2 in the floor plan's outline, 111,000 um2 a channel (the blocks
 themselves: two channels of 94,300 um2, the bias 9,500 and the decoupling
