@@ -248,6 +248,29 @@ TIA's split current moved to vbr.
 
 Verdict of that run: PASS.
 
+### signoff/figtoa_outage.toml: a restart after a supply interruption
+
+The IP starts cold and is searched, then vdd falls to 0 V in 100 ns, stays
+off for toff and returns in 100 ns; rst_n, low from the fall, is released
+trel after vdd is back, and the search runs again, with an 8 fC pulse 8 us
+after the release (benches/outage.sp; the code bits through kit buffers on
+the IP's supply, hit into a kit buffer). The rows hold the datasheet's delay,
+40 us from vdd's return to rst_n's release, after 1, 5 and 50 us off at the
+four corners; the stretch rows outage_prompt_* print the start that the
+datasheet does not allow, 100 ns after the return from 50 us off, at tt and
+ss_cold (datasheet, The logic).
+
+| row | limit | corners | figure (signoff's words: worst, where) | status |
+|---|---|---|---|---|
+| outage_code_shift | >= -1 and <= 1 LSB | tt, ss_hot, ss_cold, ff_cold | 0 LSB (at least -1, at most 1) at tt toff=1u trel=40u; 12 values from 0 to 0 | met |
+| outage_err | <= 0 searches | tt, ss_hot, ss_cold, ff_cold | 0 searches (at most 0) at tt toff=1u trel=40u; 12 values from 0 to 0 | met |
+| outage_hits | >= 1 and <= 1 hits | tt, ss_hot, ss_cold, ff_cold | 1 hits (at least 1, at most 1) at tt toff=1u trel=40u; 12 values from 1 to 1 | met |
+| outage_prompt_code_shift | >= -1 and <= 1 LSB | tt, ss_cold | 24 LSB (at least -1, at most 1) at tt toff=50u trel=100n; 2 values from -23 to 24, 2 outside | stretch, missed (gates nothing) |
+| outage_prompt_err | <= 0 searches | tt, ss_cold | 1 searches (at most 0) at tt toff=50u trel=100n; 2 values from 0 to 1, 1 outside | stretch, missed (gates nothing) |
+| outage_prompt_hits | >= 1 and <= 1 hits | tt, ss_cold | 1 hits (at least 1, at most 1) at tt toff=50u trel=100n; 2 values from 1 to 1 | stretch, met |
+
+Verdict of that run: PASS.
+
 ### signoff/figtoa_disc.toml and signoff/figtoa_dac.toml: the drawn blocks alone
 
 DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass
@@ -657,6 +680,12 @@ search of the same cell. The crosstalk bench starts both channels settled at
 their trim codes (benches/lib/settled2.inc, the DC search for two channels)
 and takes 38 ns records in 10 ps steps; the start-up bench shares its
 measures with figtoa's (benches/lib/startup_measure.inc).
+
+The outage bench (benches/outage.sp) starts cold from a 1 us ramp, runs the
+search, takes vdd to 0 V and back, and runs it again after rst_n's release;
+toff and trel come from its rows' `at`. Its clock stops while rst_n is low,
+where the logic is held in reset and the clock reaches only the logic's
+input bridge: edges there would only add breakpoints.
 
 ## Set-up and use
 

@@ -58,7 +58,7 @@ The logic, `figtoa_cal` (rtl/figtoa_cal.sv, synthesisable SystemVerilog):
 | pin | type | direction | range |
 |---|---|---|---|
 | clk | digital clock | in | 40 MHz |
-| rst_n | digital | in | asynchronous reset, active low, released synchronously to clk (timed as recovery and removal) |
+| rst_n | digital | in | asynchronous reset, active low, released synchronously to clk (timed as recovery and removal); after vdd rises from 0 V on a discharged chip it may be released once vdd is up, but after a supply interruption no sooner than 40 us after vdd is back (The logic) |
 | start | digital | in | one clock or longer: run the search again (recalibration) |
 | hit | digital, asynchronous | in | the discriminator's output; two flip-flops bring it in |
 | override | digital | in | puts code_in on the DAC (code sweeps, manual trim) |
@@ -374,6 +374,30 @@ set has moved from the committed one (row model_params_current, at most 1 %).
 
 - Start-up: 128 clocks of settling (3.2 us at 40 MHz), then six trials and two
   confirmations of 21 clocks each: done about 7.4 us after reset.
+- Start-up after a supply interruption: release rst_n, or pulse start (which
+  restarts the same sequence as reset, rtl/figtoa_cal.sv; the benches
+  release rst_n), no sooner than 40 us after vdd is back. While vdd is at
+  0 V the gain stage's 3 pF coupling capacitor keeps its charge, and after
+  vdd's return its gate comes back to its bias slowly; the 128 clocks of
+  settling cover a start from a discharged chip only. At ss_cold, with the
+  supply off for 1, 5 and 50 us (100 ns edges), rst_n released 10 us after
+  the return gave err, code 63 and no hit for 8 fC after 1 and 5 us off,
+  and code 17 after 50 us (the cold start's code is 39); 15 us gave code 39
+  after 1 and 5 us and err after 50 us; 20 and 30 us gave code 39 after all
+  three (and 25 us after 50 us off): runs of `signoff sim
+  signoff/figtoa_outage.toml outage --corner ss_cold --at toff=1u,5u,50u
+  --at trel=T`. 40 us is twice the least delay that held. The rows
+  outage_code_shift, outage_err and outage_hits (signoff/figtoa_outage.toml)
+  hold it at the four corners for 1, 5 and 50 us off: code 39 as the cold
+  start's, no err, one hit for 8 fC (`signoff sim signoff/figtoa_outage.toml
+  outage --corner tt,ss_hot,ss_cold,ff_cold --at toff=1u,5u,50u --at
+  trel=40u`), as they did after 500 us off at ss_cold (`--corner ss_cold
+  --at toff=500u --at trel=40u`) and after 5 and 50 us off at ss, -20 C,
+  1.89 V, low-ohmic (`signoff sim signoff/scan/crossed16.toml outage
+  --corner x_ss_cold_rl --at toff=5u,50u --at trel=40u`). With rst_n
+  released 100 ns after the return from 50 us off, the search ends with err
+  and code 63 at tt and on code 16 at ss_cold (the printed rows
+  outage_prompt_*).
 - Self-checking bench on the model's channel (tb/figtoa_logic_tb.sv, `make
   logic-bench`): toggle codes 1, 2, 24, 47, 48 at three baseline positions,
   out of range (0, 49, 63, every code firing), recalibration with start after

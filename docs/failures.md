@@ -571,3 +571,32 @@ is named; those decks are not kept in the project.
   ngbehavior=hsa; without it the jitter at ss_hot read 25.43 instead of
   25.40 ps. Fix: scratch decks use a copy of that .spiceinit
   (SPICE_USERINIT_DIR).
+
+## A restart after a supply interruption
+
+- **After a supply interruption the search trimmed on an unsettled
+  baseline.** With vdd off for 50 us (100 ns edges) and rst_n released
+  100 ns after its return, the search ended with err and code 63 at tt, and
+  on code 16 at ss_cold, 23 below the cold start's 39; after 1 us off at
+  ss_cold, err, code 63 and no hit for 8 fC (benches/outage.sp, `signoff sim
+  signoff/figtoa_outage.toml outage --corner tt|ss_cold --at toff=... --at
+  trel=100n`). Cause: the gain stage's 3 pF coupling capacitor keeps its
+  charge while vdd is at 0 V, so on the return its gate g swings away from
+  the bias tap and comes back slowly: when the first trial begins (128
+  clocks after reset) g sat 28 mV below the tap at tt and 18 mV above it at
+  ss_cold, where the restorer, which acts only below the tap, does nothing.
+  The 128 clocks of settling were sized for a start from a discharged chip,
+  which is how every whole-channel bench started; no bench let the supply
+  fall and return, and no document said when rst_n may be released. Fix, in
+  the documents: the datasheet's rst_n row and The logic give 40 us from
+  vdd's return to rst_n's release (or to a start pulse), twice the least
+  that held at ss_cold for 1, 5 and 50 us off (10 us failed for all three,
+  15 us for 50 us off); rows outage_code_shift, outage_err and outage_hits
+  hold 40 us at the four corners, and the rows outage_prompt_* print the
+  100 ns case at tt and ss_cold. The circuit and the logic are unchanged: a
+  longer T_SETTLE would lengthen the documented start-up (done about 7.4 us
+  after reset) for every start, and a restorer acting on both sides of the
+  tap was not tried. At the crossing ss, -20 C, 1.89 V, low-ohmic
+  (`signoff sim signoff/scan/crossed16.toml outage --corner x_ss_cold_rl`),
+  5 us off with 100 ns gave err and code 63, and 5 and 50 us off with
+  40 us gave code 39, no err, one hit.

@@ -51,7 +51,7 @@ Unless a line says otherwise, a figure is CI's at tt, 27 C, 1.8 V.
 |---|---|---|---|
 | R1 | jitter's noise and slope must be read at one preamp operating point | `jitter` bench: a DC binary search finds the toggle code c0; .noise at the code nearest the preamp's balance (c0 or c0 - 1, D5) with `hit` checked to sit at a rail; .tran of 8 fC at c0 + 15; both at the preamp's differential output pa_p - pa_n | code_noise 24, code_tran 39, preamp output at the noise point -9.9 mV; sigma_v 22.4 mV, slope 1.10 mV/ps, jitter 20.4 ps; worst 24.9 ps at ss_hot (sigma_v 24.8 mV, slope 1.00 mV/ps) |
 | R2 | the search ends one code low; codes 0 and 63 never tried | rtl/figtoa_cal.sv: c0 = register + 1, each trial from code 0, confirmation, err for code 63 and c0 + N3 > 63; logic bench (`make logic-bench`, run by signoff as bench `logic`) with toggle codes 0, 1, 24 (three baseline positions), 48, 49, 63 and a channel that always fires; row `toggle` | logic bench: every case as wanted (rtl_failures = 0); threshold bench: toggle_target 24, search's c0 24, toggle_error_lsb 0 at all four corners; 0 at x_fs_hot_rl |
-| R3 | the search must not start before the AC coupling settles | the logic waits T_SETTLE = 128 clocks (3.2 us) after reset; every whole-channel bench starts from a 1 us supply ramp with reset released at 1.2125 us (half a clock from an edge) | channel bench: done at 8.60 us, code 39, err 0, one hit for 8 fC, at all four corners. The gain stage's high-pass tau is 217 to 361 ns over 20 corners (gain cell's header), so T_SETTLE is 8.9 tau of the slowest; since E4's change 379 ns at ss_cold, the slowest (scratch .ac), 8.4 tau |
+| R3 | from a discharged chip, the search must not start before the AC coupling settles | the logic waits T_SETTLE = 128 clocks (3.2 us) after reset; every whole-channel bench starts from a 1 us supply ramp with reset released at 1.2125 us (half a clock from an edge) | channel bench: done at 8.60 us, code 39, err 0, one hit for 8 fC, at all four corners. The gain stage's high-pass tau is 217 to 361 ns over 20 corners (gain cell's header), so T_SETTLE is 8.9 tau of the slowest; since E4's change 379 ns at ss_cold, the slowest (scratch .ac), 8.4 tau |
 | R4 | the mismatch bench must hold the gain stage and replica | `mismatch` bench: the whole IP (bias, TIA, gain with replica, DAC, disc) and the same logic from a supply ramp, mismatch on every device, 20 samples | threshold_fc from 2.85 to 3.30 fC over the 20 samples; threshold_untrimmed_fc sigma 0.193 fC. CI (2 cores), with the sweep and the trim's terms of E1: 2.80 to 3.25 fC, untrimmed sigma 0.285 fC |
 | R5 | the threshold bench needs a code sweep, and a dense staircase lowers the baseline | the logic's `override` and `code_in`; the threshold bench sweeps code 0 then 18..30 under override (50 ns each), then sends lone charges 200 ns apart, 1.8 to 4.2 fC; the R5 run doubles the spacing | toggle_target 24; threshold_fc 2.95 fC at 200 ns and at 400 ns spacing (the staircase's step is 0.05 fC); the gain output's baseline before the 3.6 fC pulse 1.1523 V against 1.1528 V, 0.5 mV or 0.014 fC at 35.0 mV/fC: < 0.02 fC |
 | R6 | the gain stage's current must follow Iref, not Vth | gain stage: divider from a tracking node (1/16 diode copy of the input device with its own degeneration, fed by a mirrored Iref); threshold bench prints gain_mv_per_fc | gain_mv_per_fc 35.1 at tt, 36.8 at ss_hot, 32.2 at ss_cold, 31.8 at ff_cold; threshold 2.70 to 3.35 fC over the corners |
@@ -96,7 +96,7 @@ noise is shown by the logic's bench with a behavioural comparator.
 | M4 | planted faults in the model's figures and in the logic (R11: the model fault's rerun counted) | gain_coupling_cap (the gain stage's coupling MIM drawn 15 x 15 um) through the model bench; logic_c0_register (code = register + n3) through the logic bench | both caught in CI: model_threshold 4.78 fC (2.5 to 3.5), logic_bench 19 failures; with disc_hysteresis_source and disc_quad_cross, four of four. The fault runs are in the CI's single-thread total: `taskset -c 0,1 bash .ci/run` in a fresh clone of 7f425ae, 37 min 50 s, 4,171 single-thread seconds (figtoa.toml's faults 233 s of wall time) |
 | M5 | register interface | n3 is an input of figtoa_cal (15 at the IP's top); start searches again; code, done and err are outputs; once done the code follows n3, with err while c0 + n3 > 63 | no register bank in the IP: a chip's sits above it (signoff/pending says so) |
 
-## Review after the specification was built (G1 to G6)
+## Review after the specification was built (G1 to G7)
 
 Runs named below (all on the cells of commit 759177e; later commits change
 documents, the datasheet's table script and comments):
@@ -127,3 +127,4 @@ documents, the datasheet's table script and comments):
 | G4 | the datasheet stated more than was run | the loop bench runs 2 pF beside 3.4 and 6 pF and row phase_margin_2p (>= 55 deg) holds it at the locked corners; the TIA's margin at 2 pF raised (Mf 80 um, 14 fF across Rf, R_L 2.86 kOhm); the threshold bench at both extreme crossings of the first review on the drawn view, the worse (x_sf_cold_rl) held in signoff/figtoa_crossings.toml; the start-up bench prints Iref (iref_least_ua) and Ir (ir_least_ua) apart, iref_ua staying the lesser of both (the locked row) | scan G34: phase margin at 2 pF 59.5 deg worst of the 20 corners (x_ss_cold_rl; 52.9 deg before at x_ss_cold_rh), 61.7 to 66.6 deg at the locked corners (check (8 cores)); at 6 pF 75.0 deg worst. crossings threshold: 2.90 fC at fs, 85 C, high-ohmic, 3.20 fC at sf, -20 C, low-ohmic, 3.20 fC at x_fs_hot_rl; check (8 cores): threshold_crossed 3.2 fC at both held corners. Iref / Ir at tt 18.53 / 17.90 uA, least 12.92 (ss_cold) / 14.62 uA (ss_hot) |
 | G5 | two headers described a 3 pF reference that is now 0.97 pF | cells/gen/dac_header.txt (and cells/dac.spice from it) and cells/disc.spice's header corrected, the spike, settling and kick written beside the ref switches, the drivers and the pair; dac_block prints the spike of the search's code steps and the settling, disc_block the kick on inn and its cost; the crosstalk bench of figtoa2 prints the spike on the other channel's ref while one channel's code steps | block decks: the spike when 39 units turn off at once 26.6 mV, 4.3 LSB at tt (3.6 ss_hot, 5.1 ff_cold; the header said 1.6), a dip of 0.64 LSB when bits turn on; ref within 0.5 LSB in 14 to 32 ns at tt (at most 43 ns, ss_hot), inside the search's 100 ns hold; the kick on inn 0.65 mV at tt (0.57 to 0.74), 4.6 ps of delay or 0.44 mV of threshold. check (8 cores): the other channel's ref 1.2 to 1.5 mV (0.22 to 0.25 LSB) while a code steps as a search steps it, no hit |
 | G6 | supply power reached 8.0 to 8.3 mW at hot crossings with low-ohmic resistors | power at the 20 corners with power by block; the TIA's split current (1.1 mA at tt), its level shift and cascode replica on vbr (VDD/5 over a res_high_po, nearly flat over temperature and the resistor corner) instead of the constant-gm vbn, which bought gm where the jitter has room; row power_crossed (<= 8 mW at x_fs_hot_rl) in signoff/figtoa_crossings.toml | scan G6: worst 7.54 mW at x_fs_hot_rl (bias 0.51, TIA 4.03, gain stage 1.76, DAC 0.30, discriminator 0.94 mW), 8.29 mW there before; next x_ff_hot_rl 7.51, ff_cold 7.44 mW (the cold corners rose: ff_cold 7.19 before); tt 5.99 mW. check (8 cores): power_crossed 7.55 mW (the channel bench, after the search), jitter 25.2 ps at ss_hot (worst), 17.6 ps at x_fs_hot_rl, large_charge_crossed 29.0 ps |
+| G7 | after a supply interruption, the coupling keeps its charge and an early search trims on a moving baseline | rst_n or start 40 us after vdd returns (datasheet, The logic); rows outage_* | met at the four corners, 1, 5 and 50 us off (CI) |
