@@ -27,7 +27,7 @@ VIEW = {"schematic": CHANNEL, "layout": "transistors: the block extracted", "con
 # row -> (parameter, conditions); rows not listed are left out of the table
 ROWS = [
     ("power", "Supply power", "1.8 V, idle at the trim code"),
-    ("power_crossed", "Supply power, the crossing with the most", "x_fs_hot_rl: 85 C, 1.71 V, low-ohmic"),
+    ("power_crossed", "Supply power, the highest of the 16 crossings", "x_fs_hot_rl: 85 C, 1.71 V, low-ohmic"),
     ("jitter", "ToA jitter (.noise estimate)", "8 fC into 3.4 pF, extracted discriminator"),
     ("threshold", "Effective threshold after trim", "every corner"),
     ("threshold_typical", "Effective threshold after trim, typical", "tt"),

@@ -226,14 +226,17 @@ x_fs_hot_rh,x_sf_cold_rl,x_fs_hot_rl -j 3`, on the cells of 759177e), gave
 2.90 fC at fs, 85 C, high-ohmic and 3.20 fC at sf, -20 C, 1.89 V, low-ohmic:
 the worse, x_sf_cold_rl, is held beside x_fs_hot_rl for the threshold and
 toggle rows (design review G4). This configuration holds those rows there,
-on the drawn discriminator and DAC, with the supply power at the crossing
-where it is highest (G6): the whole IP's power from one operating point at
+on the drawn discriminator and DAC, with the supply power at the highest of
+the 16 crossings (G6), which pair 85 C with 1.71 V and -20 C with 1.89 V:
+the whole IP's power from one operating point at
 the trim code at all 20 corners (`signoff sim signoff/scan/crossed16.toml
 power_blocks --corner <the 4 locked and the 16 crossed corners> -j 7`, on
 the cells of 759177e) is at most 7.54 mW, at x_fs_hot_rl (TIA 4.03, gain
 stage 1.76, discriminator 0.94, bias 0.51, DAC 0.30 mW), then 7.51 mW at
 x_ff_hot_rl and 7.44 mW at ff_cold; it was 8.29 mW at x_fs_hot_rl before the
-TIA's split current moved to vbr.
+TIA's split current moved to vbr. At 85 C with 1.89 V, a corner of the
+stated ranges that is not among the crossings run, the power is higher:
+over 8 mW at ff with low-ohmic resistors.
 
 | row | limit | corners | figure (signoff's words: worst, where) | status |
 |---|---|---|---|---|

@@ -96,7 +96,7 @@ noise is shown by the logic's bench with a behavioural comparator.
 | M4 | planted faults in the model's figures and in the logic (R11: the model fault's rerun counted) | gain_coupling_cap (the gain stage's coupling MIM drawn 15 x 15 um) through the model bench; logic_c0_register (code = register + n3) through the logic bench | both caught in CI: model_threshold 4.78 fC (2.5 to 3.5), logic_bench 19 failures; with disc_hysteresis_source and disc_quad_cross, four of four. The fault runs are in the CI's single-thread total: `taskset -c 0,1 bash .ci/run` in a fresh clone of 7f425ae, 37 min 50 s, 4,171 single-thread seconds (figtoa.toml's faults 233 s of wall time) |
 | M5 | register interface | n3 is an input of figtoa_cal (15 at the IP's top); start searches again; code, done and err are outputs; once done the code follows n3, with err while c0 + n3 > 63 | no register bank in the IP: a chip's sits above it (signoff/pending says so) |
 
-## Review after the specification was built (G1 to G7)
+## Review after the specification was built (G1 to G8)
 
 Runs named below (all on the cells of commit 759177e; later commits change
 documents, the datasheet's table script and comments):
@@ -128,3 +128,4 @@ documents, the datasheet's table script and comments):
 | G5 | two headers described a 3 pF reference that is now 0.97 pF | cells/gen/dac_header.txt (and cells/dac.spice from it) and cells/disc.spice's header corrected, the spike, settling and kick written beside the ref switches, the drivers and the pair; dac_block prints the spike of the search's code steps and the settling, disc_block the kick on inn and its cost; the crosstalk bench of figtoa2 prints the spike on the other channel's ref while one channel's code steps | block decks: the spike when 39 units turn off at once 26.6 mV, 4.3 LSB at tt (3.6 ss_hot, 5.1 ff_cold; the header said 1.6), a dip of 0.64 LSB when bits turn on; ref within 0.5 LSB in 14 to 32 ns at tt (at most 43 ns, ss_hot), inside the search's 100 ns hold; the kick on inn 0.65 mV at tt (0.57 to 0.74), 4.6 ps of delay or 0.44 mV of threshold. check (8 cores): the other channel's ref 1.2 to 1.5 mV (0.22 to 0.25 LSB) while a code steps as a search steps it, no hit |
 | G6 | supply power reached 8.0 to 8.3 mW at hot crossings with low-ohmic resistors | power at the 20 corners with power by block; the TIA's split current (1.1 mA at tt), its level shift and cascode replica on vbr (VDD/5 over a res_high_po, nearly flat over temperature and the resistor corner) instead of the constant-gm vbn, which bought gm where the jitter has room; row power_crossed (<= 8 mW at x_fs_hot_rl) in signoff/figtoa_crossings.toml | scan G6: worst 7.54 mW at x_fs_hot_rl (bias 0.51, TIA 4.03, gain stage 1.76, DAC 0.30, discriminator 0.94 mW), 8.29 mW there before; next x_ff_hot_rl 7.51, ff_cold 7.44 mW (the cold corners rose: ff_cold 7.19 before); tt 5.99 mW. check (8 cores): power_crossed 7.55 mW (the channel bench, after the search), jitter 25.2 ps at ss_hot (worst), 17.6 ps at x_fs_hot_rl, large_charge_crossed 29.0 ps |
 | G7 | after a supply interruption, the coupling keeps its charge and an early search trims on a moving baseline | rst_n or start 40 us after vdd returns (datasheet, The logic); rows outage_* | met at the four corners, 1, 5 and 50 us off (CI) |
+| G8 | the documents gave 7.54 mW as the worst supply power over the stated ranges | the 16 crossings pair 85 C with 1.71 V only; at 85 C, 1.89 V (not run) ff, low-ohmic exceeds 8 mW | documents corrected |
