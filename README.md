@@ -39,22 +39,23 @@ Every row of the locked limits and the project's own rows, from one run of
 `taskset -c 0,1 bash .ci/run` (which calls `make check`, the README's test
 command: the venv, the logic, the tests, the layouts and their extraction,
 then `signoff run` on each configuration in signoff/, one after another) in
-a fresh clone of commit d6c5474 with an empty HOME (`env -i` with only PATH,
+a fresh clone of commit 0f926ba with an empty HOME (`env -i` with only PATH,
 PDK_ROOT and FLOW_HOME), on 2026-12-22, on two cores of an 8-core machine:
-exit 0, wall time 56 min 43 s. Every configuration ends SIGNOFF PASS;
+exit 0, wall time 56 min 19 s. Every configuration ends SIGNOFF PASS;
 nothing is pending; the five planted faults are caught (figtoa.toml 2 of 2,
-figtoa2.toml 1 of 1, figtoa_disc.toml 2 of 2). Its simulations took 6,281
+figtoa2.toml 1 of 1, figtoa_disc.toml 2 of 2). Its simulations took 6,292
 single-thread seconds (.ci/sim_seconds.py, from each run's files; the
-command benches by their wall time): figtoa.toml 2,514 (mismatch 824, model
-360, noise 221), figtoa2.toml 2,794 (search2 1,603, crosstalk 1,057,
-startup2 133), figtoa_crossings.toml 233, figtoa_dac.toml 249,
-figtoa_disc.toml 492. The spec checks took 1,131 s of the wall time for
-figtoa.toml and 1,165 s for figtoa2.toml, their faults 199 s and 270 s.
-The same `make check` on the working tree of 759177e (the same cells and
-benches), on an 8-core machine, gave the same values.csv in every
-configuration to the last digit, in 17 min 52 s; the datasheet's run R is
-that one. Commits after d6c5474 change documents and one comment
-(cells/figtoa2.spice: the decoupling's simulated capacitance) only.
+command benches by their wall time): figtoa.toml 2,698 (mismatch 965, model
+331, noise 257), figtoa2.toml 1,657 (search2 991, crosstalk 593, startup2
+72), figtoa_crossings.toml 162, figtoa_dac.toml 201, figtoa_disc.toml 460,
+figtoa_outage.toml 1,114. The spec checks took 1,235 s of the wall time for
+figtoa.toml, 679 s for figtoa2.toml and 572 s for figtoa_outage.toml; the
+faults of figtoa.toml and figtoa2.toml 175 s and 167 s. Every table below
+is that run's (docs/results_table.py on its build/signoff), and every row
+of the configurations other than figtoa_outage.toml reads as in the earlier
+CI run of d6c5474 (the same cells and benches). `make check` on the working
+tree of 759177e (the same cells), on an 8-core machine, is the datasheet's
+run R.
 
 The discriminator and the DAC are simulated from Magic's extraction of
 their drawn layouts (capacitance only; dummy transistors dropped and
