@@ -392,8 +392,8 @@ set has moved from the committed one (row model_params_current, at most 1 %).
   three (and 25 us after 50 us off): runs of `signoff sim
   signoff/figtoa_outage.toml outage --corner ss_cold --at toff=1u,5u,50u
   --at trel=T`. 40 us is twice the least delay that held. The rows
-  outage_code_shift, outage_err and outage_hits (signoff/figtoa_outage.toml)
-  hold it at the four corners for 1, 5 and 50 us off: code 39 as the cold
+  outage_code_shift, outage_err, outage_hits and outage_missed
+  (signoff/figtoa_outage.toml) hold it at the four corners for 1, 5 and 50 us off: code 39 as the cold
   start's, no err, one hit for 8 fC (`signoff sim signoff/figtoa_outage.toml
   outage --corner tt,ss_hot,ss_cold,ff_cold --at toff=1u,5u,50u --at
   trel=40u`), as they did after 500 us off at ss_cold (`--corner ss_cold

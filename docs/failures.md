@@ -591,8 +591,8 @@ is named; those decks are not kept in the project.
   the documents: the datasheet's rst_n row and The logic give 40 us from
   vdd's return to rst_n's release (or to a start pulse), twice the least
   that held at ss_cold for 1, 5 and 50 us off (10 us failed for all three,
-  15 us for 50 us off); rows outage_code_shift, outage_err and outage_hits
-  hold 40 us at the four corners, and the rows outage_prompt_* print the
+  15 us for 50 us off); rows outage_code_shift, outage_err, outage_hits
+  and outage_missed hold 40 us at the four corners, and the rows outage_prompt_* print the
   100 ns case at tt and ss_cold. The circuit and the logic are unchanged: a
   longer T_SETTLE would lengthen the documented start-up (done about 7.4 us
   after reset) for every start, and a restorer acting on both sides of the

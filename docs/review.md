@@ -99,7 +99,8 @@ noise is shown by the logic's bench with a behavioural comparator.
 ## Review after the specification was built (G1 to G8)
 
 Runs named below (all on the cells of commit 759177e; later commits change
-documents, the datasheet's table script and comments):
+documents, the datasheet's table script and comments, and add the outage
+bench and its configuration, G7):
 - **check (8 cores)**: `make check` (the README's test command: the
   logic, the tests, `signoff run` on every configuration in signoff/) on
   the working tree of 759177e, on an 8-core machine: every configuration
