@@ -39,18 +39,18 @@ Every row of the locked limits and the project's own rows, from one run of
 `taskset -c 0,1 bash .ci/run` (which calls `make check`, the README's test
 command: the venv, the logic, the tests, the layouts and their extraction,
 then `signoff run` on each configuration in signoff/, one after another) in
-a fresh clone of commit 0f926ba with an empty HOME (`env -i` with only PATH,
+a fresh clone of commit 07023a0 with an empty HOME (`env -i` with only PATH,
 PDK_ROOT and FLOW_HOME), on 2026-12-22, on two cores of an 8-core machine:
-exit 0, wall time 56 min 19 s. Every configuration ends SIGNOFF PASS;
+exit 0, wall time 54 min 44 s. Every configuration ends SIGNOFF PASS;
 nothing is pending; the five planted faults are caught (figtoa.toml 2 of 2,
-figtoa2.toml 1 of 1, figtoa_disc.toml 2 of 2). Its simulations took 6,292
+figtoa2.toml 1 of 1, figtoa_disc.toml 2 of 2). Its simulations took 6,107
 single-thread seconds (.ci/sim_seconds.py, from each run's files; the
-command benches by their wall time): figtoa.toml 2,698 (mismatch 965, model
-331, noise 257), figtoa2.toml 1,657 (search2 991, crosstalk 593, startup2
-72), figtoa_crossings.toml 162, figtoa_dac.toml 201, figtoa_disc.toml 460,
-figtoa_outage.toml 1,114. The spec checks took 1,235 s of the wall time for
-figtoa.toml, 679 s for figtoa2.toml and 572 s for figtoa_outage.toml; the
-faults of figtoa.toml and figtoa2.toml 175 s and 167 s. Every table below
+command benches by their wall time): figtoa.toml 2,479 (mismatch 859, model
+334, logic 219), figtoa2.toml 1,677 (search2 983, crosstalk 612, startup2
+82), figtoa_crossings.toml 178, figtoa_dac.toml 219, figtoa_disc.toml 469,
+figtoa_outage.toml 1,085. The spec checks took 1,116 s of the wall time for
+figtoa.toml, 665 s for figtoa2.toml and 560 s for figtoa_outage.toml; the
+faults of figtoa.toml and figtoa2.toml 180 s and 193 s. Every table below
 is that run's (docs/results_table.py on its build/signoff), and every row
 of the configurations other than figtoa_outage.toml reads as in the earlier
 CI run of d6c5474 (the same cells and benches). `make check` on the working
@@ -269,6 +269,7 @@ ss_cold (datasheet, The logic).
 | outage_code_shift | >= -1 and <= 1 LSB | tt, ss_hot, ss_cold, ff_cold | 0 LSB (at least -1, at most 1) at tt toff=1u trel=40u; 12 values from 0 to 0 | met |
 | outage_err | <= 0 searches | tt, ss_hot, ss_cold, ff_cold | 0 searches (at most 0) at tt toff=1u trel=40u; 12 values from 0 to 0 | met |
 | outage_hits | >= 1 and <= 1 hits | tt, ss_hot, ss_cold, ff_cold | 1 hits (at least 1, at most 1) at tt toff=1u trel=40u; 12 values from 1 to 1 | met |
+| outage_missed | <= 0 pulses | tt, ss_hot, ss_cold, ff_cold | 0 pulses (at most 0) at tt toff=1u trel=40u; 12 values from 0 to 0 | met |
 | outage_prompt_code_shift | >= -1 and <= 1 LSB | tt, ss_cold | 24 LSB (at least -1, at most 1) at tt toff=50u trel=100n; 2 values from -23 to 24, 2 outside | stretch, missed (gates nothing) |
 | outage_prompt_err | <= 0 searches | tt, ss_cold | 1 searches (at most 0) at tt toff=50u trel=100n; 2 values from 0 to 1, 1 outside | stretch, missed (gates nothing) |
 | outage_prompt_hits | >= 1 and <= 1 hits | tt, ss_cold | 1 hits (at least 1, at most 1) at tt toff=50u trel=100n; 2 values from 1 to 1 | stretch, met |
